@@ -1,0 +1,22 @@
+* ---------------------------------------------------------------------------
+* rig.spice    Supplies, photodiode and comparator around the chain
+* ---------------------------------------------------------------------------
+
+.include ../ip/gretil.spice
+.include loads.spice
+
+.param rsel   = 0
+.param tstep  = 1
+.param vstep  = 0
+
+* Supplies
+vdd    VDD   0 pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+vstep})
+vpd    VPD   0 {vdd}
+vcmp   VCMP  0 {vdd}
+ibias  VDD   IBIAS 50u
+vrange RANGE 0 {vdd*rsel}
+
+* Photodiode and chain
+xpd   IN VPD photodiode
+xdut  IN OUTP OUTN RANGE IBIAS VDD 0 gretil
+xload OUTP OUTN VCMP 0 comparator_load

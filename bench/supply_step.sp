@@ -1,0 +1,44 @@
+* Gretil supply step bench: common-mode and bias loop ringing
+
+.include rig.spice
+
+* VDD rises by 50 mV in 1 ns at 200 ns, with no input
+.param tstep = 200n
+.param vstep = 50m
+
+.control
+tran 0.1n 3u
+let cm = (v(outp) + v(outn)) / 2
+let vb = v(xdut.vb_gain)
+
+* Ringing is read from the end of the supply edge, so the step's own
+* feedthrough counts as the first deviation and not as ringing.
+
+* Output common mode
+meas tran cm_final avg cm from=2.8u to=3u
+let cm_dev = cm - cm_final
+meas tran cm_hi max cm_dev from=201n to=3u
+meas tran cm_lo min cm_dev from=201n to=3u
+let cm_sign = 2 * (abs(cm_hi) ge abs(cm_lo)) - 1
+let cm_norm = cm_dev * cm_sign
+meas tran cm_t_peak max_at cm_norm from=201n to=3u
+meas tran cm_peak max cm_norm from=201n to=3u
+meas tran cm_past min cm_norm from=$&cm_t_peak to=3u
+let cm_ringing_pct = -cm_past * (cm_past lt 0) / cm_peak * 100
+print cm_ringing_pct
+
+* Gain-stage bias line
+meas tran vb_final avg vb from=2.8u to=3u
+let vb_dev = vb - vb_final
+meas tran vb_hi max vb_dev from=201n to=3u
+meas tran vb_lo min vb_dev from=201n to=3u
+let vb_sign = 2 * (abs(vb_hi) ge abs(vb_lo)) - 1
+let vb_norm = vb_dev * vb_sign
+meas tran vb_t_peak max_at vb_norm from=201n to=3u
+meas tran vb_peak max vb_norm from=201n to=3u
+meas tran vb_past min vb_norm from=$&vb_t_peak to=3u
+let vb_gain_ringing_pct = -vb_past * (vb_past lt 0) / vb_peak * 100
+print vb_gain_ringing_pct
+.endc
+
+.end

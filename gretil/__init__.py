@@ -1,0 +1,1 @@
+"""Gretil receive channel: measurement code and design rules."""

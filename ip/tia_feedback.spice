@@ -1,0 +1,61 @@
+* ---------------------------------------------------------------------------
+* tia_feedback.spice    Switched feedback bank of the TIA
+* ---------------------------------------------------------------------------
+* Fingered devices follow the shared-diffusion rule of the inverter.
+
+.subckt tia_feedback IN OUT RANGE VDD VSS
+
+* ---------------------------------------------------------------------------
+* Matched units
+* ---------------------------------------------------------------------------
+
+* Five units of 1.36 kOhm in one row with a dummy at each end. The kit's
+* 5.73 um width keeps the head mismatch near 0.1 % and lets the segment
+* below cancel the 1/gm term at a drawable length.
+xdum1 VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrf1  IN  NF1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrf2  NF1 NF2 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrf3  NF2 NF3 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrf4  NF3 NF4 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrp   IN  NP1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+xdum2 VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+
+* Segment of about 100 Ohm in series with Rp, at the generator's minimum length
+xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* ---------------------------------------------------------------------------
+* Switches
+* ---------------------------------------------------------------------------
+
+* Range switch, 30 Ohm at tt and 70 Ohm at ss_cold; the PMOS carries most
+* of the current at the 0.95 to 1.43 V level of the bank
+xswn  NP2 SEL   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=8  ad=23.2 as=23.2 pd=84.64 ps=104.6
+xswp  NP2 SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.9 ps=273.9
+
+* Replica switch, always on, a quarter of the range switch, so the range
+* ratio does not depend on the switch resistance
+xrepn NF4 VDD   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16 ps=41.16
+xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6  ad=17.4 as=17.4 pd=63.48 ps=83.48
+
+* ---------------------------------------------------------------------------
+* Feedback capacitance
+* ---------------------------------------------------------------------------
+
+* No Cf is placed across Rf. The inverter's NMOS overlap already damps the
+* high range (no overshoot at any corner), and a MIM capacitor there only
+* costs bandwidth.
+
+* Cp, about 100 fF, switched with Rp for low-range overshoot near 6 %
+xcp   IN  NP2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* ---------------------------------------------------------------------------
+* Switch driver
+* ---------------------------------------------------------------------------
+
+* Minimum size, RANGE is static. RANGE at VSS leaves SEL low and Rp open.
+xd1n  SEL_N RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p  SEL_N RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2n  SEL   SEL_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p  SEL   SEL_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends tia_feedback

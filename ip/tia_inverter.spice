@@ -1,0 +1,34 @@
+* ---------------------------------------------------------------------------
+* tia_inverter.spice    Current-starved inverter of the TIA
+* ---------------------------------------------------------------------------
+* Fingered devices share diffusion, with 0.29 um beyond the gate at the outer
+* edges and 0.58 um between fingers, and an even finger count:
+* ad = as = 0.29 w, pd = w + 0.58 nf, ps = w + 2 w/nf + 0.58 nf.
+
+.subckt tia_inverter IN OUT VB_TIA VDD VSS
+
+* ---------------------------------------------------------------------------
+* Inverter
+* ---------------------------------------------------------------------------
+
+* PMOS sets gm at 10 MHz (13 mS at 2 mA, tt); lvt at minimum length keeps IN
+* high enough for the tail at ss_cold, and more width costs bandwidth
+xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24  ad=87  as=87  pd=313.9 ps=338.9
+
+* NMOS at minimum length for the lowest gate-source voltage; its gate-drain
+* overlap is the high-range feedback capacitance, so it is kept narrow
+xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.15 nf=12  ad=34.8 as=34.8 pd=127 ps=147
+
+* ---------------------------------------------------------------------------
+* Tail
+* ---------------------------------------------------------------------------
+
+* 80 copies of the VB_TIA unit, 2.0 mA
+xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=400  l=0.5  nf=80  ad=116 as=116 pd=446.4 ps=456.4
+
+* MOS bypass of about 52 pF to VDD, in inversion at every corner. The NMOS
+* adds its gm to the loop above about 100 MHz, which widens both ranges and
+* damps the low range, while the 10 MHz transimpedance still sees the PMOS.
+xmc   VDD  TAIL   VDD  VDD  sky130_fd_pr__pfet_01v8     w=3000 l=2.5  nf=300 ad=870 as=870 pd=3174 ps=3194
+
+.ends tia_inverter

@@ -1,0 +1,4 @@
+* Device from a kit that is not on this machine
+.subckt bad_kit INP OUTP VDD VSS
+xm1 OUTP INP VSS VSS nokit_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bad_kit

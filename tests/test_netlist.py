@@ -1,0 +1,106 @@
+# ---------------------------------------------------------------------------
+# test_netlist.py    Circuit rules on the blocks and on known cases
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from gretil import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# Ports of each leaf, as in the architecture's block table
+PORTS = {
+    "bias":          "IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS",
+    "tia_inverter":  "IN OUT VB_TIA VDD VSS",
+    "tia_feedback":  "IN OUT RANGE VDD VSS",
+    "s2d_filter":    "IN REF VSS",
+    "gain1":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
+    "gain2":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
+    "output_buffer": "INP INN OUTP OUTN VB_BUF VB_P VDD VSS",
+}
+TOP_PORTS = "IN OUTP OUTN RANGE IBIAS VDD VSS"
+
+
+def leaf(name):
+    return netlist.read(ROOT / "ip" / f"{name}.spice")[name]
+
+
+# ---------------------------------------------------------------------------
+# The blocks
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_leaf_ports(name):
+    assert " ".join(leaf(name).ports) == PORTS[name]
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_leaf_rules(name):
+    assert netlist.problems(leaf(name), set(PORTS)) == []
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_leaf_has_devices(name):
+    assert any(element.model in netlist.KIT_DEVICES for element in leaf(name).elements)
+
+
+def test_top_level():
+    top = netlist.read(ROOT / "ip" / "gretil.spice")["gretil"]
+    assert " ".join(top.ports) == TOP_PORTS
+    instances = [element for element in top.elements if element.model]
+    assert sorted({element.model for element in instances}) == sorted(PORTS)
+    assert all("m" not in element.params for element in instances)
+    loads = [element for element in top.elements if not element.model]
+    assert loads and all(element.name.lower().startswith("cw_") for element in loads)
+
+
+def test_feedback_units():
+    units = [element for element in leaf("tia_feedback").elements if element.model == "sky130_fd_pr__res_high_po"]
+    assert units and all(float(element.params["w"]) >= 2.85 for element in units)
+
+
+# ---------------------------------------------------------------------------
+# Known cases
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, name, words", [
+    ("ideal_resistor", "bad_ideal", "ideal element"),
+    ("no_junctions", "bad_junctions", "has no ad, as, pd, ps"),
+    ("own_multiplier", "bad_multiplier", "puts m= on"),
+    ("wrong_kit", "bad_kit", "nokit_fd_pr__nfet_01v8, which is no kit device"),
+])
+def test_rule_catches(case, name, words):
+    circuit = netlist.read(CASES / f"{case}.spice")
+    found = netlist.problems(circuit[name], set(circuit))
+    assert len(found) == 1 and words in found[0]
+
+
+def test_good_case_passes():
+    circuit = netlist.read(CASES / "good_block.spice")
+    assert netlist.problems(circuit["good_pair"], set(circuit)) == []
+    assert len(circuit["good_pair"].elements) == 4
+
+
+def test_truncated_file_fails():
+    with pytest.raises(netlist.NetlistError, match="ends inside"):
+        netlist.read(CASES / "truncated.spice")
+
+
+def test_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        netlist.read(CASES / "absent.spice")
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", sorted((ROOT / "bench").glob("*.sp")), ids=lambda path: path.name)
+def test_bench_deck_form(deck):
+    text = deck.read_text().lower()
+    lines = [line.strip() for line in text.split("\n")]
+    assert not any(line.startswith((".lib", ".temp", ".option seed", "setseed")) for line in lines)
+    assert "{vdd" in text or "rig.spice" in text
