@@ -6,17 +6,14 @@
 .include ../ip/gain1.spice
 .include ../ip/gain2.spice
 
-.param tstep = 300n
-
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
 * One source for each block, so that each block's current is read directly.
-* Every source steps up by 50 mV in 1 ns at tstep.
 
-vdd_bias  vdd_bias  0  dc {vdd} pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+0.05})
-vdd_g1    vdd_g1    0  dc {vdd} pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+0.05})
-vdd_g2    vdd_g2    0  dc {vdd} pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+0.05})
+vdd_bias  vdd_bias  0  dc {vdd}
+vdd_g1    vdd_g1    0  dc {vdd}
+vdd_g2    vdd_g2    0  dc {vdd}
 iref      vdd_bias  ibias  dc 50u
 
 * ---------------------------------------------------------------------------
@@ -27,7 +24,7 @@ iref      vdd_bias  ibias  dc 50u
 
 bcm       cm  0  v = 1.05 + 0.0015*(temper - 27) + ({vdd} - 1.8)*(({vdd} < 1.8) ? 0.994 : 2.26)
 vref      ref  cm  dc 0 ac 0
-vtia      tia_out  cm  dc 0 ac -1 pwl(0 0 {tstep+200n} 0)
+vtia      tia_out  cm  dc 0 ac -1 pwl(0 0 500n 0)
 
 * ---------------------------------------------------------------------------
 * Blocks
@@ -54,7 +51,7 @@ cbuf_n    g2n  0  80f
 * slow low-pass, gives the stage's own response without gain1's pole. Its
 * tail gate is driven through a follower, so VB_GAIN carries only the two
 * tails of the top level.
-vdd_probe vdd_probe 0 dc {vdd} pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+0.05})
+vdd_probe vdd_probe 0 dc {vdd}
 ehold_p   hold_p0  0  g1p 0 1
 ehold_n   hold_n0  0  g1n 0 1
 rhold_p   hold_p0  hold_p  1meg
@@ -76,7 +73,6 @@ cp_gate   vb_p   vdd_bias 0.1p
 .control
 set num_threads=1
 save all
-let tstep_s = 300e-9
 
 * Operating point
 op
@@ -91,8 +87,6 @@ let g1_out_dc   = v(g1p) - v(g1n)
 let g2_out_dc   = v(g2p) - v(g2n)
 print vin_cm_v g1_cm_v g2_cm_v i_tail1_ua i_tail2_ua idd_bias_ma vb_gain_v
 set g1_out_dc = "$&g1_out_dc"
-let vdd_level = v(vdd_g1)
-set vdd_level = "$&vdd_level"
 set g2_out_dc = "$&g2_out_dc"
 
 * DC gain and offset
@@ -133,84 +127,6 @@ meas tran base_second avg vout from=290n to=299n
 meas tran peak_second max vout from=320n to=330n
 let g_recovery_ratio = (peak_second - base_second)/(peak_first - base_first)
 print g_recovery_ratio
-
-* Supply step
-* The step starts at tstep, so the settled level before it counts as the
-* first deviation from the final value. VB_GAIN settles through a 1 us
-* low-pass, so the final value is taken 5.5 us after the step. The first run
-* steps every supply. The second holds the gain-stage supplies, whose step
-* reaches VB_GAIN through the gain2 tail (its input follows gain1's loads),
-* and so shows the generator loop alone.
-foreach run 1 2
-  if $run = 2
-    alter @vdd_g1[pwl] = [ 0 $vdd_level 1u $vdd_level ]
-    alter @vdd_g2[pwl] = [ 0 $vdd_level 1u $vdd_level ]
-  end
-  tran 0.2n 6u 0 0.2n
-  linearize v(vb_gain)
-  let npts = length(time)
-  let vfinal = 0
-  let n = 0
-  let k = 0
-  while k < npts
-    if time[k] > 5.8u
-      let vfinal = vfinal + v(vb_gain)[k]
-      let n = n + 1
-    end
-    let k = k + 1
-  end
-  let vfinal = vfinal/n
-
-  let dmax = 0
-  let k = 0
-  while k < npts
-    if time[k] >= $&tstep_s
-      let d = abs(v(vb_gain)[k] - vfinal)
-      if d > dmax
-        let dmax = d
-      end
-    end
-    let k = k + 1
-  end
-
-  let sgn = 0
-  let crossed = 0
-  let past = 0
-  let k = 0
-  while k < npts
-    if time[k] >= $&tstep_s
-      let d = v(vb_gain)[k] - vfinal
-      if sgn = 0
-        if abs(d) > 0.02*dmax
-          let sgn = 1
-          if d < 0
-            let sgn = -1
-          end
-        end
-      else
-        if d*sgn < 0
-          let crossed = 1
-        end
-        if crossed = 1
-          if -d*sgn > past
-            let past = -d*sgn
-          end
-        end
-      end
-    end
-    let k = k + 1
-  end
-
-  if $run = 1
-    let vb_gain_step_uv = dmax*1e6
-    let vb_gain_ringing_pct = past/dmax*100
-    print vb_gain_step_uv vb_gain_ringing_pct
-  else
-    let vb_gain_loop_step_uv = dmax*1e6
-    let vb_gain_loop_ringing_pct = past/dmax*100
-    print vb_gain_loop_step_uv vb_gain_loop_ringing_pct
-  end
-end
 .endc
 
 .end

@@ -12,9 +12,9 @@ xm_inp   OUTN  INP      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=1
 xm_inn   OUTP  INN      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2  as=26.1  pd=164.64 ps=185.22
 
 * Tail
-* 18 VB_GAIN units (430 uA). L = 4 keeps the mirror ratio over the 0.3 to
-* 0.8 V tail swing between ss_cold and ff_hot.
-xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=720 l=4   nf=72 ad=104.4 as=107.3 pd=740.88 ps=761.46
+* 18.5 VB_GAIN units (440 uA), trimmed for 80.1 dBOhm at tt. L = 4 keeps the
+* mirror ratio over the 0.3 to 0.8 V tail swing between ss_cold and ff_hot.
+xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=740 l=4   nf=74 ad=107.3 as=110.2 pd=761.46 ps=782.04
 
 * Loads
 * Three 1.2 kOhm units per side, the unit of the dVGS/R resistor.
