@@ -30,16 +30,18 @@ xc_buf   VB_BUF   VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * ---------------------------------------------------------------------------
 * dVGS/R generator
 * ---------------------------------------------------------------------------
-* M1 (xm_g1) and M2 (xm_g2) carry 10 uA each at a density ratio of 29, about
-* 88 mV apart at tt. M2 is its own error amplifier: its drain (GEN_D) drives
-* xm_pfeed until M2 carries exactly the 10 uA of xm_pg2, so the four-unit
-* resistor carries dVGS/R, about 25 uA.
+* M1 (xm_g1) and M2 (xm_g2) carry about 10 uA each at a density ratio of 30.
+* M2 is its own error amplifier: its drain (GEN_D) drives xm_pfeed until M2
+* carries exactly the current of xm_pg2, so the four-unit resistor carries
+* dVGS/R, about 25 uA. The pair and the PMOS mirrors are long for matching,
+* because each mV of offset between M1 and M2 moves the chain gain by about
+* 0.1 dB.
 
 * Density pair
-xm_pg1   GEN_A    VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=4   l=1   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm_pg2   GEN_D    VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=4   l=1   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm_g1    GEN_A    GEN_A    VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=7   l=0.5 nf=1  ad=2.03  as=2.03  pd=14.58  ps=14.58
-xm_g2    GEN_C    GEN_A    GEN_B    VSS  sky130_fd_pr__nfet_01v8_lvt w=205 l=0.5 nf=41 ad=30.45 as=30.45 pd=222.18 ps=222.18
+xm_pg1   GEN_A    VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=8   l=2   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm_pg2   GEN_D    VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=8   l=2   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm_g1    GEN_A    GEN_A    VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=14  l=1   nf=2  ad=2.03  as=4.06  pd=14.58  ps=29.16
+xm_g2    GEN_C    GEN_A    GEN_B    VSS  sky130_fd_pr__nfet_01v8_lvt w=420 l=1   nf=84 ad=60.9  as=62.35 pd=444.36 ps=454.94
 * Holds the M2 gate while GEN_B moves under a supply step.
 xc_gen   GEN_A    VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
@@ -57,14 +59,14 @@ xr_g4    GEN_R3   VSS      VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 * Feed and compensation
 * xm_pfeed adds the 15 uA that the resistor takes beyond M2's current.
 * xc_comp to VDD sets the dominant pole (phase margin above 80 degrees).
-xm_pfeed GEN_B    GEN_D    VDD      VDD  sky130_fd_pr__pfet_01v8     w=6   l=1   nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xm_pfeed GEN_B    GEN_D    VDD      VDD  sky130_fd_pr__pfet_01v8     w=12  l=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58
 xc_comp  GEN_D    VDD      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * VB_GAIN output
-* A copy of xm_pfeed and one VB_P unit rebuild the resistor current in the
+* Copies of xm_pfeed and xm_pg2 rebuild the resistor current in the
 * VB_GAIN diode, the unit of the gain-stage tails (25 uA, w=40 l=4).
-xm_pout  GAIN_DIO GEN_D    VDD      VDD  sky130_fd_pr__pfet_01v8     w=6   l=1   nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xm_pref  GAIN_DIO VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=4   l=1   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm_pout  GAIN_DIO GEN_D    VDD      VDD  sky130_fd_pr__pfet_01v8     w=12  l=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58
+xm_pref  GAIN_DIO VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=8   l=2   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xm_gdio  GAIN_DIO GAIN_DIO VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=40  l=4   nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74
 * 20 kOhm into the tail gates (about 40 pF) and 10 pF, about 1 us. The loop
 * corrects a supply step within about 100 ns, so the tails see a monotonic
