@@ -1,0 +1,169 @@
+Gretil design failures
+======================
+
+1. Failures and fixes
+---------------------
+
+Each failure met while the first cut of the channel was designed is listed
+below with its cause and its fix. The figures come from ``signoff sim`` runs
+of the named bench at the named corner, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - tia_feedback
+     - zt_high at ss_cold was about 30 % high in tia_block. The first
+       transmission gates (NMOS 10 um, PMOS 20 um) reached about 1.5 kOhm
+       near 0.9 V at 1.71 V.
+     - Low-threshold PMOS at four times the width. The replica gate is now
+       283 Ohm at ss_cold and 119 Ohm at tt.
+   * - tia_feedback
+     - The segment in series with Rp could not be short enough on 2.85 um
+       units, because the head alone is about 115 Ohm against the 85 Ohm
+       that cancels 1/gm.
+     - Units of 5.73 um width, with the segment at the generator's minimum
+       length of 0.5 um.
+   * - tia_inverter
+     - bw_high was 161 MHz at tt in tia_block with a 400 um PMOS, a 160 um
+       NMOS and a 32 fF Cf, since the loop gain was low and Cf over-damped
+       the loop.
+     - PMOS 300 um, NMOS 120 um, no Cf, and a 52 pF MOS bypass on the tail,
+       which lets the NMOS add gain above about 100 MHz (265 MHz).
+   * - tia_feedback
+     - Low-range overshoot reached 12 % at ss_cold with Cp of 50 fF.
+     - Cp of 98 fF with the tail bypass. The chain's worst is now 7.5 % at
+       ff_hot.
+   * - gain1, gain2
+     - The tails were in triode at ss_cold, because the pairs sat too high
+       above the 0.86 V input with their bodies at VSS.
+     - Pair bodies tied to the tail (in their own deep n-well), and wider
+       tails at L = 4.
+   * - gain1, gain2
+     - With L = 1 tails the current followed the tail drain voltage and the
+       gain moved by 0.5 dB over the corners.
+     - L = 4 tails and VB_GAIN diode.
+   * - gain1
+     - gain1's pole fell to 410 MHz and its load on TIA_OUT grew to 0.37 pF,
+       from the Cgs of gain2's L = 0.5 pair.
+     - gain2's pair at L = 0.25.
+   * - gain1
+     - Offset sigma at gain1's input was 1.5 mV at L = 0.35 in 10 samples.
+     - Pair at L = 0.5 and W = 160 um (1.04 mV).
+   * - bias
+     - The supply step pulled the generator's loop node through M2's drain
+       junction.
+     - Cascode on M2 and a MIM on the M2 gate.
+   * - bias
+     - zt_high had a sigma of 0.55 dB over 30 mismatch samples at tt (ac),
+       from the generator's 3.5 um2 density device M1, whose offset against
+       the 88 mV dVGS moves every tail current.
+     - M1 and M2 at L = 1 with twice the width, the PMOS mirrors at L = 2,
+       and the density ratio set to 30 to keep the level (0.30 dB).
+   * - gain1
+     - In the first whole run zt_high was 77.998 dBOhm at ff_cold, below the
+       78 dBOhm limit, with 79.88 dBOhm at tt.
+     - gain1's tail trimmed to 18.5 units, so the typical level is
+       80.1 dBOhm and the corners sit 0.24 dB and 0.29 dB inside the window.
+   * - output_buffer
+     - The error amplifier's pfet_01v8 mirror needed 1.2 to 1.46 V, which
+       pushed its pair into triode at ss_cold (42 mV common-mode error).
+     - pfet_01v8_lvt mirror, W = 16 um, L = 4 um.
+   * - output_buffer
+     - The L = 4 floor sinks mirrored from the L = 1 unit carried 63 uA
+       instead of 40 uA at ss_cold (reverse short-channel effect), which cut
+       the open-loop margin.
+     - Floor sinks resized to about 30 uA.
+   * - output_buffer
+     - A tail of five stacked units left its lower devices in triode.
+     - A single 10 uA unit.
+   * - output_buffer
+     - With 1 kOhm level shifts the bandwidth was 800 MHz at tt and 600 MHz
+       at ss_cold.
+     - 350 Ohm level shifts and more loop current.
+   * - output_buffer
+     - Offset sigma was 1.61 mV at ff_hot from narrow resistors carrying the
+       large loop current.
+     - Level shifts 12 um and degeneration 8 um wide (0.89 mV).
+   * - benches
+     - In ngspice control lines ``<`` and ``>=`` are read as redirections,
+       so a ringing figure came out empty.
+     - The operators ``lt`` and ``ge``.
+   * - benches
+     - A measure of the first analysis is not in scope after ``reset`` and
+       a second analysis, so range_ratio_db had no value.
+     - The first plot's figures are read with their plot name (``ac1.``).
+   * - gain_stages
+     - The block bench stepped its supplies at 300 ns, in the middle of the
+       large return, and read a recovery ratio of 1.005.
+     - The supply step was taken out of that bench. The top-level
+       supply_step bench carries both ringing rows (1.000 now).
+   * - supply_step
+     - Read from the start of the supply edge, the ringing figure on
+       VB_GAIN was 37 to 69 %, because the feedthrough during the 1 ns edge
+       crosses the final value and was counted as ringing.
+     - Both ringing figures are read from the end of the supply edge. The
+       loop's phase margin, from a scratch run with the loop broken at the
+       generator's drain node, is 84 degrees at every corner.
+
+2. Rows at the corners
+----------------------
+
+In the whole run at every corner (``signoff run signoff/gretil.toml``) every
+row that has a bench is met on the schematic. No row fails at a corner. The
+model row model_agreement has no bench yet and stands in the open items.
+
+3. Plan targets not reached
+---------------------------
+
+The targets below come from the plan's budgets. The specification's limits
+are met, and each target is taken up again with the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Target
+     - Reached
+     - Reason
+   * - TIA bandwidth of 400 MHz, high range
+     - 208 to 320 MHz (tia_block)
+     - The inverter's open-loop gain is only about 9 because of the PMOS
+       output conductance, and the PMOS gate adds 0.54 pF to the input. The
+       chain reaches 204 MHz at ff_hot against the 150 MHz limit.
+   * - Inverter gm of 13 mS at every corner
+     - 11.3 mS at ff_hot, 12.3 mS at ss_hot
+     - With a current-source tail the NMOS is degenerated, so at 10 MHz only
+       the PMOS counts. The range ratio still stays within 0.13 dB of its
+       typical value over the corners.
+   * - 100 mV to spare in the TIA stack at ss_cold
+     - 68 mV on the tail
+     - A wider PMOS or NMOS costs bandwidth (NMOS 200 um gives 90 mV and
+       13 % less bandwidth).
+   * - TIA output level 1.05 V at tt
+     - 1.20 V (0.95 V at ss_cold, 1.43 V at ff_hot)
+     - Set by the PMOS at 2 mA. gain1 takes the higher level.
+   * - Cf across Rf
+     - not placed
+     - The NMOS gate-drain overlap already damps the high range, and a MIM
+       there only costs bandwidth.
+   * - gain1 input of 0.2 pF on TIA_OUT
+     - 0.30 pF
+     - The pair's area holds its offset at 1 mV.
+   * - gain1 within 0.15 dB over the corners
+     - -0.30 to +0.25 dB
+     - The L = 0.5 pair's gm/Id falls more at cold than the generator's
+       dVGS/UT rises. The project row holds it within 0.35 dB.
+   * - Noise share of gain2 and buffer, 10 nA
+     - about 27 nA from the buffer alone
+     - Follower channel noise and the loop sinks. Three times the follower
+       current would meet it, at a cost in power. The chain is at 48 to
+       69 nA against the 100 nA limit.
+   * - VB_P into the output buffer
+     - not used there
+     - An error amplifier on a PMOS tail has too little headroom at
+       ss_cold, so the buffer runs from VB_BUF alone. VB_P feeds the bias
+       block's own mirrors.
