@@ -1,4 +1,7 @@
 * Gretil ac bench: transimpedance and bandwidth in both ranges
+* ---------------------------------------------------------------------------
+* ac.sp    Transimpedance and bandwidth in both ranges
+* ---------------------------------------------------------------------------
 
 .include rig.spice
 

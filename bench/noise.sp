@@ -1,4 +1,7 @@
 * Gretil noise bench: high-range output noise referred to the input
+* ---------------------------------------------------------------------------
+* noise.sp    High-range noise referred to the input
+* ---------------------------------------------------------------------------
 
 .include rig.spice
 

@@ -1,4 +1,7 @@
 * Gretil offset bench: high-range output offset referred to the input
+* ---------------------------------------------------------------------------
+* offset.sp    High-range offset referred to the input
+* ---------------------------------------------------------------------------
 
 .include rig.spice
 

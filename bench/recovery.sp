@@ -1,4 +1,7 @@
 * Gretil recovery bench: small return before and 20 ns after a large one
+* ---------------------------------------------------------------------------
+* recovery.sp    Small return before and after a large one
+* ---------------------------------------------------------------------------
 
 .include rig.spice
 

@@ -1,4 +1,7 @@
 * Gretil step bench: overshoot in both ranges and supply power
+* ---------------------------------------------------------------------------
+* step.sp    Step overshoot in both ranges, supply power
+* ---------------------------------------------------------------------------
 
 .include rig.spice
 

@@ -1,4 +1,7 @@
 * Gretil supply step bench: common-mode and bias loop ringing
+* ---------------------------------------------------------------------------
+* supply_step.sp    Common-mode and bias loop ringing
+* ---------------------------------------------------------------------------
 
 .include rig.spice
 

@@ -1,1 +1,3 @@
-"""Gretil receive channel: measurement code and design rules."""
+# ---------------------------------------------------------------------------
+# __init__.py    Gretil measurement and design-rule package
+# ---------------------------------------------------------------------------

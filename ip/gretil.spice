@@ -27,6 +27,7 @@ xbuf    G2P G2N OUTP OUTN VB_BUF VB_P VDD VSS output_buffer
 
 * Estimated wire loads
 cw_in      IN      VSS 20f
+cw_in_out  IN      TIA_OUT 3f
 cw_tia_out TIA_OUT VSS 25f
 cw_ref     REF     VSS 10f
 cw_g1p     G1P     VSS 10f
