@@ -20,6 +20,12 @@ check: $(VENV)/done
 signoff:
 	signoff run $(CONFIG)
 
+# Crossings of process, passives, supply and temperature, once outside CI
+CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,ff_hot_lowvdd,ss_cold_highvdd
+crossings:
+	signoff sim bench/crossings.toml ac noise step recovery supply_step gain_stages powerup \
+	    --corner $(CROSSINGS) --samples 0
+
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -7,8 +7,9 @@ Gretil design review
 The plan was read against the specification by independent readings that
 worked concrete cases by hand from the kit's model cards. The table below
 holds each finding with its failing case, its severity, the fix taken into
-the circuit and the bench or row that covers it. Rows marked *corners* can
-only close once the five corners pass, which the corner work follows up.
+the circuit and the bench or row that covers it. Rows marked *corners* are
+met at the five corners on the schematic, and close only once the
+crossings have run and the drawn core has been extracted.
 
 .. list-table::
    :header-rows: 1

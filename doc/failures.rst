@@ -109,12 +109,46 @@ of the named bench at the named corner, on the schematic.
        loop's phase margin, from a scratch run with the loop broken at the
        generator's drain node, is 84 degrees at every corner.
 
-2. Rows at the corners
-----------------------
+2. Rows at the corners and crossings
+------------------------------------
 
 In the whole run at every corner (``signoff run signoff/gretil.toml``) every
 row that has a bench is met on the schematic. No row fails at a corner. The
 model row model_agreement has no bench yet and stands in the open items.
+
+The first run of ``make crossings`` missed the rows below. They stand in the
+open items and are mended with the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Row
+     - Figure
+     - Crossing
+     - Cause
+   * - zt_high
+     - 77.92 dBOhm
+     - ss_cold_rclow
+     - Low resistors lower Rf, and the gain stages lose 0.7 dB with them.
+   * - gain1_gain
+     - 3.57 dB, 4.83 dB
+     - ss_cold_rclow, ff_hot_rchigh
+     - The dVGS/R tail current follows 1/R, but the pair in moderate
+       inversion gains less than in proportion, so gm·RL keeps part of the
+       resistor corner.
+   * - gain2_gain
+     - 2.58 dB
+     - ff_cold_rchigh
+     - As gain1, in the other direction.
+   * - bw_high
+     - 146.3 MHz
+     - ff_hot_rchigh
+     - High Rf with the low-gain fast-hot inverter.
+   * - overshoot_low
+     - 11.4 %
+     - ss_hot_rclow
+     - Cp is low with the low capacitors while the inverter is slow.
 
 3. Plan targets not reached
 ---------------------------

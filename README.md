@@ -69,7 +69,9 @@ make sim      # two-pulse recovery transient at the typical corner, with its fig
 make check    # the tests
 ```
 
-`make signoff` runs the whole sign-off over every corner and mismatch sample.
+`make signoff` runs the whole sign-off over every corner and mismatch sample,
+and `make crossings` runs every bench once at the crossings of process,
+passives, supply and temperature that the specification's ranges allow.
 The project needs `signoff`, the machine's sign-off command, besides ngspice,
 the SKY130 kit under `$PDK_ROOT` and Python 3. Only a run whose last line
 reads SIGNOFF PASS is signed off. Open items stand in `signoff/pending`,
