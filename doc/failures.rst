@@ -144,11 +144,13 @@ open items and are mended with the corners.
    * - bw_high
      - 146.3 MHz
      - ff_hot_rchigh
-     - High Rf with the low-gain fast-hot inverter.
+     - Not analysed yet. Rf is high here, and the fast-hot inverter has
+       the lowest gm of the corners (11.3 mS in tia_block at ff_hot).
    * - overshoot_low
      - 11.4 %
      - ss_hot_rclow
-     - Cp is low with the low capacitors while the inverter is slow.
+     - Not analysed yet. The low range's damping rests on Cp, which is low
+       at this crossing.
 
 3. Plan targets not reached
 ---------------------------
