@@ -130,7 +130,8 @@ open items and are mended with the corners.
    * - zt_high
      - 77.92 dBOhm
      - ss_cold_rclow
-     - Low resistors lower Rf, and the gain stages lose 0.7 dB with them.
+     - Low resistors lower Rf, and the two gain stages lose 1.0 dB with
+       them (gain_stages).
    * - gain1_gain
      - 3.57 dB, 4.83 dB
      - ss_cold_rclow, ff_hot_rchigh
