@@ -106,8 +106,10 @@ of the named bench at the named corner, on the schematic.
        VB_GAIN was 37 to 69 %, because the feedthrough during the 1 ns edge
        crosses the final value and was counted as ringing.
      - Both ringing figures are read from the end of the supply edge. The
-       loop's phase margin, from a scratch run with the loop broken at the
-       generator's drain node, is 84 degrees at every corner.
+       loop's phase margin, from a scratch run of the final bias block with
+       the loop broken at the generator's drain node, is 72 to 73 degrees
+       with a unity-gain frequency of 3.7 to 4.6 MHz at the five process and
+       temperature corners (passives typical in that run).
 
 2. Rows at the corners and crossings
 ------------------------------------

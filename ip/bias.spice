@@ -30,10 +30,10 @@ xc_buf   VB_BUF   VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * ---------------------------------------------------------------------------
 * dVGS/R generator
 * ---------------------------------------------------------------------------
-* M1 (xm_g1) and M2 (xm_g2) carry about 10 uA each at a density ratio of 30.
+* M1 (xm_g1) and M2 (xm_g2) carry about 6 uA each at a density ratio of 30.
 * M2 is its own error amplifier: its drain (GEN_D) drives xm_pfeed until M2
 * carries exactly the current of xm_pg2, so the four-unit resistor carries
-* dVGS/R, about 25 uA. The pair and the PMOS mirrors are long for matching,
+* dVGS/R, about 24 uA. The pair and the PMOS mirrors are long for matching,
 * because each mV of offset between M1 and M2 moves the chain gain by about
 * 0.1 dB.
 
@@ -57,14 +57,14 @@ xr_g3    GEN_R2   GEN_R3   VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 xr_g4    GEN_R3   VSS      VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 
 * Feed and compensation
-* xm_pfeed adds the 15 uA that the resistor takes beyond M2's current.
-* xc_comp to VDD sets the dominant pole (phase margin above 80 degrees).
+* xm_pfeed adds the 18 uA that the resistor takes beyond M2's current.
+* xc_comp to VDD sets the dominant pole (phase margin about 72 degrees).
 xm_pfeed GEN_B    GEN_D    VDD      VDD  sky130_fd_pr__pfet_01v8     w=12  l=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58
 xc_comp  GEN_D    VDD      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * VB_GAIN output
 * Copies of xm_pfeed and xm_pg2 rebuild the resistor current in the
-* VB_GAIN diode, the unit of the gain-stage tails (25 uA, w=40 l=4).
+* VB_GAIN diode, the unit of the gain-stage tails (about 24 uA, w=40 l=4).
 xm_pout  GAIN_DIO GEN_D    VDD      VDD  sky130_fd_pr__pfet_01v8     w=12  l=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58
 xm_pref  GAIN_DIO VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=8   l=2   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xm_gdio  GAIN_DIO GAIN_DIO VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=40  l=4   nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74
