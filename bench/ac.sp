@@ -8,6 +8,7 @@
 iin VPD IN dc 0 ac 1
 
 .control
+set num_threads=1
 set filetype=binary
 
 * High range

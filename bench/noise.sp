@@ -8,6 +8,7 @@
 iin VPD IN dc 0 ac 1
 
 .control
+set num_threads=1
 
 * Output noise, 100 kHz to 1 GHz
 noise v(outp, outn) iin dec 20 100k 1g

@@ -8,6 +8,7 @@
 iin VPD IN dc 0 ac 1
 
 .control
+set num_threads=1
 op
 let vos = v(outp) - v(outn)
 let vos_mv = vos * 1e3

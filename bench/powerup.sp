@@ -21,6 +21,7 @@ xdut  IN OUTP OUTN RANGE IBIAS VDD 0 gretil
 xload OUTP OUTN VCMP 0 comparator_load
 
 .control
+set num_threads=1
 
 * Operating point
 op

@@ -11,6 +11,7 @@ ilarge VPD IN pulse(0 70u  300n 0.5n 0.5n 2.5n 1)
 isecnd VPD IN pulse(0 1.4u 320n 0.5n 0.5n 2.5n 1)
 
 .control
+set num_threads=1
 tran 10p 360n
 let vd = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2

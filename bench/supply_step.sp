@@ -9,7 +9,17 @@
 .param tstep = 200n
 .param vstep = 50m
 
+* AC-only input, for the 10 MHz transimpedance
+iin VPD IN dc 0 ac 1
+
 .control
+set num_threads=1
+
+* Transimpedance at 10 MHz
+ac lin 1 10meg 10meg
+let zt10 = mag(v(outp) - v(outn))
+set zt10_ohm = "$&zt10"
+
 tran 0.1n 3u
 let cm = (v(outp) + v(outn)) / 2
 let vb = v(xdut.vb_gain)
@@ -42,6 +52,14 @@ meas tran vb_peak max vb_norm from=201n to=3u
 meas tran vb_past min vb_norm from=$&vb_t_peak to=3u
 let vb_gain_ringing_pct = -vb_past * (vb_past lt 0) / vb_peak * 100
 print vb_gain_ringing_pct
+
+* Differential output referred to the input
+let vd = v(outp) - v(outn)
+meas tran vd_before avg vd from=150n to=199n
+let vd_dev = abs(vd - vd_before)
+meas tran vd_peak max vd_dev from=199n to=3u
+let step_peak_in_ua = vd_peak / $zt10_ohm * 1e6
+print step_peak_in_ua
 .endc
 
 .end
