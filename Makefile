@@ -20,10 +20,11 @@ check: $(VENV)/done
 signoff:
 	signoff run $(CONFIG)
 
-# Crossings of process, passives, supply and temperature, once outside CI
+# Long transients at the crossings, once outside CI (the short benches run
+# there in CI through signoff/crossings.toml)
 CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,ff_hot_lowvdd,ss_cold_highvdd
 crossings:
-	signoff sim bench/crossings.toml ac noise step recovery supply_step gain_stages powerup \
+	signoff sim bench/crossings.toml noise offset recovery supply_step powerup ambient \
 	    --corner $(CROSSINGS) --samples 0
 
 $(VENV)/done: requirements.txt
