@@ -24,11 +24,11 @@ xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.15 nf=12  ad=
 * ---------------------------------------------------------------------------
 
 * 80 copies of the VB_TIA unit, 2.0 mA
-xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=400  l=0.5  nf=80  ad=116 as=116 pd=446.4 ps=456.4
+xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=400  l=0.5  nf=16  ad=116 as=116 pd=409.28 ps=459.28
 
 * MOS bypass of about 52 pF to VDD, in inversion at every corner. The NMOS
 * adds its gm to the loop above about 100 MHz, which widens both ranges and
 * damps the low range, while the 10 MHz transimpedance still sees the PMOS.
-xmc   VDD  TAIL   VDD  VDD  sky130_fd_pr__pfet_01v8     w=3000 l=2.5  nf=300 ad=870 as=870 pd=3174 ps=3194
+xmc   VDD  TAIL   VDD  VDD  sky130_fd_pr__pfet_01v8     w=3000 l=2.5  nf=120 ad=870 as=870 pd=3069.6 ps=3119.6
 
 .ends tia_inverter
