@@ -21,7 +21,7 @@ xrp   IN  NP1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 xdum2 VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 
 * Segment of about 100 Ohm in series with Rp, at the generator's minimum length
-xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.6
 
 * ---------------------------------------------------------------------------
 * Switches

@@ -13,6 +13,29 @@ set size(xmp)     {pfet_01v8_lvt   12.5    0.35   24}
 set size(xmn)     {nfet_01v8_lvt   10      0.15   12}
 set size(xmt)     {nfet_01v8_lvt   25      0.5    16}
 set size(xmc)     {pfet_01v8       25      2.5    40}
+set size(xswn)    {nfet_01v8_lvt   10      0.15   8}
+set size(xswp)    {pfet_01v8_lvt   10      0.35   24}
+set size(xrepn)   {nfet_01v8_lvt   10      0.15   2}
+set size(xrepp)   {pfet_01v8_lvt   10      0.35   6}
+set size(xd1n)    {nfet_01v8       1       0.15   1}
+set size(xd1p)    {pfet_01v8       2       0.15   1}
+set size(xd2n)    {nfet_01v8       1       0.15   1}
+set size(xd2p)    {pfet_01v8       2       0.15   1}
+
+# Resistor rows, one generator call each; widths are the kit's own
+#                   kind               w       l      units
+set size(bank)    {res_high_po_5p73   5.73    22.75  7}
+set size(xrs)     {res_high_po_5p73   5.73    0.6    1}
+
+# MIM capacitors
+#                   w       l
+set size(xcp)     {7       7}
+
+# Rails
+set vdd_rail      {16.0   18.0}
+set vss_rail      {-29.0  -27.0}
+set vdd_span      {-135.0 128.0}
+set vss_span      {-135.0 122.0}
 
 # Straps
 set strap_height  1.0
@@ -26,11 +49,40 @@ proc grid {x} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    set xa [grid [expr {min($x0, $x1)}]]
-    set xb [grid [expr {max($x0, $x1)}]]
-    set ya [grid [expr {min($y0, $y1)}]]
-    set yb [grid [expr {max($y0, $y1)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    set xa [expr {min($x0, $x1)}]
+    set xb [expr {max($x0, $x1)}]
+    set ya [expr {min($y0, $y1)}]
+    set yb [expr {max($y0, $y1)}]
+
+    # A via box is grown to hold one cut and its metals to the enclosure
+    # rules, because Magic writes no cut into a box that is too small
+    set vias {via1 {0.32 0.03 m1 m2} via2 {0.40 0.045 m2 m3} via3 {0.40 0.03 m3 m4}}
+    if {[dict exists $vias $layer]} {
+        lassign [dict get $vias $layer] least grow below above
+        set cx [expr {($xa + $xb) / 2.0}]
+        set cy [expr {($ya + $yb) / 2.0}]
+        set xa [expr {min($xa, $cx - $least / 2.0)}]
+        set xb [expr {max($xb, $cx + $least / 2.0)}]
+        set ya [expr {min($ya, $cy - $least / 2.0)}]
+        set yb [expr {max($yb, $cy + $least / 2.0)}]
+        foreach metal [list $below $above] {
+            paint_box $metal [expr {$xa - $grow}] [expr {$ya - $grow}] \
+                [expr {$xb + $grow}] [expr {$yb + $grow}]
+        }
+    }
+    paint_box $layer $xa $ya $xb $yb
+}
+
+# Via1 on a 0.23 um strip at 0.44 um pitch, grown along the strip only
+proc strip_via {x y0 y1} {
+    foreach metal {m1 m2} {
+        paint_box $metal [expr {$x - 0.13}] [expr {$y0 - 0.03}] [expr {$x + 0.13}] [expr {$y1 + 0.03}]
+    }
+    paint_box via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+proc paint_box {layer xa ya xb yb} {
+    box values [grid $xa]um [grid $ya]um [grid $xb]um [grid $yb]um
     paint $layer
 }
 
@@ -42,7 +94,7 @@ proc pin {name layer x y} {
 
 # One kit MOS generator call in its own cell, placed with its centre at x y,
 # with both gate contact rows strapped in metal 1
-proc mos {name x y {sized ""}} {
+proc mos {name x y {sized ""} {ring r}} {
     global size dev top_cell
     if {$sized eq ""} {
         set sized $name
@@ -51,15 +103,18 @@ proc mos {name x y {sized ""}} {
     if {[lsearch [cellname list allcells] dev_$sized] < 0} {
         load dev_$sized -silent
         set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
-            [dict create w $w l $l nf $nf viasrc 100 viadrn 100 viagate 100 viagr 100]]
+            [dict create w $w l $l nf $nf viasrc 100 viadrn 100 viagate 100 via_ring 100]]
+        set params [string map [list via_ring viag$ring] $params]
         sky130::sky130_fd_pr__${kind}_draw $params
         load $top_cell -silent
     }
     box values 0 0 0 0
     getcell dev_$sized child 0 0 parent [grid $x]um [grid $y]um
 
-    # The generator stretches the finger pitch below 0.185 um of gate length
-    set half [expr {ceil(max($l, 0.185) * 100.0 - 1e-6) / 200.0}]
+    # The generator stretches the finger pitch below 0.185 um of gate length,
+    # except for a single finger
+    set drawn_l [expr {$nf == 1 ? $l : max($l, 0.185)}]
+    set half [expr {ceil($drawn_l * 100.0 - 1e-6) / 200.0}]
     set gate_to_pad [expr {[string match p* $kind] ? 0.32 : 0.275}]
     set dev($name) [dict create x $x y $y w $w l $l nf $nf \
         pitch [expr {2 * $half + 0.29}] pad $gate_to_pad]
@@ -86,6 +141,9 @@ proc gate {name j} {
 proc ring_x {name} {
     return [expr {[geo $name x] + ([geo $name nf] * [geo $name pitch] + 1.14) / 2.0}]
 }
+proc ring_xl {name} {
+    return [expr {2.0 * [geo $name x] - [ring_x $name]}]
+}
 proc ring_y {name side} {
     set dy [expr {[geo $name w] / 2.0 + [geo $name pad] + 0.51}]
     return [expr {$side eq "n" ? [geo $name y] + $dy : [geo $name y] - $dy}]
@@ -100,9 +158,21 @@ proc bar_y {name side} {
 proc gate_bar {name side} {
     set yc [bar_y $name $side]
     set last [expr {[geo $name nf] - 1}]
-    rect m1 [expr {[gate $name 0] - 0.145}] [expr {$yc - 0.115}] \
-        [expr {[gate $name $last] + 0.145}] [expr {$yc + 0.115}]
+    set half [expr {$last == 0 ? 0.2 : 0.145}]
+    rect m1 [expr {[gate $name 0] - $half}] [expr {$yc - 0.115}] \
+        [expr {[gate $name $last] + $half}] [expr {$yc + 0.115}]
     return $yc
+}
+
+# Both gate rows of a device whose fingers are contacted at alternate ends,
+# joined by a metal 1 loop at x on the right
+proc join_rows {name x} {
+    set last [gate $name [expr {[geo $name nf] - 1}]]
+    foreach side {n s} {
+        set y [bar_y $name $side]
+        rect m1 $last [expr {$y - 0.115}] [expr {$x + 0.3}] [expr {$y + 0.115}]
+    }
+    rect m1 [expr {$x - 0.3}] [expr {[bar_y $name s] - 0.115}] [expr {$x + 0.3}] [expr {[bar_y $name n] + 0.115}]
 }
 
 # Via from a gate row up to metal 2, widened away from the fingers
@@ -128,8 +198,8 @@ proc strap {name dy parity {body 0}} {
     set y0 [expr {$yc - $strap_height / 2.0}]
     set y1 [expr {$yc + $strap_height / 2.0}]
     set nf [geo $name nf]
-    set x1 [expr {$body ? [ring_x $name] + 0.13 : [strip $name $nf] + 0.13}]
-    rect m2 [expr {[strip $name 0] - 0.13}] $y0 $x1 $y1
+    set x1 [expr {$body ? [ring_x $name] + 0.16 : [strip $name $nf] + 0.16}]
+    rect m2 [expr {[strip $name 0] - 0.19}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}]
     for {set k 0} {$k <= $nf} {incr k} {
         if {$parity eq "all" || ($parity eq "even") == ($k % 2 == 0)} {
             set xs [strip $name $k]
@@ -141,6 +211,90 @@ proc strap {name dy parity {body 0}} {
         rect via1 [expr {$xr - 0.13}] $y0 [expr {$xr + 0.13}] $y1
     }
     return [list $y0 $y1]
+}
+
+# Resistor row from one generator call, placed with its centre at x y
+proc res {name x y} {
+    global size dev top_cell
+    lassign $size($name) kind w l units
+    if {[lsearch [cellname list allcells] dev_$name] < 0} {
+        load dev_$name -silent
+        sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
+            [dict create l $l nx $units viagl 100 viagr 100]]
+        load $top_cell -silent
+    }
+    box values 0 0 0 0
+    getcell dev_$name child 0 0 parent [grid $x]um [grid $y]um
+    set dev($name) [dict create x $x y $y w $w l $l nf $units pitch [expr {$w + 0.48}]]
+}
+
+proc unit {name i} {
+    return [expr {[geo $name x] + ($i - ([geo $name nf] - 1) / 2.0) * [geo $name pitch]}]
+}
+
+proc res_ring_x {name side} {
+    set dx [expr {[geo $name nf] * [geo $name pitch] / 2.0 + 0.325}]
+    return [expr {$side eq "e" ? [geo $name x] + $dx : [geo $name x] - $dx}]
+}
+
+# Part of a head contact (upper or lower, counted from the body) as a box
+proc head {name i side part} {
+    set x [unit $name $i]
+    set hw [expr {[geo $name w] / 2.0 - 0.06}]
+    if {$part eq "upper"} {
+        set a 1.2
+        set b 1.9
+    } else {
+        set a 0.1
+        set b 0.8
+    }
+    set edge [expr {[geo $name l] / 2.0}]
+    if {$side eq "n"} {
+        set y0 [expr {[geo $name y] + $edge + $a}]
+        set y1 [expr {[geo $name y] + $edge + $b}]
+    } else {
+        set y0 [expr {[geo $name y] - $edge - $b}]
+        set y1 [expr {[geo $name y] - $edge - $a}]
+    }
+    return [list [expr {$x - $hw}] $y0 [expr {$x + $hw}] $y1]
+}
+
+# MIM capacitor from the generator; returns the top plate as a box
+proc mim {name x y} {
+    global size top_cell
+    lassign $size($name) w l
+    if {[lsearch [cellname list allcells] dev_$name] < 0} {
+        load dev_$name -silent
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+            [dict create w $w l $l]]
+        load $top_cell -silent
+    }
+    box values 0 0 0 0
+    getcell dev_$name child 0 0 parent [grid $x]um [grid $y]um
+
+    # The generator centres the cell, not the plate, and adds the bottom
+    # plate's tab on the right
+    set cx [expr {$x - 0.73}]
+    return [list [expr {$cx - $w / 2.0 + 0.2}] [expr {$y - $l / 2.0 + 0.2}] \
+        [expr {$cx + $w / 2.0 - 0.2}] [expr {$y + $l / 2.0 - 0.2}]]
+}
+
+# Via stack between two metals over one box
+proc stack {from to x0 y0 x1 y1} {
+    set cuts {1 via1 2 via2 3 via3 4 via4}
+    for {set m $from} {$m < $to} {incr m} {
+        rect [dict get $cuts $m] $x0 $y0 $x1 $y1
+    }
+}
+
+# Ring side of a MOS as a box, for the side that the generator metallised
+proc ring_box {name side y0 y1} {
+    if {$side eq "r"} {
+        set x [ring_x $name]
+        return [list [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1]
+    }
+    set y [ring_y $name [expr {$side eq "t" ? "n" : "s"}]]
+    return [list $y0 [expr {$y - 0.13}] $y1 [expr {$y + 0.13}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -159,7 +313,7 @@ proc tia_inverter {x0 y0} {
     mos xmt $x0 [expr {$y0 - 36.4}]
     set bypass_x [expr {$x0 + 67.9}]
     foreach row {0 1 2} {
-        mos xmc$row $bypass_x [expr {$y0 - 44.0 - 28.2 * $row}] xmc
+        mos xmc$row $bypass_x [expr {$y0 - 54.0 - 28.2 * $row}] xmc
     }
 
     set wp [geo xmp w]
@@ -222,9 +376,10 @@ proc tia_inverter {x0 y0} {
     set pin_at(VB_TIA) [list m1 $x0 [expr {$yt - 1.8}]]
 
     # VDD: metal 3 rail above the PMOS, fed from the PMOS and bypass straps
-    set rail_y [expr {$y0 + 16.0}]
+    global vdd_rail
+    set rail_y [lindex $vdd_rail 0]
     set xc [expr {[ring_x xmc0] + 2.0}]
-    rect m3 [expr {$x0 - 9.0}] $rail_y [expr {$xc + 1.0}] [expr {$rail_y + 2.0}]
+    rect m3 [expr {$xc - 1.0}] $rail_y [expr {$xc + 1.0}] [lindex $vdd_rail 1]
     rect m3 [expr {$x0 - 1.0}] [lindex $p_vdd 0] [expr {$x0 + 1.0}] $rail_y
     rect via2 [expr {$x0 - 1.0}] [lindex $p_vdd 0] [expr {$x0 + 1.0}] [lindex $p_vdd 1]
     rect m3 [expr {$xc - 1.0}] [lindex $c_vdd(2) 0] [expr {$xc + 1.0}] $rail_y
@@ -251,6 +406,240 @@ proc tia_inverter {x0 y0} {
 }
 
 # ---------------------------------------------------------------------------
+# Feedback bank
+# ---------------------------------------------------------------------------
+# Resistor row left to right: dummy, Rf1, Rf2, Rp, Rf3, Rf4, dummy. The
+# segment sits under Rp. Range switch, drivers and replica switch follow in
+# columns to the right, PMOS over NMOS, with OUT between the rows.
+
+proc tia_feedback {bx by} {
+    global pin_at vdd_rail vss_rail
+
+    res bank $bx $by
+    set yx [expr {$by - [geo bank l] / 2.0 - 3.455 - [lindex $::size(xrs) 2] / 2.0 - 2.855}]
+    res xrs $bx $yx
+
+    # Dummies to the ring
+    foreach i {0 6} side {w e} {
+        foreach end {n s} {
+            lassign [head bank $i $end lower] x0 y0 x1 y1
+            lassign [head bank $i $end upper] u0 v0 u1 v1
+            set xr [res_ring_x bank $side]
+            rect m1 $xr [expr {min($y0, $v0)}] [expr {$side eq "w" ? $x0 : $x1}] [expr {max($y1, $v1)}]
+        }
+    }
+
+    # Series string and Rp
+    lassign [head bank 1 s upper] - ya
+    lassign [head bank 1 s lower] - - - yb
+    foreach {a b} {1 2 4 5} {
+        rect m1 [lindex [head bank $a s lower] 0] $ya [lindex [head bank $b s lower] 2] $yb
+    }
+    rect m1 [expr {$bx - 1.0}] [lindex [head xrs 0 n upper] 1] [expr {$bx + 1.0}] [lindex [head bank 3 s upper] 3]
+
+    # IN over Rf1 and Rp
+    lassign [head bank 1 n upper] - in0 - in1
+    foreach i {1 3} {
+        lassign [head bank $i n upper] x0 y0 x1 y1
+        rect via1 [expr {$x0 + 0.3}] $y0 [expr {$x1 - 0.3}] $y1
+    }
+    set in_left [expr {$bx - 24.4}]
+    set in_right [expr {$bx + 26.0}]
+    rect m2 $in_left $in0 $in_right $in1
+
+    # NF2 over Rp in metal 3
+    lassign [head bank 2 n lower] - n0 - n1
+    foreach i {2 4} {
+        set x [unit bank $i]
+        rect m2 [expr {$x - 1.0}] $n0 [expr {$x + 1.0}] $n1
+        rect via1 [expr {$x - 1.0}] $n0 [expr {$x + 1.0}] $n1
+        rect via2 [expr {$x - 1.0}] $n0 [expr {$x + 1.0}] $n1
+    }
+    rect m3 [expr {[unit bank 2] - 1.0}] $n0 [expr {[unit bank 4] + 1.0}] $n1
+
+    # NF4 out to the right
+    set x [unit bank 5]
+    rect via1 [expr {$x - 1.0}] $n0 [expr {$x + 1.0}] $n1
+    set nf4_x [expr {$bx + 56.05}]
+    rect m2 [expr {$x - 1.0}] $n0 [expr {$nf4_x + 0.4}] $n1
+    stack 2 4 [expr {$nf4_x - 0.4}] $n0 [expr {$nf4_x + 0.4}] $n1
+
+    # Segment end (NP2)
+    lassign [head xrs 0 s upper] - np_y0 - np_y1
+    rect via1 [expr {$bx - 1.0}] $np_y0 [expr {$bx + 1.0}] $np_y1
+    rect via2 [expr {$bx - 1.0}] $np_y0 [expr {$bx + 1.0}] $np_y1
+    set np_x [expr {$bx + 27.5}]
+    rect m2 [expr {$bx - 1.0}] $np_y0 [expr {$bx + 1.0}] $np_y1
+    rect m3 [expr {$bx - 1.0}] $np_y0 [expr {$np_x + 0.5}] $np_y1
+
+    # Range switch
+    set xa [expr {$bx + 37.0}]
+    set yp [expr {$by + 4.0}]
+    set yn [expr {$by - 14.0}]
+    mos xswp $xa $yp xswp t
+    mos xswn $xa $yn xswn l
+    set p_np2 [strap xswp 2.5 odd]
+    set p_out [strap xswp -2.5 even]
+    set n_out [strap xswn 2.5 even]
+    set n_np2 [strap xswn -2.5 odd]
+    rect m2 [expr {$xa - 1.0}] [lindex $n_out 0] [expr {$xa + 1.0}] [lindex $p_out 1]
+    foreach band [list $p_np2 $n_np2] name {xswp xswn} {
+        lassign $band y0 y1
+        rect m2 [expr {$np_x - 0.5}] $y0 [strip $name 0] $y1
+        rect via2 [expr {$np_x - 0.5}] $y0 [expr {$np_x + 0.5}] $y1
+    }
+    rect m3 [expr {$np_x - 0.5}] $np_y0 [expr {$np_x + 0.5}] [lindex $p_np2 1]
+    set pin_at(OUT) [list m2 $xa [expr {$by - 5.0}]]
+    set out_y [expr {$by - 5.0}]
+
+    # Cp under the segment end line, bottom plate on NP2
+    lassign [mim xcp [expr {$np_x + 1.0}] [expr {$by - 5.0}]] t0 t1 t2 t3
+    set in_x [expr {$np_x - 2.0}]
+    rect m4 [expr {$in_x - 0.4}] [expr {$t3 - 0.3}] [expr {$in_x + 0.4}] $in1
+    stack 2 4 [expr {$in_x - 0.4}] $in0 [expr {$in_x + 0.4}] $in1
+
+    # Drivers
+    set x1 [expr {$xa + 12.0}]
+    set x2 [expr {$xa + 16.0}]
+    mos xd1p $x1 [expr {$by + 3.0}] xd1p r
+    mos xd1n $x1 [expr {$by - 14.0}] xd1n r
+    mos xd2p $x2 [expr {$by + 3.0}] xd2p r
+    mos xd2n $x2 [expr {$by - 14.0}] xd2n r
+    foreach d {1 2} {
+        set x [set x$d]
+        set p xd${d}p
+        set n xd${d}n
+        set yp_d [geo $p y]
+        set yn_d [geo $n y]
+
+        # Output on strip 0, rail on strip 1 through the ring
+        strip_via [expr {$x - 0.22}] [expr {$yp_d - 0.5}] [expr {$yp_d + 0.5}]
+        strip_via [expr {$x - 0.22}] [expr {$yn_d - 0.35}] [expr {$yn_d + 0.35}]
+        rect m2 [expr {$x - 0.35}] [expr {$yn_d - 0.35}] [expr {$x - 0.09}] [expr {$yp_d + 0.5}]
+        rect m1 [expr {$x + 0.105}] [expr {$yp_d - 0.5}] [ring_x $p] [expr {$yp_d + 0.5}]
+        rect m1 [expr {$x + 0.105}] [expr {$yn_d - 0.3}] [ring_x $n] [expr {$yn_d + 0.3}]
+
+        # Gate link
+        rect m1 [expr {$x - 0.145}] [expr {[bar_y $n n] - 0.115}] [expr {$x + 0.145}] [expr {[bar_y $p s] + 0.115}]
+
+        # Supplies
+        set xr [ring_x $p]
+        set yr [expr {$yp_d + 1.0}]
+        rect m1 [expr {$xr - 0.13}] [expr {$yr - 0.3}] [expr {$xr + 0.13}] [expr {$yr + 0.3}]
+        stack 1 3 [expr {$xr - 0.13}] [expr {$yr - 0.3}] [expr {$xr + 0.13}] [expr {$yr + 0.3}]
+        rect m3 [expr {$xr - 0.3}] [expr {$yr - 0.3}] [expr {$xr + 0.3}] [lindex $vdd_rail 1]
+        set xr [ring_x $n]
+        set yr [expr {$yn_d - 0.8}]
+        rect via1 [expr {$xr - 0.13}] [expr {$yr - 0.3}] [expr {$xr + 0.13}] [expr {$yr + 0.3}]
+        rect m2 [expr {$xr - 0.13}] [lindex $vss_rail 0] [expr {$xr + 0.3}] [expr {$yr + 0.3}]
+        rect via2 [expr {$xr - 0.13}] [lindex $vss_rail 0] [expr {$xr + 0.3}] [lindex $vss_rail 1]
+    }
+
+    # SEL_N: xswp gate row to driver 1 and the input of driver 2
+    set y [bar_y xswp s]
+    set xe [expr {[ring_x xswp] + 0.8}]
+    rect m1 [gate xswp 23] [expr {$y - 0.115}] [expr {$xe + 0.6}] [expr {$y + 0.115}]
+    rect m1 $xe [expr {$y - 0.25}] [expr {$xe + 0.6}] [expr {$y + 0.25}]
+    rect via1 $xe [expr {$y - 0.25}] [expr {$xe + 0.6}] [expr {$y + 0.25}]
+    rect m2 $xe [expr {$y - 0.25}] [expr {$x1 - 0.09}] [expr {$y + 0.25}]
+    set ym [expr {$by - 2.0}]
+    rect m1 [expr {$x2 - 1.5}] [expr {$ym - 0.15}] [expr {$x2 + 0.145}] [expr {$ym + 0.15}]
+    rect m1 [expr {$x2 - 1.5}] [expr {$ym - 0.2}] [expr {$x2 - 1.1}] [expr {$ym + 0.2}]
+    rect via1 [expr {$x2 - 1.5}] [expr {$ym - 0.2}] [expr {$x2 - 1.1}] [expr {$ym + 0.2}]
+    rect m2 [expr {$x1 - 0.35}] [expr {$ym - 0.2}] [expr {$x2 - 1.1}] [expr {$ym + 0.2}]
+
+    # SEL: xswn gate row to driver 2, in metal 3 over driver 1
+    set y [bar_y xswn n]
+    set xe [expr {[ring_x xswn] + 1.0}]
+    join_rows xswn [expr {$xe + 0.3}]
+    rect m1 $xe [expr {$y - 0.25}] [expr {$xe + 0.6}] [expr {$y + 0.25}]
+    stack 1 3 $xe [expr {$y - 0.25}] [expr {$xe + 0.6}] [expr {$y + 0.25}]
+    rect m3 $xe [expr {$y - 0.25}] [expr {$x2 - 0.09}] [expr {$y + 0.25}]
+    rect via2 [expr {$x2 - 0.35}] [expr {$y - 0.25}] [expr {$x2 - 0.09}] [expr {$y + 0.25}]
+
+    # RANGE: driver 1 input, down in metal 4
+    set yr [expr {$by - 7.5}]
+    rect m1 $x1 [expr {$yr - 0.15}] [expr {$x1 + 1.1}] [expr {$yr + 0.15}]
+    rect m1 [expr {$x1 + 0.6}] [expr {$yr - 0.3}] [expr {$x1 + 1.2}] [expr {$yr + 0.3}]
+    stack 1 4 [expr {$x1 + 0.6}] [expr {$yr - 0.3}] [expr {$x1 + 1.2}] [expr {$yr + 0.3}]
+    set pin_at(RANGE) [list m4 [expr {$x1 + 0.9}] $yr]
+    set range_x [expr {$x1 + 0.9}]
+
+    # Replica switch
+    set xb [expr {$xa + 23.0}]
+    mos xrepp $xb $yp xrepp t
+    mos xrepn $xb $yn xrepn l
+    set p_nf4 [strap xrepp 2.5 odd]
+    set p_out [strap xrepp -2.5 even]
+    set n_out [strap xrepn 2.5 even]
+    set n_nf4 [strap xrepn -2.5 odd]
+    rect m2 [expr {$xb - 1.0}] [lindex $n_out 0] [expr {$xb + 1.0}] [lindex $p_out 1]
+    foreach band [list $p_nf4 $n_nf4] name {xrepp xrepn} {
+        lassign $band y0 y1
+        rect m2 [expr {$nf4_x - 0.4}] $y0 [strip $name 0] $y1
+        stack 2 4 [expr {$nf4_x - 0.4}] $y0 [expr {$nf4_x + 0.4}] $y1
+    }
+    rect m4 [expr {$nf4_x - 0.4}] [lindex $n_nf4 0] [expr {$nf4_x + 0.4}] $n1
+
+    # OUT of both switches joined between the rows
+    rect m3 [expr {$xa - 1.0}] [expr {$out_y - 0.5}] [expr {$xb + 1.0}] [expr {$out_y + 0.5}]
+    rect via2 [expr {$xa - 1.0}] [expr {$out_y - 0.5}] [expr {$xa + 1.0}] [expr {$out_y + 0.5}]
+    rect via2 [expr {$xb - 1.0}] [expr {$out_y - 0.5}] [expr {$xb + 1.0}] [expr {$out_y + 0.5}]
+
+    # Replica gates: PMOS to VSS, NMOS to VDD
+    set y [bar_y xrepp s]
+    set xv [expr {[ring_x xrepp] + 1.2}]
+    rect m1 [gate xrepp 5] [expr {$y - 0.115}] [expr {$xv + 0.6}] [expr {$y + 0.115}]
+    rect m1 $xv [expr {$y - 0.25}] [expr {$xv + 0.6}] [expr {$y + 0.25}]
+    rect via1 $xv [expr {$y - 0.25}] [expr {$xv + 0.6}] [expr {$y + 0.25}]
+    rect m2 $xv [lindex $vss_rail 0] [expr {$xv + 0.6}] [expr {$y + 0.25}]
+    rect via2 $xv [lindex $vss_rail 0] [expr {$xv + 0.6}] [lindex $vss_rail 1]
+    set y [bar_y xrepn n]
+    set xd [expr {$xv + 1.4}]
+    join_rows xrepn [expr {$xd + 0.3}]
+    rect m1 $xd [expr {$y - 0.25}] [expr {$xd + 0.6}] [expr {$y + 0.25}]
+    rect via1 $xd [expr {$y - 0.25}] [expr {$xd + 0.6}] [expr {$y + 0.25}]
+    rect m2 $xd [expr {$y - 0.25}] [expr {$xd + 0.6}] [lindex $vdd_rail 1]
+    rect via2 $xd [lindex $vdd_rail 0] [expr {$xd + 0.6}] [lindex $vdd_rail 1]
+
+    # Switch bodies
+    foreach name {xswp xrepp} {
+        set x [geo $name x]
+        set y [ring_y $name n]
+        rect m1 [expr {$x - 1.0}] [expr {$y - 0.115}] [expr {$x + 1.0}] [expr {$y + 0.4}]
+        stack 1 3 [expr {$x - 1.0}] [expr {$y + 0.0}] [expr {$x + 1.0}] [expr {$y + 0.4}]
+        rect m3 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [lindex $vdd_rail 1]
+    }
+    foreach name {xswn xrepn} {
+        set x [ring_xl $name]
+        set y [geo $name y]
+        stack 1 3 [expr {$x - 0.16}] [expr {$y - 0.3}] [expr {$x + 0.16}] [expr {$y + 0.3}]
+        rect m3 [expr {$x - 0.3}] [lindex $vss_rail 0] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+
+    # Bank ring to VSS
+    set xr [res_ring_x bank w]
+    set yr [expr {$by - 12.0}]
+    rect via1 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.13}] [expr {$yr + 0.5}]
+    rect m2 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.6}] [expr {$yr + 0.5}]
+    rect via2 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.6}] [expr {$yr + 0.5}]
+    rect m3 [expr {$xr - 0.13}] [lindex $vss_rail 1] [expr {$xr + 0.6}] [expr {$yr + 0.5}]
+
+    set pin_at(IN) [list m2 [expr {$in_left + 0.4}] [expr {($in0 + $in1) / 2.0}]]
+    set pin_at(fb_in) [list $in_left $in0 $in1]
+}
+
+# ---------------------------------------------------------------------------
+# Rails
+# ---------------------------------------------------------------------------
+
+proc rails {} {
+    global vdd_rail vss_rail vdd_span vss_span
+    rect m3 [lindex $vdd_span 0] [lindex $vdd_rail 0] [lindex $vdd_span 1] [lindex $vdd_rail 1]
+    rect m3 [lindex $vss_span 0] [lindex $vss_rail 0] [lindex $vss_span 1] [lindex $vss_rail 1]
+}
+
+# ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
 
@@ -262,7 +651,18 @@ snap internal
 
 if {$top_cell eq "tia_inverter"} {
     tia_inverter 0 0
+    rails
     foreach port {IN OUT VB_TIA VDD VSS} {
+        lassign $pin_at($port) layer x y
+        pin $port $layer $x $y
+    }
+}
+if {$top_cell eq "tia_feedback"} {
+    tia_feedback 35.0 -2.0
+    rails
+    set pin_at(VDD) {m3 60 17}
+    set pin_at(VSS) {m3 60 -28}
+    foreach port {IN OUT RANGE VDD VSS} {
         lassign $pin_at($port) layer x y
         pin $port $layer $x $y
     }
