@@ -10,8 +10,8 @@
 
 #                   kind            w       l      nf
 set size(xmp)     {pfet_01v8_lvt   12.5    0.35   24}
-set size(xmn)     {nfet_01v8_lvt   10      0.15   12}
-set size(xmt)     {nfet_01v8_lvt   25      0.5    16}
+set size(xmn)     {nfet_01v8_lvt   10      0.2    12}
+set size(xmt)     {nfet_01v8_lvt   23.25   0.5    16}
 set size(xmc)     {pfet_01v8       25      2.5    40}
 set size(xswn)    {nfet_01v8_lvt   10      0.15   8}
 set size(xswp)    {pfet_01v8_lvt   10      0.35   24}
@@ -26,16 +26,20 @@ set size(xd2p)    {pfet_01v8       2       0.15   1}
 #                   kind               w       l      units
 set size(bank)    {res_high_po_5p73   5.73    22.75  7}
 set size(xrs)     {res_high_po_5p73   5.73    0.6    1}
+set size(xrc)     {res_high_po_2p85   2.85    27.25  8}
+set size(filter)  {res_high_po_0p69   0.69    65     8}
 
 # MIM capacitors
 #                   w       l
-set size(xcp)     {7       7}
+set size(xcp)     {9       9}
+set size(xcc)     {10      10}
+set size(xc)      {50      50}
 
 # Rails
 set vdd_rail      {16.0   18.0}
 set vss_rail      {-29.0  -27.0}
 set vdd_span      {-135.0 128.0}
-set vss_span      {-135.0 122.0}
+set vss_span      {-15.5  122.0}
 
 # Straps
 set strap_height  1.0
@@ -237,6 +241,19 @@ proc res_ring_x {name side} {
     return [expr {$side eq "e" ? [geo $name x] + $dx : [geo $name x] - $dx}]
 }
 
+# Units of a row in series, joined at alternate ends from the left; the
+# free ends are the bottoms of the first and last units
+proc series {name} {
+    set last [expr {[geo $name nf] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        set side [expr {$i % 2 == 0 ? "n" : "s"}]
+        lassign [head $name $i $side upper] x0 u0 - u1
+        lassign [head $name $i $side lower] - v0 - v1
+        lassign [head $name [expr {$i + 1}] $side lower] - - x1 -
+        rect m1 $x0 [expr {min($u0, $v0)}] $x1 [expr {max($u1, $v1)}]
+    }
+}
+
 # Part of a head contact (upper or lower, counted from the body) as a box
 proc head {name i side part} {
     set x [unit $name $i]
@@ -313,7 +330,7 @@ proc tia_inverter {x0 y0} {
     mos xmt $x0 [expr {$y0 - 36.4}]
     set bypass_x [expr {$x0 + 67.9}]
     foreach row {0 1 2} {
-        mos xmc$row $bypass_x [expr {$y0 - 54.0 - 28.2 * $row}] xmc
+        mos xmc$row $bypass_x [expr {$y0 - 84.0 - 28.2 * $row}] xmc
     }
 
     set wp [geo xmp w]
@@ -493,7 +510,7 @@ proc tia_feedback {bx by} {
     set out_y [expr {$by - 5.0}]
 
     # Cp under the segment end line, bottom plate on NP2
-    lassign [mim xcp [expr {$np_x + 1.0}] [expr {$by - 5.0}]] t0 t1 t2 t3
+    lassign [mim xcp [expr {$np_x + 1.0}] [expr {$by - 4.0}]] t0 t1 t2 t3
     set in_x [expr {$np_x - 2.0}]
     rect m4 [expr {$in_x - 0.4}] [expr {$t3 - 0.3}] [expr {$in_x + 0.4}] $in1
     stack 2 4 [expr {$in_x - 0.4}] $in0 [expr {$in_x + 0.4}] $in1
@@ -625,8 +642,138 @@ proc tia_feedback {bx by} {
     rect via2 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.6}] [expr {$yr + 0.5}]
     rect m3 [expr {$xr - 0.13}] [lindex $vss_rail 1] [expr {$xr + 0.6}] [expr {$yr + 0.5}]
 
+    # Doublet branch under the VSS rail: xrc in series units, xcc with its
+    # bottom plate reached through the generator's metal 4 tab
+    res xrc [expr {$bx - 1.0}] [expr {$by - 48.0}]
+    series xrc
+    set last [expr {[geo xrc nf] - 1}]
+    lassign [head xrc $last s upper] x0 y0 x1 y1
+    stack 1 4 $x0 $y0 $x1 $y1
+    set nc_y [expr {$y0 - 1.5}]
+    lassign [mim xcc [expr {$bx + 25.0}] [expr {$by - 43.0}]] c0 c1 c2 c3
+    rect m4 $x0 $nc_y $x1 $y1
+    rect m4 $x0 $nc_y [expr {($c0 + $c2) / 2.0}] [expr {$nc_y + 1.0}]
+    rect m4 [expr {($c0 + $c2) / 2.0 - 1.0}] $nc_y [expr {($c0 + $c2) / 2.0 + 1.0}] $c1
+    set tab [expr {$bx + 25.0 - 0.73 + [lindex $::size(xcc) 0] / 2.0 + 1.4}]
+    set np_mid [expr {($np_y0 + $np_y1) / 2.0}]
+    stack 3 4 [expr {$np_x - 0.5}] $np_y0 [expr {$np_x + 0.5}] $np_y1
+    rect m4 [expr {$np_x - 0.5}] $np_y0 [expr {$tab + 0.24}] $np_y1
+    rect m4 [expr {$tab - 0.24}] [expr {$by - 43.0}] [expr {$tab + 0.24}] $np_y1
+    lassign [head xrc 0 s upper] x0 y0 x1 y1
+    stack 1 4 $x0 $y0 $x1 $y1
+    set pin_at(in_low) [list [expr {($x0 + $x1) / 2.0}] [expr {$y0 - 1.5}] $y1]
+
+    # xrc ring to VSS
+    set xr [res_ring_x xrc e]
+    set yr [expr {[geo xrc y] + [geo xrc l] / 2.0 + 2.0}]
+    stack 1 3 [expr {$xr - 0.16}] [expr {$yr - 0.3}] [expr {$xr + 0.16}] [expr {$yr + 0.3}]
+    rect m3 [expr {$xr - 0.3}] [expr {$yr - 0.3}] [expr {$xr + 0.3}] [lindex $vss_rail 1]
+
     set pin_at(IN) [list m2 [expr {$in_left + 0.4}] [expr {($in0 + $in1) / 2.0}]]
     set pin_at(fb_in) [list $in_left $in0 $in1]
+}
+
+# ---------------------------------------------------------------------------
+# Filter
+# ---------------------------------------------------------------------------
+# Resistor units in series in one row, IN on the right unit next to the
+# inverter and REF on the left unit next to the capacitors. The capacitors
+# sit in two rows on either side of the VDD rail, which ties their bottom
+# plates, and their top plates meet in metal 4 above the upper row.
+
+proc s2d_filter {fx fy cx cy} {
+    global pin_at vdd_rail vss_rail
+
+    res filter $fx $fy
+    set last [expr {[geo filter nf] - 1}]
+    series filter
+
+    # Ring to VSS
+    set xr [res_ring_x filter e]
+    set yr [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
+    stack 1 3 [expr {$xr - 0.16}] [expr {$yr - 0.3}] [expr {$xr + 0.16}] [expr {$yr + 0.3}]
+
+    # Capacitors
+    set pitch_x [expr {[lindex $::size(xc) 0] + 4.0}]
+    set half_y [expr {[lindex $::size(xc) 1] / 2.0 + 0.2}]
+    set rows [list [expr {[lindex $vdd_rail 0] - $half_y}] [expr {[lindex $vdd_rail 1] + $half_y}]]
+    set plates {}
+    foreach column {0 1} {
+        foreach row {0 1} {
+            lappend plates [mim xc [expr {$cx - $pitch_x * $column}] [lindex $rows $row]]
+        }
+    }
+
+    # Top plates: down the columns, then across above the upper row
+    set top [expr {[lindex $plates 1 3] + 1.5}]
+    foreach column {0 1} {
+        lassign [lindex $plates [expr {2 * $column}]] x0 y0 x1 y1
+        set xm [expr {($x0 + $x1) / 2.0}]
+        rect m4 [expr {$xm - 1.0}] $y1 [expr {$xm + 1.0}] [expr {$top + 1.0}]
+    }
+    lassign [lindex $plates 0] - - ra -
+    lassign [lindex $plates 2] rb - - -
+    rect m4 [expr {($rb + [lindex $plates 2 2]) / 2.0 - 1.0}] $top [expr {($ra + [lindex $plates 0 0]) / 2.0 + 1.0}] [expr {$top + 1.0}]
+
+    # REF: left unit down to the lower row's plate in metal 4
+    lassign [head filter 0 s upper] x0 y0 x1 y1
+    stack 1 4 [expr {$x0 + 0.0}] $y0 [expr {$x1 - 0.0}] $y1
+    set ref_y [expr {$y0 - 1.5}]
+    set xm [expr {([lindex $plates 0 0] + [lindex $plates 0 2]) / 2.0}]
+    rect m4 [expr {$x0 - 0.1}] $ref_y [expr {$x1 + 0.1}] $y1
+    rect m4 [expr {$xm - 1.0}] $ref_y [expr {$x1 + 0.1}] [expr {$ref_y + 1.0}]
+    rect m4 [expr {$xm - 1.0}] $ref_y [expr {$xm + 1.0}] [lindex $plates 0 1]
+
+    # IN: right unit
+    lassign [head filter $last s upper] x0 y0 x1 y1
+    stack 1 4 $x0 $y0 $x1 $y1
+
+    set pin_at(REF) [list m4 $xm [expr {$top + 0.5}]]
+    set pin_at(ref_top) [list [expr {$top + 1.0}]]
+    set pin_at(FIN) [list m4 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# ---------------------------------------------------------------------------
+# Core
+# ---------------------------------------------------------------------------
+
+proc core {} {
+    global pin_at vdd_rail vss_rail
+
+    tia_inverter 0 0
+    set inv_out $pin_at(OUT)
+    tia_feedback 35.0 -2.0
+    set fb_out $pin_at(OUT)
+    s2d_filter -20.0 -20.0 -56.5 0
+    rails
+
+    # IN: inverter gate loop to the bank, and its lower corner to xrc
+    rect m1 0.25 -8.45 11.4 -8.15
+    rect via1 10.6 -8.6 11.4 -8.0
+    lassign $pin_at(fb_in) x in0 in1
+    rect m2 10.6 -8.6 11.4 $in1
+    stack 1 4 -4.8 -21.6 -4.2 -21.0
+    lassign $pin_at(in_low) x y0 y1
+    rect m4 -5.0 $y0 -4.0 -21.0
+    rect m4 -5.0 $y0 [expr {$x + 0.5}] [expr {$y0 + 1.0}]
+    rect m4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
+    set pin_at(IN) [list m1 6.0 -8.3]
+
+    # TIA_OUT: trunk from the inverter to the switches and the filter
+    set trunk {-12.85 -11.85}
+    lassign $trunk t0 t1
+    stack 2 4 -0.5 $t0 0.5 $t1
+    stack 2 4 71.5 $t0 72.5 $t1
+    rect m4 -14.5 $t0 72.5 $t1
+    lassign $pin_at(FIN) layer x y
+    rect m4 -14.5 [expr {$y - 0.35}] -13.5 $t1
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.35}] -13.5 [expr {$y + 0.35}]
+    set pin_at(TIA_OUT) [list m4 30.0 -12.35]
+
+    # VSS of the filter ring
+    rect m3 -15.5 [lindex $vss_rail 0] -14.5 [lindex $vss_rail 1]
+    set pin_at(VSS) [list m3 0.0 [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]]
+    set pin_at(VDD) [list m3 0.0 [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -656,6 +803,24 @@ if {$top_cell eq "tia_inverter"} {
         lassign $pin_at($port) layer x y
         pin $port $layer $x $y
     }
+}
+if {$top_cell eq "core_tia"} {
+    core
+    foreach port {IN TIA_OUT REF RANGE VB_TIA VDD VSS} {
+        lassign $pin_at($port) layer x y
+        pin $port $layer $x $y
+    }
+}
+if {$top_cell eq "s2d_filter"} {
+    s2d_filter -20.0 -20.0 -56.5 0
+    rails
+    rect m3 -15.5 -29 -14.5 -27
+    lassign $pin_at(FIN) layer x y
+    pin IN $layer $x $y
+    lassign $pin_at(REF) layer x y
+    pin REF $layer $x $y
+    pin VDD m3 -20 17
+    pin VSS m3 0 -28
 }
 if {$top_cell eq "tia_feedback"} {
     tia_feedback 35.0 -2.0
