@@ -22,12 +22,19 @@ set size(xd1p)    {pfet_01v8       2       0.15   1}
 set size(xd2n)    {nfet_01v8       1       0.15   1}
 set size(xd2p)    {pfet_01v8       2       0.15   1}
 
+# gain1: pair fingers per segment (four segments a device in two rows,
+# ABBA over BAAB, two dummy fingers at each row end) and tail rows
+set size(pair)    {nfet_01v8_lvt   24      0.25   4}
+set size(tail)    {nfet_01v8_lvt   28      4      10}
+set tail_rows     2
+
 # Resistor rows, one generator call each; widths are the kit's own
 #                   kind               w       l      units
 set size(bank)    {res_high_po_5p73   5.73    22.75  7}
 set size(xrs)     {res_high_po_5p73   5.73    0.6    1}
 set size(xrc)     {res_high_po_2p85   2.85    27.25  8}
 set size(filter)  {res_high_po_0p69   0.69    65     8}
+set size(loads)   {res_high_po_2p85   2.85    9.28   8}
 
 # MIM capacitors
 #                   w       l
@@ -98,7 +105,7 @@ proc pin {name layer x y} {
 
 # One kit MOS generator call in its own cell, placed with its centre at x y,
 # with both gate contact rows strapped in metal 1
-proc mos {name x y {sized ""} {ring r}} {
+proc mos {name x y {sized ""} {ring r} {bars 1}} {
     global size dev top_cell
     if {$sized eq ""} {
         set sized $name
@@ -121,9 +128,12 @@ proc mos {name x y {sized ""} {ring r}} {
     set half [expr {ceil($drawn_l * 100.0 - 1e-6) / 200.0}]
     set gate_to_pad [expr {[string match p* $kind] ? 0.32 : 0.275}]
     set dev($name) [dict create x $x y $y w $w l $l nf $nf \
-        pitch [expr {2 * $half + 0.29}] pad $gate_to_pad]
-    gate_bar $name n
-    gate_bar $name s
+        pitch [expr {2 * $half + 0.29}] pad $gate_to_pad \
+        alternate [expr {$nf > 1 && $l < 0.26}]]
+    if {$bars} {
+        gate_bar $name n
+        gate_bar $name s
+    }
 }
 
 proc geo {name key} {
@@ -205,7 +215,12 @@ proc strap {name dy parity {body 0}} {
     set x1 [expr {$body ? [ring_x $name] + 0.16 : [strip $name $nf] + 0.16}]
     rect m2 [expr {[strip $name 0] - 0.19}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}]
     for {set k 0} {$k <= $nf} {incr k} {
-        if {$parity eq "all" || ($parity eq "even") == ($k % 2 == 0)} {
+        if {[string is integer -strict [lindex $parity 0]]} {
+            set hit [expr {[lsearch -exact $parity $k] >= 0}]
+        } else {
+            set hit [expr {$parity eq "all" || ($parity eq "even") == ($k % 2 == 0)}]
+        }
+        if {$hit} {
             set xs [strip $name $k]
             rect via1 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $y1
         }
@@ -734,6 +749,213 @@ proc s2d_filter {fx fy cx cy} {
 }
 
 # ---------------------------------------------------------------------------
+# gain1
+# ---------------------------------------------------------------------------
+# The pair's two rows share one isolated p-well in deep n-well, tied to the
+# tail through the rows' guard rings. A (xm_inp) takes INP and drains to
+# OUTN, B (xm_inn) takes INN and drains to OUTP. Gate lines run above,
+# between and below the rows, A to the left and B to the right. Loads sit
+# above the well, the tail rows to the right.
+
+proc gain1 {gx gy} {
+    global size pin_at vdd_rail vss_rail
+    lassign $size(pair) kind wf l k
+    set row_nf [expr {4 * $k + 4}]
+    set size(pair_row) [list $kind $wf $l $row_nf]
+
+    # Rows
+    set hy [expr {$wf / 2.0 + 0.275 + 0.51}]
+    set rows [list $gy [expr {$gy - 2.0 * $hy - 3.4}]]
+    set order {{A B B A} {B A A B}}
+    foreach r {0 1} {
+        mos pair$r $gx [lindex $rows $r] pair_row r 0
+    }
+    set xl [expr {[ring_xl pair0] - 0.13}]
+    set xr [expr {[ring_x pair0] + 0.13}]
+    set x_a   [expr {$xl - 2.0}]
+    set x_on  [expr {$xl - 3.5}]
+    set x_b   [expr {$xr + 2.0}]
+    set x_op  [expr {$xr + 3.5}]
+    set x_t   [expr {$xr + 5.0}]
+
+    # Gate lines: above row 0, between the rows, below row 1
+    set ya0 [expr {[ring_y pair0 n] + 0.8}]
+    set yb0 [expr {$ya0 + 1.0}]
+    set ya1 [expr {[ring_y pair0 s] - 0.8}]
+    set yb1 [expr {$ya1 - 1.0}]
+    set ya2 [expr {[ring_y pair1 s] - 0.8}]
+    set yb2 [expr {$ya2 - 1.0}]
+    foreach y [list $ya0 $ya1 $ya2] {
+        rect m2 $x_a [expr {$y - 0.25}] [expr {[strip pair0 $row_nf] + 0.5}] [expr {$y + 0.25}]
+    }
+    foreach y [list $yb0 $yb1 $yb2] {
+        rect m2 [expr {[strip pair0 0] - 0.5}] [expr {$y - 0.25}] $x_b [expr {$y + 0.25}]
+    }
+    rect m3 [expr {$x_a - 0.3}] [expr {$ya2 - 0.25}] [expr {$x_a + 0.3}] [expr {$ya0 + 0.25}]
+    rect m3 [expr {$x_b - 0.3}] [expr {$yb2 - 0.25}] [expr {$x_b + 0.3}] [expr {$yb0 + 0.25}]
+    foreach y [list $ya0 $ya1 $ya2] {
+        rect via2 [expr {$x_a - 0.3}] [expr {$y - 0.25}] [expr {$x_a + 0.3}] [expr {$y + 0.25}]
+    }
+    foreach y [list $yb0 $yb1 $yb2] {
+        rect via2 [expr {$x_b - 0.3}] [expr {$y - 0.25}] [expr {$x_b + 0.3}] [expr {$y + 0.25}]
+    }
+
+    foreach r {0 1} {
+        set name pair$r
+        set near [expr {$r == 0 ? [list n $ya0 $yb0 s $ya1 $yb1] : [list n $ya1 $yb1 s $ya2 $yb2]}]
+
+        # Segment gates, each row of contacts with its own bar and stub
+        for {set m 0} {$m < 4} {incr m} {
+            set device [lindex $order $r $m]
+            set first [expr {2 + $m * $k}]
+            set lastf [expr {$first + $k - 1}]
+            foreach {side ya yb} $near {
+                set fingers {}
+                for {set j $first} {$j <= $lastf} {incr j} {
+                    if {![geo $name alternate] || ($j % 2 == 1) == ($side eq "n")} {
+                        lappend fingers $j
+                    }
+                }
+                set yc [bar_y $name $side]
+                set x0 [expr {[gate $name [lindex $fingers 0]] - 0.145}]
+                set x1 [expr {[gate $name [lindex $fingers end]] + 0.145}]
+                rect m1 $x0 [expr {$yc - 0.115}] $x1 [expr {$yc + 0.115}]
+                set xs [expr {($x0 + $x1) / 2.0}]
+                set yl [expr {$device eq "A" ? $ya : $yb}]
+                rect m1 [expr {$xs - 0.15}] [expr {min($yc, $yl)}] [expr {$xs + 0.15}] [expr {max($yc, $yl)}]
+                rect via1 [expr {$xs - 0.16}] [expr {$yl - 0.25}] [expr {$xs + 0.16}] [expr {$yl + 0.25}]
+            }
+        }
+
+        # Dummy gates to their own strips, which are on TAIL
+        foreach pair [list {0 1} [list [expr {$row_nf - 2}] [expr {$row_nf - 1}]]] {
+            foreach side {n s} {
+                set yc [bar_y $name $side]
+                set x0 [expr {[gate $name [lindex $pair 0]] - 0.145}]
+                set x1 [expr {[gate $name [lindex $pair 1]] + 0.145}]
+                rect m1 $x0 [expr {$yc - 0.115}] $x1 [expr {$yc + 0.115}]
+            }
+            set j [lindex $pair 0]
+            set xs [strip $name [expr {$j + 1}]]
+            rect m1 [expr {$xs - 0.115}] [bar_y $name s] [expr {$xs + 0.115}] [bar_y $name n]
+        }
+
+        # Straps: TAIL with the ring, then each drain
+        set tail_strips {}
+        set a_strips {}
+        set b_strips {}
+        for {set s 0} {$s <= $row_nf} {incr s} {
+            set m [expr {($s - 2) / $k}]
+            if {$s % 2 == 0 || $s < 2 || $s > $row_nf - 2} {
+                lappend tail_strips $s
+            } elseif {[lindex $order $r $m] eq "A"} {
+                lappend a_strips $s
+            } else {
+                lappend b_strips $s
+            }
+        }
+        set t_band [strap $name 0 $tail_strips 1]
+        set a_band [strap $name [expr {$wf / 4.0}] $a_strips]
+        set b_band [strap $name [expr {-$wf / 4.0}] $b_strips]
+        lassign $t_band y0 y1
+        rect m2 [ring_x $name] $y0 [expr {$x_t + 0.4}] $y1
+        rect via2 [expr {$x_t - 0.4}] $y0 [expr {$x_t + 0.4}] $y1
+        lassign $a_band y0 y1
+        rect m2 [expr {$x_on - 0.4}] $y0 [strip $name 0] $y1
+        rect via2 [expr {$x_on - 0.4}] $y0 [expr {$x_on + 0.4}] $y1
+        lassign $b_band y0 y1
+        rect m2 [strip $name $row_nf] $y0 [expr {$x_op + 0.4}] $y1
+        rect via2 [expr {$x_op - 0.4}] $y0 [expr {$x_op + 0.4}] $y1
+    }
+
+    # Deep n-well with its n-tap frame on VDD
+    set dx0 [expr {$x_on - 1.5}]
+    set dx1 [expr {$x_t + 1.5}]
+    set dy0 [expr {$yb2 - 1.5}]
+    set dy1 [expr {$yb0 + 1.5}]
+    box values [grid $dx0]um [grid $dy0]um [grid $dx1]um [grid $dy1]um
+    sky130::deep_nwell_draw
+    set yt [expr {$dy0 + 0.03}]
+    rect mcon [expr {$dx0 + 1.0}] [expr {$yt - 0.085}] [expr {$dx1 - 1.0}] [expr {$yt + 0.085}]
+    rect m1 [expr {$dx0 + 0.94}] [expr {$yt - 0.145}] [expr {$dx1 - 0.94}] [expr {$yt + 0.145}]
+
+    # Loads: dummy, P, N, P, N, P, N, dummy
+    set ly [expr {$dy1 + 12.0}]
+    res loads $gx $ly
+    foreach i {0 7} side {w e} {
+        foreach end {n s} {
+            lassign [head loads $i $end lower] x0 y0 x1 y1
+            lassign [head loads $i $end upper] - v0 - v1
+            rect m1 [res_ring_x loads $side] [expr {min($y0, $v0)}] [expr {$side eq "w" ? $x0 : $x1}] [expr {max($y1, $v1)}]
+        }
+    }
+    lassign [head loads 1 n lower] x0 y0
+    lassign [head loads 6 n upper] - - x1 y1
+    rect m1 $x0 $y0 $x1 $y1
+    set lp [expr {[lindex [head loads 1 s upper] 1] - 1.0}]
+    set ln [expr {$lp - 1.0}]
+    rect m2 $x_on [expr {$ln - 0.25}] [expr {[unit loads 6] + 0.5}] [expr {$ln + 0.25}]
+    rect m2 [expr {[unit loads 1] - 0.5}] [expr {$lp - 0.25}] $x_op [expr {$lp + 0.25}]
+    foreach i {1 2 3 4 5 6} {
+        lassign [head loads $i s upper] x0 y0 x1 y1
+        set xs [unit loads $i]
+        set yl [expr {$i % 2 == 1 ? $lp : $ln}]
+        rect m1 [expr {$xs - 0.15}] $yl [expr {$xs + 0.15}] $y1
+        rect via1 [expr {$xs - 0.16}] [expr {$yl - 0.25}] [expr {$xs + 0.16}] [expr {$yl + 0.25}]
+    }
+    rect m3 [expr {$x_on - 0.4}] [expr {$ln - 0.25}] [expr {$x_on + 0.4}] [lindex $rows 0]
+    rect via2 [expr {$x_on - 0.4}] [expr {$ln - 0.25}] [expr {$x_on + 0.4}] [expr {$ln + 0.25}]
+    rect m3 [expr {$x_on - 0.4}] [expr {[lindex $rows 1] + $wf / 4.0 - 0.5}] [expr {$x_on + 0.4}] [lindex $rows 0]
+    rect m3 [expr {$x_op - 0.4}] [expr {[lindex $rows 1] - $wf / 4.0 - 0.5}] [expr {$x_op + 0.4}] [expr {$lp + 0.25}]
+    rect via2 [expr {$x_op - 0.4}] [expr {$lp - 0.25}] [expr {$x_op + 0.4}] [expr {$lp + 0.25}]
+
+    # Load supply and ring
+    set x_vdd [expr {$x_t + 3.5}]
+    lassign [head loads 6 n upper] x0 y0 x1 y1
+    stack 1 4 $x0 $y0 $x1 $y1
+    rect m4 $x0 $y0 [expr {$x_vdd + 0.5}] $y1
+    rect m4 [expr {$x_vdd - 0.5}] [lindex $vdd_rail 0] [expr {$x_vdd + 0.5}] $y1
+    rect via3 [expr {$x_vdd - 0.5}] [lindex $vdd_rail 0] [expr {$x_vdd + 0.5}] [lindex $vdd_rail 1]
+    stack 1 4 [expr {$x_vdd - 0.5}] [expr {$yt - 0.145}] [expr {$x_vdd + 0.5}] [expr {$yt + 0.145}]
+    rect m1 [expr {$dx1 - 1.0}] [expr {$yt - 0.145}] [expr {$x_vdd + 0.5}] [expr {$yt + 0.145}]
+
+    # Tail rows to the right, drains up to TAIL, sources and rings to VSS
+    global tail_rows
+    lassign $size(tail) - wt lt ntf
+    set tx [expr {$x_vdd + 3.0 + ($ntf * ($lt + 0.29) + 1.14) / 2.0 + 0.3}]
+    set thy [expr {$wt / 2.0 + 0.275 + 0.51 + 0.3}]
+    set x_vss [expr {$tx + ($ntf * ($lt + 0.29) + 1.14) / 2.0 + 2.0}]
+    for {set t 0} {$t < $tail_rows} {incr t} {
+        set ty [expr {$gy - $t * (2.0 * $thy + 1.5)}]
+        mos tail$t $tx $ty tail r
+        set d_band [strap tail$t [expr {$wt / 4.0}] odd]
+        set s_band [strap tail$t [expr {-$wt / 4.0}] even 1]
+        lassign $d_band y0 y1
+        rect m2 [expr {$x_t - 0.4}] $y0 [strip tail$t 0] $y1
+        rect via2 [expr {$x_t - 0.4}] $y0 [expr {$x_t + 0.4}] $y1
+        lassign $s_band y0 y1
+        rect m2 [ring_x tail$t] $y0 [expr {$x_vss + 0.5}] $y1
+        stack 2 4 [expr {$x_vss - 0.5}] $y0 [expr {$x_vss + 0.5}] $y1
+        set last_ty $ty
+        set gate_y [bar_y tail$t s]
+        rect m1 [expr {[gate tail$t 0] - 1.0}] [expr {$gate_y - 0.115}] [gate tail$t 0] [expr {$gate_y + 0.115}]
+        lappend gate_ys $gate_y
+    }
+    set gxl [expr {[gate tail0 0] - 1.0}]
+    rect m1 [expr {$gxl - 0.3}] [lindex $gate_ys end] [expr {$gxl + 0.3}] [lindex $gate_ys 0]
+    rect m3 [expr {$x_t - 0.4}] [expr {$last_ty + $wt / 4.0 - 0.5}] [expr {$x_t + 0.4}] \
+        [expr {max([lindex $rows 0], $gy + $wt / 4.0) + 0.5}]
+    rect m4 [expr {$x_vss - 0.5}] [expr {[lindex $vss_rail 0]}] [expr {$x_vss + 0.5}] [expr {$gy - $wt / 4.0 + 0.5}]
+    rect via3 [expr {$x_vss - 0.5}] [lindex $vss_rail 0] [expr {$x_vss + 0.5}] [lindex $vss_rail 1]
+
+    set pin_at(G1P) [list m3 $x_op [expr {[lindex $rows 0]}]]
+    set pin_at(G1N) [list m3 $x_on [expr {[lindex $rows 0] - 2.0}]]
+    set pin_at(VB_GAIN) [list m1 $gxl [lindex $gate_ys 0]]
+    set pin_at(g1_inp) [list $x_a $ya0 $ya2]
+    set pin_at(g1_inn) [list $x_b $yb0 $yb2]
+}
+
+# ---------------------------------------------------------------------------
 # Core
 # ---------------------------------------------------------------------------
 
@@ -800,6 +1022,22 @@ if {$top_cell eq "tia_inverter"} {
     tia_inverter 0 0
     rails
     foreach port {IN OUT VB_TIA VDD VSS} {
+        lassign $pin_at($port) layer x y
+        pin $port $layer $x $y
+    }
+}
+if {$top_cell eq "gain1"} {
+    gain1 30.0 66.0
+    rails
+    set pin_at(VDD) {m3 30 17}
+    set pin_at(VSS) {m3 30 -28}
+    lassign $pin_at(g1_inp) x y0 y1
+    pin INP m3 $x $y0
+    lassign $pin_at(g1_inn) x y0 y1
+    pin INN m3 $x $y0
+    pin OUTP {*}$pin_at(G1P)
+    pin OUTN {*}$pin_at(G1N)
+    foreach port {VB_GAIN VDD VSS} {
         lassign $pin_at($port) layer x y
         pin $port $layer $x $y
     }
