@@ -25,8 +25,8 @@ set size(xd2p)    {pfet_01v8       2       0.15   1}
 # gain1: pair fingers per segment (four segments a device in two rows,
 # ABBA over BAAB, two dummy fingers at each row end) and tail rows
 set size(pair)    {nfet_01v8_lvt   24      0.25   4}
-set size(tail)    {nfet_01v8_lvt   28      4      10}
-set tail_rows     2
+set size(tail)    {nfet_01v8       28      8      10}
+set tail_rows     4
 
 # Resistor rows, one generator call each; widths are the kit's own
 #                   kind               w       l      units
@@ -46,7 +46,7 @@ set size(xc)      {50      50}
 set vdd_rail      {16.0   18.0}
 set vss_rail      {-29.0  -27.0}
 set vdd_span      {-135.0 128.0}
-set vss_span      {-15.5  122.0}
+set vss_span      {-15.5  134.5}
 
 # Straps
 set strap_height  1.0
@@ -410,15 +410,16 @@ proc tia_inverter {x0 y0} {
     # VDD: metal 3 rail above the PMOS, fed from the PMOS and bypass straps
     global vdd_rail
     set rail_y [lindex $vdd_rail 0]
+    # The bypass feed is metal 4 so that the VSS rail can cross it
     set xc [expr {[ring_x xmc0] + 2.0}]
-    rect m3 [expr {$xc - 1.0}] $rail_y [expr {$xc + 1.0}] [lindex $vdd_rail 1]
     rect m3 [expr {$x0 - 1.0}] [lindex $p_vdd 0] [expr {$x0 + 1.0}] $rail_y
     rect via2 [expr {$x0 - 1.0}] [lindex $p_vdd 0] [expr {$x0 + 1.0}] [lindex $p_vdd 1]
-    rect m3 [expr {$xc - 1.0}] [lindex $c_vdd(2) 0] [expr {$xc + 1.0}] $rail_y
+    rect m4 [expr {$xc - 1.0}] [lindex $c_vdd(2) 0] [expr {$xc + 1.0}] [lindex $vdd_rail 1]
+    rect via3 [expr {$xc - 1.0}] $rail_y [expr {$xc + 1.0}] [lindex $vdd_rail 1]
     foreach row {0 1 2} {
         lassign $c_vdd($row) ya yb
         rect m2 [ring_x xmc0] $ya [expr {$xc + 1.0}] $yb
-        rect via2 [expr {$xc - 1.0}] $ya [expr {$xc + 1.0}] $yb
+        stack 2 4 [expr {$xc - 1.0}] $ya [expr {$xc + 1.0}] $yb
     }
     set pin_at(VDD) [list m3 $x0 [expr {$rail_y + 1.0}]]
 
@@ -919,40 +920,45 @@ proc gain1 {gx gy} {
     stack 1 4 [expr {$x_vdd - 0.5}] [expr {$yt - 0.145}] [expr {$x_vdd + 0.5}] [expr {$yt + 0.145}]
     rect m1 [expr {$dx1 - 1.0}] [expr {$yt - 0.145}] [expr {$x_vdd + 0.5}] [expr {$yt + 0.145}]
 
-    # Tail rows to the right, drains up to TAIL, sources and rings to VSS
+    # Tail rows to the right, stacked upwards from the well's bottom, drains
+    # to TAIL, sources and rings to VSS
     global tail_rows
     lassign $size(tail) - wt lt ntf
-    set tx [expr {$x_vdd + 3.0 + ($ntf * ($lt + 0.29) + 1.14) / 2.0 + 0.3}]
+    set half_w [expr {($ntf * ($lt + 0.29) + 1.14) / 2.0 + 0.3}]
+    set tx [expr {$x_vdd + 3.0 + $half_w}]
     set thy [expr {$wt / 2.0 + 0.275 + 0.51 + 0.3}]
-    set x_vss [expr {$tx + ($ntf * ($lt + 0.29) + 1.14) / 2.0 + 2.0}]
+    set x_vss [expr {$tx + $half_w + 1.7}]
+    set tail_ys [list [expr {[lindex $rows 0] + $wf / 4.0}] [expr {[lindex $rows 1] + $wf / 4.0}]]
+    set gate_ys {}
     for {set t 0} {$t < $tail_rows} {incr t} {
-        set ty [expr {$gy - $t * (2.0 * $thy + 1.5)}]
+        set ty [expr {$dy0 + $thy + $t * (2.0 * $thy + 1.5)}]
         mos tail$t $tx $ty tail r
         set d_band [strap tail$t [expr {$wt / 4.0}] odd]
         set s_band [strap tail$t [expr {-$wt / 4.0}] even 1]
         lassign $d_band y0 y1
         rect m2 [expr {$x_t - 0.4}] $y0 [strip tail$t 0] $y1
         rect via2 [expr {$x_t - 0.4}] $y0 [expr {$x_t + 0.4}] $y1
+        lappend tail_ys $y0 $y1
         lassign $s_band y0 y1
         rect m2 [ring_x tail$t] $y0 [expr {$x_vss + 0.5}] $y1
         stack 2 4 [expr {$x_vss - 0.5}] $y0 [expr {$x_vss + 0.5}] $y1
-        set last_ty $ty
+        set top_vss $y1
         set gate_y [bar_y tail$t s]
         rect m1 [expr {[gate tail$t 0] - 1.0}] [expr {$gate_y - 0.115}] [gate tail$t 0] [expr {$gate_y + 0.115}]
         lappend gate_ys $gate_y
     }
     set gxl [expr {[gate tail0 0] - 1.0}]
-    rect m1 [expr {$gxl - 0.3}] [lindex $gate_ys end] [expr {$gxl + 0.3}] [lindex $gate_ys 0]
-    rect m3 [expr {$x_t - 0.4}] [expr {$last_ty + $wt / 4.0 - 0.5}] [expr {$x_t + 0.4}] \
-        [expr {max([lindex $rows 0], $gy + $wt / 4.0) + 0.5}]
-    rect m4 [expr {$x_vss - 0.5}] [expr {[lindex $vss_rail 0]}] [expr {$x_vss + 0.5}] [expr {$gy - $wt / 4.0 + 0.5}]
+    rect m1 [expr {$gxl - 0.3}] [lindex $gate_ys 0] [expr {$gxl + 0.3}] [lindex $gate_ys end]
+    set tail_ys [lsort -real $tail_ys]
+    rect m3 [expr {$x_t - 0.4}] [expr {[lindex $tail_ys 0] - 0.5}] [expr {$x_t + 0.4}] [expr {[lindex $tail_ys end] + 0.5}]
+    rect m4 [expr {$x_vss - 0.5}] [lindex $vss_rail 0] [expr {$x_vss + 0.5}] $top_vss
     rect via3 [expr {$x_vss - 0.5}] [lindex $vss_rail 0] [expr {$x_vss + 0.5}] [lindex $vss_rail 1]
 
     set pin_at(G1P) [list m3 $x_op [expr {[lindex $rows 0]}]]
     set pin_at(G1N) [list m3 $x_on [expr {[lindex $rows 0] - 2.0}]]
     set pin_at(VB_GAIN) [list m1 $gxl [lindex $gate_ys 0]]
     set pin_at(g1_inp) [list $x_a $ya0 $ya2]
-    set pin_at(g1_inn) [list $x_b $yb0 $yb2]
+    set pin_at(g1_inn) [list $x_b $yb0 $yb2 $yb1]
 }
 
 # ---------------------------------------------------------------------------
@@ -992,6 +998,18 @@ proc core {} {
     rect m4 [expr {$x - 0.3}] [expr {$y - 0.35}] -13.5 [expr {$y + 0.35}]
     set pin_at(TIA_OUT) [list m4 30.0 -12.35]
 
+    # gain1 over the VDD rail, INN from the trunk, INP from the capacitors
+    gain1 30.0 66.0
+    lassign $pin_at(g1_inn) x_b - - yb1
+    rect m4 8.0 $t0 9.0 [expr {$yb1 + 0.25}]
+    rect m4 8.0 [expr {$yb1 - 0.25}] [expr {$x_b + 0.3}] [expr {$yb1 + 0.25}]
+    rect via3 [expr {$x_b - 0.3}] [expr {$yb1 - 0.25}] [expr {$x_b + 0.3}] [expr {$yb1 + 0.25}]
+    lassign $pin_at(g1_inp) x_a
+    lassign $pin_at(REF) - xm
+    lassign $pin_at(ref_top) top
+    rect m4 $xm [expr {$top - 1.0}] [expr {$x_a + 0.3}] $top
+    rect via3 [expr {$x_a - 0.3}] [expr {$top - 1.0}] [expr {$x_a + 0.3}] $top
+
     # VSS of the filter ring
     rect m3 -15.5 [lindex $vss_rail 0] -14.5 [lindex $vss_rail 1]
     set pin_at(VSS) [list m3 0.0 [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]]
@@ -1018,6 +1036,13 @@ if {![info exists top_cell]} {
 load $top_cell -silent
 snap internal
 
+if {$top_cell eq "core"} {
+    core
+    foreach port {IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS} {
+        lassign $pin_at($port) layer x y
+        pin $port $layer $x $y
+    }
+}
 if {$top_cell eq "tia_inverter"} {
     tia_inverter 0 0
     rails
