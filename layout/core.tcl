@@ -928,7 +928,7 @@ proc gain1 {gx gy} {
     set tx [expr {$x_vdd + 3.0 + $half_w}]
     set thy [expr {$wt / 2.0 + 0.275 + 0.51 + 0.3}]
     set x_vss [expr {$tx + $half_w + 1.7}]
-    set tail_ys [list [expr {[lindex $rows 0] + $wf / 4.0}] [expr {[lindex $rows 1] + $wf / 4.0}]]
+    set tail_ys $rows
     set gate_ys {}
     for {set t 0} {$t < $tail_rows} {incr t} {
         set ty [expr {$dy0 + $thy + $t * (2.0 * $thy + 1.5)}]
