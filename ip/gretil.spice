@@ -3,10 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include bias.spice
-.include tia_inverter.spice
-.include tia_feedback.spice
-.include s2d_filter.spice
-.include gain1.spice
+.include core.spice
 .include gain2.spice
 .include output_buffer.spice
 
@@ -15,21 +12,16 @@
 * Bias
 xbias   IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS bias
 
-* Transimpedance stage
-xinv    IN TIA_OUT VB_TIA VDD VSS tia_inverter
-xfb     IN TIA_OUT RANGE VDD VSS tia_feedback
-xfilter TIA_OUT REF VSS s2d_filter
+* Drawn core: TIA, feedback bank, filter and gain1
+xcore   IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS core
 
 * Gain and output
-xgain1  REF TIA_OUT G1P G1N VB_GAIN VDD VSS gain1
 xgain2  G1P G1N G2P G2N VB_GAIN VDD VSS gain2
 xbuf    G2P G2N OUTP OUTN VB_BUF VB_P VDD VSS output_buffer
 
-* Estimated wire loads
+* Estimated wire loads of the nets outside the core, whose own wiring is
+* extracted with it
 cw_in      IN      VSS 20f
-cw_in_out  IN      TIA_OUT 3f
-cw_tia_out TIA_OUT VSS 25f
-cw_ref     REF     VSS 10f
 cw_g1p     G1P     VSS 10f
 cw_g1n     G1N     VSS 10f
 cw_g2p     G2P     VSS 10f

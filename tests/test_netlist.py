@@ -16,12 +16,14 @@ PORTS = {
     "bias":          "IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS",
     "tia_inverter":  "IN OUT VB_TIA VDD VSS",
     "tia_feedback":  "IN OUT RANGE VDD VSS",
-    "s2d_filter":    "IN REF VSS",
+    "s2d_filter":    "IN REF VDD VSS",
     "gain1":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
     "gain2":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
     "output_buffer": "INP INN OUTP OUTN VB_BUF VB_P VDD VSS",
 }
+CORE_PORTS = "IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS"
 TOP_PORTS = "IN OUTP OUTN RANGE IBIAS VDD VSS"
+CORE_LEAVES = ["gain1", "s2d_filter", "tia_feedback", "tia_inverter"]
 
 
 def leaf(name):
@@ -47,11 +49,19 @@ def test_leaf_has_devices(name):
     assert any(element.model in netlist.KIT_DEVICES for element in leaf(name).elements)
 
 
+def test_core():
+    core = netlist.read(ROOT / "ip" / "core.spice")["core"]
+    assert " ".join(core.ports) == CORE_PORTS
+    assert sorted(element.model for element in core.elements) == CORE_LEAVES
+    assert netlist.problems(core, set(PORTS)) == []
+
+
 def test_top_level():
     top = netlist.read(ROOT / "ip" / "gretil.spice")["gretil"]
     assert " ".join(top.ports) == TOP_PORTS
     instances = [element for element in top.elements if element.model]
-    assert sorted({element.model for element in instances}) == sorted(PORTS)
+    blocks = sorted(set(PORTS) - set(CORE_LEAVES)) + ["core"]
+    assert sorted({element.model for element in instances}) == sorted(blocks)
     assert all("m" not in element.params for element in instances)
     loads = [element for element in top.elements if not element.model]
     assert loads and all(element.name.lower().startswith("cw_") for element in loads)
