@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: sim check signoff crossings layout layout-png clean
 
 # Main job: the two-pulse recovery run at the typical corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) recovery --corner tt
 
 # Tests of the measurement code and the circuit rules
@@ -37,7 +37,7 @@ layout-png: layout
 
 # Crossings of process, passives, supply and temperature, once outside CI
 CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,ff_hot_lowvdd,ss_cold_highvdd
-crossings:
+crossings: layout
 	signoff sim bench/crossings.toml ac noise step recovery supply_step gain_stages powerup \
 	    --corner $(CROSSINGS) --samples 0
 

@@ -379,11 +379,9 @@ proc tia_inverter {x0 y0} {
     rect m1 $loop_x [expr {$loop_bot - 0.15}] [expr {$xg + 0.145}] [expr {$loop_bot + 0.15}]
     rect m1 [expr {$loop_x - 0.15}] $loop_bot [expr {$loop_x + 0.15}] $loop_top
     rect m1 $loop_x [expr {$loop_top - 0.15}] [expr {$x0 + 0.25}] [expr {$loop_top + 0.15}]
-    set pin_at(IN) [list m1 $x0 $loop_top]
 
     # OUT: NMOS upper strap to PMOS lower strap
     rect m2 [expr {$x0 - 1.0}] [lindex $n_out 0] [expr {$x0 + 1.0}] [lindex $p_out 1]
-    set pin_at(OUT) [list m2 $x0 [expr {$y0 - 8.0}]]
 
     # TAIL: NMOS lower strap to the tail's drain strap, then a spine left of
     # the bypass rows, which takes their gate rows out through the ring
@@ -421,7 +419,6 @@ proc tia_inverter {x0 y0} {
         rect m2 [ring_x xmc0] $ya [expr {$xc + 1.0}] $yb
         stack 2 4 [expr {$xc - 1.0}] $ya [expr {$xc + 1.0}] $yb
     }
-    set pin_at(VDD) [list m3 $x0 [expr {$rail_y + 1.0}]]
 
     # VSS: metal 3 rail below the tail, fed from the tail strap and the NMOS ring
     set rail_v [expr {$y0 - 54.0}]
@@ -435,7 +432,6 @@ proc tia_inverter {x0 y0} {
     rect m2 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 2.0}] [expr {$yr + 0.5}]
     rect via2 [expr {$xr + 1.0}] [expr {$yr - 0.5}] [expr {$xr + 2.0}] [expr {$yr + 0.5}]
     rect m3 [expr {$xr + 1.0}] $rail_v [expr {$xr + 2.0}] [expr {$yr + 0.5}]
-    set pin_at(VSS) [list m3 $x0 [expr {$rail_v - 1.0}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -477,8 +473,7 @@ proc tia_feedback {bx by} {
         rect via1 [expr {$x0 + 0.3}] $y0 [expr {$x1 - 0.3}] $y1
     }
     set in_left [expr {$bx - 24.4}]
-    set in_right [expr {$bx + 26.0}]
-    rect m2 $in_left $in0 $in_right $in1
+    rect m2 $in_left $in0 [expr {$bx + 26.0}] $in1
 
     # NF2 over Rp in metal 3
     lassign [head bank 2 n lower] - n0 - n1
@@ -522,7 +517,6 @@ proc tia_feedback {bx by} {
         rect via2 [expr {$np_x - 0.5}] $y0 [expr {$np_x + 0.5}] $y1
     }
     rect m3 [expr {$np_x - 0.5}] $np_y0 [expr {$np_x + 0.5}] [lindex $p_np2 1]
-    set pin_at(OUT) [list m2 $xa [expr {$by - 5.0}]]
     set out_y [expr {$by - 5.0}]
 
     # Cp under the segment end line, bottom plate on NP2
@@ -685,7 +679,6 @@ proc tia_feedback {bx by} {
     stack 1 3 [expr {$xr - 0.16}] [expr {$yr - 0.3}] [expr {$xr + 0.16}] [expr {$yr + 0.3}]
     rect m3 [expr {$xr - 0.3}] [expr {$yr - 0.3}] [expr {$xr + 0.3}] [lindex $vss_rail 1]
 
-    set pin_at(IN) [list m2 [expr {$in_left + 0.4}] [expr {($in0 + $in1) / 2.0}]]
     set pin_at(fb_in) [list $in_left $in0 $in1]
 }
 
@@ -969,9 +962,7 @@ proc core {} {
     global pin_at vdd_rail vss_rail
 
     tia_inverter 0 0
-    set inv_out $pin_at(OUT)
     tia_feedback 35.0 -2.0
-    set fb_out $pin_at(OUT)
     s2d_filter -20.0 -20.0 -56.5 0
     rails
 
@@ -1030,70 +1021,14 @@ proc rails {} {
 # Build
 # ---------------------------------------------------------------------------
 
-if {![info exists top_cell]} {
-    set top_cell core
-}
+set top_cell core
 load $top_cell -silent
 snap internal
 
-if {$top_cell eq "core"} {
-    core
-    foreach port {IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS} {
-        lassign $pin_at($port) layer x y
-        pin $port $layer $x $y
-    }
-}
-if {$top_cell eq "tia_inverter"} {
-    tia_inverter 0 0
-    rails
-    foreach port {IN OUT VB_TIA VDD VSS} {
-        lassign $pin_at($port) layer x y
-        pin $port $layer $x $y
-    }
-}
-if {$top_cell eq "gain1"} {
-    gain1 30.0 66.0
-    rails
-    set pin_at(VDD) {m3 30 17}
-    set pin_at(VSS) {m3 30 -28}
-    lassign $pin_at(g1_inp) x y0 y1
-    pin INP m3 $x $y0
-    lassign $pin_at(g1_inn) x y0 y1
-    pin INN m3 $x $y0
-    pin OUTP {*}$pin_at(G1P)
-    pin OUTN {*}$pin_at(G1N)
-    foreach port {VB_GAIN VDD VSS} {
-        lassign $pin_at($port) layer x y
-        pin $port $layer $x $y
-    }
-}
-if {$top_cell eq "core_tia"} {
-    core
-    foreach port {IN TIA_OUT REF RANGE VB_TIA VDD VSS} {
-        lassign $pin_at($port) layer x y
-        pin $port $layer $x $y
-    }
-}
-if {$top_cell eq "s2d_filter"} {
-    s2d_filter -20.0 -20.0 -56.5 0
-    rails
-    rect m3 -15.5 -29 -14.5 -27
-    lassign $pin_at(FIN) layer x y
-    pin IN $layer $x $y
-    lassign $pin_at(REF) layer x y
-    pin REF $layer $x $y
-    pin VDD m3 -20 17
-    pin VSS m3 0 -28
-}
-if {$top_cell eq "tia_feedback"} {
-    tia_feedback 35.0 -2.0
-    rails
-    set pin_at(VDD) {m3 60 17}
-    set pin_at(VSS) {m3 60 -28}
-    foreach port {IN OUT RANGE VDD VSS} {
-        lassign $pin_at($port) layer x y
-        pin $port $layer $x $y
-    }
+core
+foreach port {IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS} {
+    lassign $pin_at($port) layer x y
+    pin $port $layer $x $y
 }
 
 select top cell
