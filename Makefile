@@ -5,25 +5,42 @@
 CONFIG  := signoff/gretil.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim check signoff crossings clean
+.PHONY: sim check signoff crossings layout layout-png clean
 
 # Main job: the two-pulse recovery run at the typical corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) recovery --corner tt
 
 # Tests of the measurement code and the circuit rules
 check: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off, every corner
-signoff:
+# Whole sign-off: the core, the chain at the corners, the crossings
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
+
+# Drawn core from the kit's device generators
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/core_layout.log 2>&1 \
+	    || { cat build/core_layout.log; exit 1; }
+	test -s build/gds/core.gds || { cat build/core_layout.log; exit 1; }
+
+# Layout picture for the documents, with KLayout's Python module
+layout-png: layout
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/render.py
 
 # Long transients at the crossings, once outside CI (the short benches run
 # there in CI through signoff/crossings.toml)
 CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,ff_hot_lowvdd,ss_cold_highvdd
-crossings:
+crossings: layout
 	signoff sim bench/crossings.toml noise offset recovery supply_step powerup ambient \
 	    --corner $(CROSSINGS) --samples 0
 
