@@ -5,16 +5,19 @@
 .subckt gain1 INP INN OUTP OUTN VB_GAIN VDD VSS
 
 * Input pair
-* 1.35 uA/um at tt, gm/Id about 19. L = 0.5 holds the offset near 1 mV, and
-* the width sets about 0.3 pF on TIA_OUT. The body is tied to the tail (deep
-* n-well) so that the pair keeps the tail saturated at the ss_cold input level.
-xm_inp   OUTN  INP      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2  as=26.1  pd=164.64 ps=185.22
-xm_inn   OUTP  INN      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2  as=26.1  pd=164.64 ps=185.22
+* About 0.12 uA per square at tt, gm/Id 22.6, near weak inversion so that
+* gm follows the dVGS/R tail current. L = 0.25 because at L = 0.15 the drain
+* conductance (gm/gds 9 at ff_hot, 18 at ss_cold) moves the gain by 0.6 dB
+* over the corners. The body is tied to the tail (deep n-well) so that the
+* tail stays saturated at the ss_cold input level.
+xm_inp   OUTN  INP      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=384  l=0.25 nf=16 ad=55.68  as=62.64  pd=388.64  ps=437.22
+xm_inn   OUTP  INN      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=384  l=0.25 nf=16 ad=55.68  as=62.64  pd=388.64  ps=437.22
 
 * Tail
-* 18.5 VB_GAIN units (440 uA), trimmed for 80.1 dBOhm at tt. L = 4 keeps the
-* mirror ratio over the 0.3 to 0.8 V tail swing between ss_cold and ff_hot.
-xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=740 l=4   nf=74 ad=107.3 as=110.2 pd=761.46 ps=782.04
+* nfet_01v8 at L = 8, whose current moves 1.5 % over the 0.3 to 0.9 V tail
+* swing between ss_cold and ff_hot, against 2.2 % for the low-threshold
+* device at L = 4. The current is set by the VB_GAIN diode's width.
+xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1120  l=8    nf=8  ad=162.4   as=203     pd=1122.32  ps=1402.9
 
 * Loads
 * Three 1.2 kOhm units per side, the unit of the dVGS/R resistor.
