@@ -35,11 +35,11 @@ xc_buf   VB_BUF   VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xm_gsink GEN_P    IBIAS    VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58    as=0.58    pd=4.58     ps=4.58
 xm_pgdio GEN_P    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=56    l=14   nf=2  ad=8.12    as=16.24   pd=56.58    ps=113.16
 xm_pg1   GEN_A    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=224   l=14   nf=8  ad=32.48   as=40.6    pd=226.32   ps=282.9
-xm_pg2   GEN_D    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=10    l=14   nf=1  ad=2.9     as=2.9     pd=20.58    ps=20.58
+xm_pg2   GEN_D    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=13    l=14   nf=1  ad=3.77    as=3.77    pd=26.58    ps=26.58
 
 * Density pair
-xm_g1    GEN_A    GEN_A    VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=400   l=1    nf=8  ad=58      as=72.5    pd=402.32   ps=502.9
-xm_g2    GEN_C    GEN_A    GEN_B    GEN_B    sky130_fd_pr__nfet_01v8_lvt w=1600  l=1    nf=16 ad=232     as=261     pd=1604.64  ps=1805.22
+xm_g1    GEN_A    GEN_A    VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=400   l=2    nf=8  ad=58      as=72.5    pd=402.32   ps=502.9
+xm_g2    GEN_C    GEN_A    GEN_B    GEN_B    sky130_fd_pr__nfet_01v8_lvt w=1600  l=2    nf=16 ad=232     as=261     pd=1604.64  ps=1805.22
 xc_gen   GEN_A    VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * M2 cascode
@@ -68,12 +68,12 @@ xr_g2_9   GEN_S2_8 GEN_S2_9 VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 xr_g2_10  GEN_S2_9 VSS      VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 
 * Feed and compensation
-xm_pfeed GEN_B    GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=48    l=12   nf=2  ad=6.96    as=13.92   pd=48.58    ps=97.16
+xm_pfeed GEN_B    GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=60    l=20   nf=2  ad=8.7     as=17.4    pd=60.58    ps=121.16
 xc_comp  GEN_D    VDD      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * VB_GAIN output
-xm_pout  GAIN_DIO GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=384   l=12   nf=16 ad=55.68   as=62.64   pd=388.64   ps=437.22
-xm_gdio  GAIN_DIO GAIN_DIO VSS      VSS      sky130_fd_pr__nfet_01v8     w=640   l=8    nf=16 ad=92.8    as=104.4   pd=644.64   ps=725.22
+xm_pout  GAIN_DIO GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=240   l=20   nf=8  ad=34.8    as=43.5    pd=242.32   ps=302.9
+xm_gdio  GAIN_DIO GAIN_DIO VSS      VSS      sky130_fd_pr__nfet_01v8     w=288   l=8    nf=8  ad=41.76   as=52.2    pd=290.32   ps=362.9
 xr_gain  GAIN_DIO VB_GAIN  VSS      sky130_fd_pr__res_high_po w=0.35 l=20.5
 xc_gain  VB_GAIN  VSS      sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 

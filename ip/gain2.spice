@@ -7,12 +7,12 @@
 * Input pair
 * 0.7 uA/um at tt, gm/Id about 21.5. L = 0.25 keeps the Cgs load on gain1
 * small, and its gain tracks the dVGS/R bias best over temperature.
-xm_inp   OUTN  INP      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=288  l=0.25 nf=12 ad=41.76  as=48.72  pd=291.48  ps=340.06
-xm_inn   OUTP  INN      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=288  l=0.25 nf=12 ad=41.76  as=48.72  pd=291.48  ps=340.06
+xm_inp   OUTN  INP      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=240   l=0.25 nf=10 ad=34.8    as=41.76   pd=242.9    ps=291.48
+xm_inn   OUTP  INN      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=240   l=0.25 nf=10 ad=34.8    as=41.76   pd=242.9    ps=291.48
 
 * Tail
 * 12 VB_GAIN units (300 uA).
-xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8     w=840   l=8    nf=6  ad=121.8   as=162.4   pd=841.74   ps=1122.32
+xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8     w=888   l=8    nf=8  ad=128.76  as=160.95  pd=890.32   ps=1112.9
 
 * Loads
 * Three 1.2 kOhm units per side, the unit of the dVGS/R resistor.
