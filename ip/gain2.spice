@@ -5,13 +5,14 @@
 .subckt gain2 INP INN OUTP OUTN VB_GAIN VDD VSS
 
 * Input pair
-* 0.7 uA/um at tt, gm/Id about 21.5. L = 0.25 keeps the Cgs load on gain1
-* small, and its gain tracks the dVGS/R bias best over temperature.
+* About 0.16 uA per square at tt, gm/Id 22.4, at the length of gain1's
+* pair. The width is kept at 240 um because its input loads gain1's pole.
 xm_inp   OUTN  INP      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=240   l=0.25 nf=10 ad=34.8    as=41.76   pd=242.9    ps=291.48
 xm_inn   OUTP  INN      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=240   l=0.25 nf=10 ad=34.8    as=41.76   pd=242.9    ps=291.48
 
 * Tail
-* 12 VB_GAIN units (300 uA).
+* As gain1's tail, about 300 uA at tt. The width trims the chain to about
+* 80.05 dBOhm at tt.
 xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8     w=888   l=8    nf=8  ad=128.76  as=160.95  pd=890.32   ps=1112.9
 
 * Loads
