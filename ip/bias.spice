@@ -31,8 +31,8 @@ xc_buf   VB_BUF   VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * dVGS/R generator
 * ---------------------------------------------------------------------------
 
-* M1 (xm_g1) and M2 (xm_g2) take 34 uA and 2.0 uA from the reference, a
-* density ratio of about 69, and M2 is its own error amplifier: its drain
+* M1 (xm_g1) and M2 (xm_g2) take 75 uA and 2.2 uA from the reference, a
+* density ratio of about 68, and M2 is its own error amplifier: its drain
 * (GEN_D) drives xm_pfeed until M2 carries exactly the current of xm_pg2, so
 * the resistor carries dVGS/R, about 26 uA at tt. M2's body is tied to its
 * source (deep n-well), so dVGS is n*UT*ln(N) with the slope factor of the
@@ -40,16 +40,16 @@ xc_buf   VB_BUF   VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * Density feed
 * Own PMOS diode at L = 14 so that xm_pg2, the small device, matches to 0.3 %.
-xm_gsink GEN_P    IBIAS    VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58    as=0.58    pd=4.58     ps=4.58
-xm_pgdio GEN_P    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=56    l=14   nf=2  ad=8.12    as=16.24   pd=56.58    ps=113.16
-xm_pg1   GEN_A    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=224   l=14   nf=8  ad=32.48   as=40.6    pd=226.32   ps=282.9
+xm_gsink GEN_P    IBIAS    VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16    as=2.32    pd=8.58     ps=17.16
+xm_pgdio GEN_P    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=224   l=14   nf=8  ad=32.48   as=40.6    pd=226.32   ps=282.9
+xm_pg1   GEN_A    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=448   l=14   nf=16 ad=64.96   as=73.08   pd=452.64   ps=509.22
 xm_pg2   GEN_D    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=13    l=14   nf=1  ad=3.77    as=3.77    pd=26.58    ps=26.58
 
 * Density pair
-* L = 2 for matching (800 and 3200 um2). M1 sits near 0.17 uA per square, at
+* L = 2 for matching (1600 and 3200 um2). M1 sits near 0.19 uA per square, at
 * the edge of moderate inversion, so that its extra VGS at cold makes up for
 * the pairs' gm/Id loss there.
-xm_g1    GEN_A    GEN_A    VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=400   l=2    nf=8  ad=58      as=72.5    pd=402.32   ps=502.9
+xm_g1    GEN_A    GEN_A    VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=800   l=2    nf=16 ad=116     as=130.5   pd=804.64   ps=905.22
 xm_g2    GEN_C    GEN_A    GEN_B    GEN_B    sky130_fd_pr__nfet_01v8_lvt w=1600  l=2    nf=16 ad=232     as=261     pd=1604.64  ps=1805.22
 * Holds the M2 gate while GEN_B moves under a supply step.
 xc_gen   GEN_A    VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -92,12 +92,12 @@ xc_comp  GEN_D    VDD      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * VB_GAIN output
 * xm_pout alone feeds the diode, four times xm_pfeed (95 uA at tt). M2's own
-* current in the resistor, about 8 %, is left out of the copy on purpose.
+* current in the resistor, about 8.5 %, is left out of the copy on purpose.
 * That share grows with the resistor and falls with temperature, which
 * cancels the pairs' remaining dependence on the resistor corner.
 * The diode is the tails' nfet_01v8 at L = 8, 2300 um2 for matching.
 xm_pout  GAIN_DIO GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=240   l=20   nf=8  ad=34.8    as=43.5    pd=242.32   ps=302.9
-xm_gdio  GAIN_DIO GAIN_DIO VSS      VSS      sky130_fd_pr__nfet_01v8     w=288   l=8    nf=8  ad=41.76   as=52.2    pd=290.32   ps=362.9
+xm_gdio  GAIN_DIO GAIN_DIO VSS      VSS      sky130_fd_pr__nfet_01v8     w=286   l=8    nf=8  ad=41.47   as=51.8375 pd=288.32   ps=360.4
 * 20 kOhm into the tail gates and 10 pF, about 1 us, so that the large
 * return cannot move the line within 20 ns.
 xr_gain  GAIN_DIO VB_GAIN  VSS      sky130_fd_pr__res_high_po w=0.35 l=20.5

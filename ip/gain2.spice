@@ -11,8 +11,8 @@ xm_inp   OUTN  INP      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=240   l=0.25 n
 xm_inn   OUTP  INN      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=240   l=0.25 nf=10 ad=34.8    as=41.76   pd=242.9    ps=291.48
 
 * Tail
-* As gain1's tail, about 300 uA at tt. The width trims the chain to about
-* 80.05 dBOhm at tt.
+* As gain1's tail, about 300 uA at tt. This width and the VB_GAIN diode's
+* trim the chain to 80.1 dBOhm at tt.
 xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8     w=888   l=8    nf=8  ad=128.76  as=160.95  pd=890.32   ps=1112.9
 
 * Loads
