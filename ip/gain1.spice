@@ -14,9 +14,9 @@ xm_inp   OUTN  INP      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=384  l=0.25 nf
 xm_inn   OUTP  INN      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=384  l=0.25 nf=16 ad=55.68  as=62.64  pd=388.64  ps=437.22
 
 * Tail
-* nfet_01v8 at L = 8, whose current moves 1.5 % over the 0.3 to 0.9 V tail
-* swing between ss_cold and ff_hot, against 2.2 % for the low-threshold
-* device at L = 4. The current is set by the VB_GAIN diode's width.
+* nfet_01v8 at L = 8, whose current moves 2.8 % over the 0.3 to 0.9 V swing
+* of the tail node between ss_cold and ff_hot, against 4.4 % for the
+* low-threshold device at L = 4. The VB_GAIN diode's width sets the current.
 xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1120  l=8    nf=8  ad=162.4   as=203     pd=1122.32  ps=1402.9
 
 * Loads
