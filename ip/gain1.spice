@@ -14,11 +14,11 @@ xm_inp   OUTN  INP      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=384  l=0.25 nf
 xm_inn   OUTP  INN      TAIL  TAIL  sky130_fd_pr__nfet_01v8_lvt w=384  l=0.25 nf=16 ad=55.68  as=62.64  pd=388.64  ps=437.22
 
 * Tail
-* nfet_01v8 at L = 8, whose current moves 1.5 % over the 0.3 to 0.9 V tail
-* swing between ss_cold and ff_hot, against 2.2 % for the low-threshold
-* device at L = 4. The current is set by the VB_GAIN diode's width. The
-* fingers are 28 um long, because no n-diffusion may lie 15 um or more from
-* a p-tap (LU.2), and are drawn in four rows of ten.
+* nfet_01v8 at L = 8, whose current moves 2.8 % over the 0.3 to 0.9 V swing
+* of the tail node between ss_cold and ff_hot, against 4.4 % for the
+* low-threshold device at L = 4. The VB_GAIN diode's width sets the current.
+* The fingers are 28 um long, because no n-diffusion may lie 15 um or more
+* from a p-tap (LU.2), and are drawn in four rows of ten.
 xm_tail  TAIL  VB_GAIN  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1120  l=8    nf=40 ad=162.4   as=170.52  pd=1131.6   ps=1188.18
 
 * Loads
