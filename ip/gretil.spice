@@ -18,7 +18,7 @@ xbias   IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS bias
 * Transimpedance stage
 xinv    IN TIA_OUT VB_TIA VDD VSS tia_inverter
 xfb     IN TIA_OUT RANGE VDD VSS tia_feedback
-xfilter TIA_OUT REF VSS s2d_filter
+xfilter TIA_OUT REF VDD VSS s2d_filter
 
 * Gain and output
 xgain1  REF TIA_OUT G1P G1N VB_GAIN VDD VSS gain1

@@ -16,7 +16,7 @@ PORTS = {
     "bias":          "IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS",
     "tia_inverter":  "IN OUT VB_TIA VDD VSS",
     "tia_feedback":  "IN OUT RANGE VDD VSS",
-    "s2d_filter":    "IN REF VSS",
+    "s2d_filter":    "IN REF VDD VSS",
     "gain1":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
     "gain2":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
     "output_buffer": "INP INN OUTP OUTN VB_BUF VB_P VDD VSS",
