@@ -45,8 +45,18 @@ xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6  ad=17.4 a
 * high range (no overshoot at any corner), and a MIM capacitor there only
 * costs bandwidth.
 
-* Cp, about 100 fF, switched with Rp for low-range overshoot near 6 %
-xcp   IN  NP2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Cp, about 160 fF, switched with Rp for low-range overshoot near 7 % at
+* the worst crossing
+xcp   IN  NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+
+* Doublet cancellation, about 25 kOhm and 200 fF in series, switched with Rp.
+* The NMOS joins the loop through the tail bypass from about 20 MHz, which
+* lifts the low-range transimpedance by about 4 % and gives the step a tail
+* of about 5 ns. This branch lowers the feedback impedance by the same 4 %
+* over the same band. It is wide only to keep every unit of the bank at the
+* matched width.
+xrc   IN  NC  VSS sky130_fd_pr__res_high_po w=2.85 l=218
+xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---------------------------------------------------------------------------
 * Switch driver

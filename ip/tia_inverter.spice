@@ -13,22 +13,25 @@
 
 * PMOS sets gm at 10 MHz (13 mS at 2 mA, tt); lvt at minimum length keeps IN
 * high enough for the tail at ss_cold, and more width costs bandwidth
-xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24  ad=87  as=87  pd=313.9 ps=338.9
+xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24 ad=87     as=87     pd=313.9  ps=338.9
 
-* NMOS at minimum length for the lowest gate-source voltage; its gate-drain
-* overlap is the high-range feedback capacitance, so it is kept narrow
-xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.15 nf=12  ad=34.8 as=34.8 pd=127 ps=147
+* NMOS at L = 0.2, because at 0.15 its output conductance halved the loop
+* gain above 100 MHz. Its gate-drain overlap is the high-range feedback
+* capacitance, so it is kept narrow.
+xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.2  nf=12 ad=34.8   as=34.8   pd=127    ps=147
 
 * ---------------------------------------------------------------------------
 * Tail
 * ---------------------------------------------------------------------------
 
-* 80 copies of the VB_TIA unit, 2.0 mA
-xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=400  l=0.5  nf=80  ad=116 as=116 pd=446.4 ps=456.4
+* 2.0 mA from the VB_TIA unit. The 46.5 um fingers carry about 8 % more
+* current than the 5 um unit at the same gate voltage, so the width is
+* 74.4 units.
+xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=372  l=0.5  nf=8  ad=107.88 as=107.88 pd=376.64 ps=469.64
 
 * MOS bypass of about 52 pF to VDD, in inversion at every corner. The NMOS
-* adds its gm to the loop above about 100 MHz, which widens both ranges and
-* damps the low range, while the 10 MHz transimpedance still sees the PMOS.
-xmc   VDD  TAIL   VDD  VDD  sky130_fd_pr__pfet_01v8     w=3000 l=2.5  nf=300 ad=870 as=870 pd=3174 ps=3194
+* adds its gm to the loop above about 100 MHz, which widens both ranges,
+* while the 10 MHz transimpedance still sees the PMOS.
+xmc   VDD  TAIL   VDD  VDD  sky130_fd_pr__pfet_01v8     w=3000 l=2.5  nf=30 ad=870    as=870    pd=3017.4 ps=3217.4
 
 .ends tia_inverter
