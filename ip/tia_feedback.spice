@@ -20,8 +20,9 @@ xrf4  NF3 NF4 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 xrp   IN  NP1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 xdum2 VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 
-* Segment of about 100 Ohm in series with Rp, at the generator's minimum length
-xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+* Segment of about 100 Ohm in series with Rp. Its length centres the range
+* ratio over the corners and crossings.
+xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
 
 * ---------------------------------------------------------------------------
 * Switches
@@ -49,14 +50,14 @@ xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6  ad=17.4 a
 * the worst crossing
 xcp   IN  NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
-* Doublet cancellation, about 25 kOhm and 200 fF in series, switched with Rp.
+* Doublet cancellation, about 18 kOhm and 290 fF in series, switched with Rp.
 * The NMOS joins the loop through the tail bypass from about 20 MHz, which
 * lifts the low-range transimpedance by about 4 % and gives the step a tail
 * of about 5 ns. This branch lowers the feedback impedance by the same 4 %
 * over the same band. It is wide only to keep every unit of the bank at the
 * matched width.
-xrc   IN  NC  VSS sky130_fd_pr__res_high_po w=2.85 l=218
-xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrc   IN  NC  VSS sky130_fd_pr__res_high_po w=2.85 l=160
+xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---------------------------------------------------------------------------
 * Switch driver

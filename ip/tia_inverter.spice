@@ -11,7 +11,7 @@
 * Inverter
 * ---------------------------------------------------------------------------
 
-* PMOS sets gm at 10 MHz (13 mS at 2 mA, tt); lvt at minimum length keeps IN
+* PMOS sets gm at 10 MHz (12.7 mS at tt); lvt at minimum length keeps IN
 * high enough for the tail at ss_cold, and more width costs bandwidth
 xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24 ad=87     as=87     pd=313.9  ps=338.9
 
@@ -24,10 +24,11 @@ xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.2  nf=12 ad=3
 * Tail
 * ---------------------------------------------------------------------------
 
-* 2.0 mA from the VB_TIA unit. The 46.5 um fingers carry about 8 % more
-* current than the 5 um unit at the same gate voltage, so the width is
-* 74.4 units.
-xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=372  l=0.5  nf=8  ad=107.88 as=107.88 pd=376.64 ps=469.64
+* 1.85 mA from the VB_TIA unit, 68 units wide. The 42.5 um fingers carry
+* about 8 % more current than the 5 um unit at the same gate voltage. More
+* current lowers the loop gain and the bandwidth, and costs tail headroom
+* at ss_cold.
+xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=340  l=0.5  nf=8  ad=98.6   as=98.6   pd=344.64 ps=429.64
 
 * MOS bypass of about 52 pF to VDD, in inversion at every corner. The NMOS
 * adds its gm to the loop above about 100 MHz, which widens both ranges,
