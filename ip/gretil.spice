@@ -26,10 +26,10 @@ xgain2  G1P G1N G2P G2N VB_GAIN VDD VSS gain2
 xbuf    G2P G2N OUTP OUTN VB_BUF VB_P VDD VSS output_buffer
 
 * Estimated wire loads
-* cw_in_out adds 22 fF of drain-strap coupling, expected from extraction of
-* the inverter, to the 3 fF of wiring.
+* cw_in_out is the IN to TIA_OUT coupling of the first drawn inverter and
+* bank, drain straps and routing together.
 cw_in      IN      VSS 20f
-cw_in_out  IN      TIA_OUT 25f
+cw_in_out  IN      TIA_OUT 14.1f
 cw_tia_out TIA_OUT VSS 25f
 cw_ref     REF     VSS 10f
 cw_g1p     G1P     VSS 10f

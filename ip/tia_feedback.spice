@@ -28,15 +28,19 @@ xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
 * Switches
 * ---------------------------------------------------------------------------
 
-* Range switch, 30 Ohm at tt and 70 Ohm at ss_cold; the PMOS carries most
-* of the current at the 0.95 to 1.43 V level of the bank
-xswn  NP2 SEL   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=8  ad=23.2 as=23.2 pd=84.64 ps=104.6
-xswp  NP2 SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.9 ps=273.9
+* Range switch. Its source and drain strips couple TIA_OUT to NP2 by about
+* 0.15 fF per um of width, and in the high range NP2 follows IN through Rp,
+* so that coupling adds to the high-range feedback capacitance. The switch
+* is therefore small, and mostly PMOS, because at the 0.8 to 1.45 V level of
+* the bank a balanced gate left the replica's resistance, and with it the
+* high-range gain, moving with DC photocurrent.
+xswn  NP2 SEL   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16  ps=41.16
+xswp  NP2 SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.28 ps=189.28
 
 * Replica switch, always on, a quarter of the range switch, so the range
 * ratio does not depend on the switch resistance
-xrepn NF4 VDD   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16 ps=41.16
-xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6  ad=17.4 as=17.4 pd=63.48 ps=83.48
+xrepn NF4 VDD   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=5   l=0.15 nf=2  ad=1.45 as=1.45 pd=6.16   ps=11.16
+xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 as=11.6 pd=42.32  ps=62.32
 
 * ---------------------------------------------------------------------------
 * Feedback capacitance

@@ -13,26 +13,30 @@
 
 * PMOS sets gm at 10 MHz (12.7 mS at tt); lvt at minimum length keeps IN
 * high enough for the tail at ss_cold, and more width costs bandwidth
-xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24 ad=87     as=87     pd=313.9  ps=338.9
+xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24  ad=87     as=87     pd=313.9  ps=338.9
 
 * NMOS at L = 0.2, because at 0.15 its output conductance halved the loop
 * gain above 100 MHz. Its gate-drain overlap is the high-range feedback
 * capacitance, so it is kept narrow.
-xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.2  nf=12 ad=34.8   as=34.8   pd=127    ps=147
+xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.2  nf=12  ad=34.8   as=34.8   pd=127    ps=147
 
 * ---------------------------------------------------------------------------
 * Tail
 * ---------------------------------------------------------------------------
 
-* 1.85 mA from the VB_TIA unit, 68 units wide. The 42.5 um fingers carry
-* about 8 % more current than the 5 um unit at the same gate voltage. More
+* 1.85 mA from the VB_TIA unit, 68 units wide. The 21.25 um fingers, short
+* enough for the tap spacing, carry about 8 % more current than the 5 um
+* unit at the same gate voltage. More
 * current lowers the loop gain and the bandwidth, and costs tail headroom
 * at ss_cold.
-xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=340  l=0.5  nf=8  ad=98.6   as=98.6   pd=344.64 ps=429.64
+xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=340  l=0.5  nf=16  ad=98.6   as=98.6   pd=349.28 ps=391.78
 
 * MOS bypass of about 52 pF to VDD, in inversion at every corner. The NMOS
-* adds its gm to the loop above about 100 MHz, which widens both ranges,
-* while the 10 MHz transimpedance still sees the PMOS.
-xmc   VDD  TAIL   VDD  VDD  sky130_fd_pr__pfet_01v8     w=3000 l=2.5  nf=30 ad=870    as=870    pd=3017.4 ps=3217.4
+* adds its gm to the loop above about 25 MHz, which widens both ranges,
+* while the 10 MHz transimpedance still sees the PMOS. The step from one
+* loop gain to the other is a pole-zero doublet near 25 MHz, cancelled in
+* the low range by the bank's doublet branch. Fingers of 25 um keep every
+* diffusion within reach of a tap.
+xmc   VDD  TAIL   VDD  VDD  sky130_fd_pr__pfet_01v8     w=3000 l=2.5  nf=120 ad=870    as=870    pd=3069.6 ps=3119.6
 
 .ends tia_inverter
