@@ -43,7 +43,7 @@ istep   QUIET IN pulse(0 {5u+20u*rsel} 300n 0.5n 0.5n 1u 2u)
 
 * Wire estimates and gain1 input
 cw_in     IN      0       20f
-cw_in_out IN      TIA_OUT 25f
+cw_in_out IN      TIA_OUT 14.1f
 cw_out    TIA_OUT 0       25f
 cw_ref    REF     0       10f
 cgain1    TIA_OUT 0       0.3p
