@@ -11,12 +11,13 @@
 .param rsel = 0
 .param acm  = 1
 .param acg  = 0
+.param acv  = 0
 
 * ---------------------------------------------------------------------------
 * Supplies and bias stand-in
 * ---------------------------------------------------------------------------
 
-vdd    VDD   0 {vdd}
+vdd    VDD   0 dc {vdd} ac {acv}
 vquiet QUIET 0 {vdd}
 vbias  VDDB  0 {vdd}
 vrange RANGE 0 dc {vdd*rsel}
@@ -129,12 +130,25 @@ let noise_na = onoise_total / $zt_0 * 1e9
 set noise = $&noise_na
 
 * ---------------------------------------------------------------------------
+* Supply rejection at 1 MHz, high range
+* ---------------------------------------------------------------------------
+
+* Ripple on the stage's own supply only, the photodiode cathode and the
+* bias stand-in stay quiet
+alterparam acm = 0
+alterparam acv = 1
+reset
+ac lin 1 1e6 1e6
+let ripple_uav = mag(v(TIA_OUT) - v(REF)) / $zt_0 * 1e6
+set ripple = $&ripple_uav
+
+* ---------------------------------------------------------------------------
 * Inverter transconductance at 10 MHz
 * ---------------------------------------------------------------------------
 
 * The copy sees the operating point of the bench through ideal followers,
 * so its input alone carries the AC drive here
-alterparam acm = 0
+alterparam acv = 0
 alterparam acg = 1
 reset
 ac lin 1 10e6 10e6
@@ -166,6 +180,7 @@ echo "overshoot_low_pct = $over_1"
 echo "drop_70ua_mv = $drop"
 echo "nmos_vds_min_v = $vdsmin"
 echo "return_error_uv = $return"
+echo "tia_psrr_1mhz_uav = $ripple"
 .endc
 
 .end
