@@ -15,18 +15,18 @@
 * high enough for the tail at ss_cold, and more width costs bandwidth
 xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24  ad=87     as=87     pd=313.9  ps=338.9
 
-* NMOS at L = 0.2, because at 0.15 its output conductance halved the loop
-* gain above 100 MHz. Its gate-drain overlap is the high-range feedback
-* capacitance, so it is kept narrow.
+* NMOS at L = 0.2, because at 0.15 its output conductance cut the loop gain
+* by about 40 % above 25 MHz, where the bypass puts it in the loop. Its
+* gate-drain overlap is the high-range feedback capacitance, so it is kept
+* narrow.
 xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.2  nf=12  ad=34.8   as=34.8   pd=127    ps=147
 
 * ---------------------------------------------------------------------------
 * Tail
 * ---------------------------------------------------------------------------
 
-* 1.85 mA from the VB_TIA unit, 68 units wide. The 21.25 um fingers, short
-* enough for the tap spacing, carry about 8 % more current than the 5 um
-* unit at the same gate voltage. More
+* 68 VB_TIA units wide, 1.79 mA at tt. That is 5 % above the unit ratio,
+* mostly because the 21.25 um fingers are wider than the unit's. More
 * current lowers the loop gain and the bandwidth, and costs tail headroom
 * at ss_cold.
 xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=340  l=0.5  nf=16  ad=98.6   as=98.6   pd=349.28 ps=391.78
