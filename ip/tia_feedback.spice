@@ -46,20 +46,20 @@ xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 a
 * Feedback capacitance
 * ---------------------------------------------------------------------------
 
-* No Cf is placed across Rf. The inverter's NMOS overlap already damps the
-* high range (no overshoot at any corner), and a MIM capacitor there only
-* costs bandwidth.
+* No Cf is placed across Rf. The inverter's NMOS overlap and the wiring
+* already damp the high range (overshoot about 5 % at the worst crossing),
+* and a MIM capacitor there only costs bandwidth.
 
 * Cp, about 160 fF, switched with Rp for low-range overshoot near 7 % at
 * the worst crossing
 xcp   IN  NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * Doublet cancellation, about 18 kOhm and 290 fF in series, switched with Rp.
-* The NMOS joins the loop through the tail bypass from about 20 MHz, which
-* lifts the low-range transimpedance by about 4 % and gives the step a tail
-* of about 5 ns. This branch lowers the feedback impedance by the same 4 %
-* over the same band. It is wide only to keep every unit of the bank at the
-* matched width.
+* The NMOS joins the loop through the tail bypass from about 25 MHz, which
+* lifts the low-range transimpedance by 5 % at tt and 10 % at ff_hot and
+* gives the step a tail of about 6 ns. This branch lowers the feedback
+* impedance by about 5 % over the same band. It is wide only to keep every
+* unit of the bank at the matched width.
 xrc   IN  NC  VSS sky130_fd_pr__res_high_po w=2.85 l=160
 xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
