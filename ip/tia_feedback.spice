@@ -20,44 +20,48 @@ xrf4  NF3 NF4 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 xrp   IN  NP1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 xdum2 VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 
-* Segment of about 100 Ohm in series with Rp. At 0.5 um the kit generator's
-* own body fails Magic's P+ poly.1a, so it is drawn at 0.6 um.
-xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.6
+* Segment of about 100 Ohm in series with Rp. Its length centres the range
+* ratio over the corners and crossings.
+xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
 
 * ---------------------------------------------------------------------------
 * Switches
 * ---------------------------------------------------------------------------
 
-* Range switch, 30 Ohm at tt and 70 Ohm at ss_cold; the PMOS carries most
-* of the current at the 0.95 to 1.43 V level of the bank
-xswn  NP2 SEL   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 nf=8  ad=23.2 as=23.2 pd=84.64 ps=104.6
-xswp  NP2 SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.9 ps=273.9
+* Range switch. Its source and drain strips couple TIA_OUT to NP2 by about
+* 0.15 fF per um of width, and in the high range NP2 follows IN through Rp,
+* so that coupling adds to the high-range feedback capacitance. The switch
+* is therefore small, and mostly PMOS, because at the 0.8 to 1.45 V level of
+* the bank a balanced gate left the replica's resistance, and with it the
+* high-range gain, moving with DC photocurrent.
+xswn  NP2 SEL   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16  ps=41.16
+xswp  NP2 SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.28 ps=189.28
 
 * Replica switch, always on, a quarter of the range switch, so the range
 * ratio does not depend on the switch resistance
-xrepn NF4 VDD   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16 ps=41.16
-xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6  ad=17.4 as=17.4 pd=63.48 ps=83.48
+xrepn NF4 VDD   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=5   l=0.15 nf=2  ad=1.45 as=1.45 pd=6.16   ps=11.16
+xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 as=11.6 pd=42.32  ps=62.32
 
 * ---------------------------------------------------------------------------
 * Feedback capacitance
 * ---------------------------------------------------------------------------
 
-* No Cf is placed across Rf. The inverter's NMOS overlap already damps the
-* high range (no overshoot at any corner), and a MIM capacitor there only
-* costs bandwidth.
+* No Cf is placed across Rf. The inverter's NMOS overlap and the wiring
+* already damp the high range (overshoot about 5 % at the worst crossing),
+* and a MIM capacitor there only costs bandwidth.
 
 * Cp, about 160 fF, switched with Rp for low-range overshoot near 7 % at
 * the worst crossing
 xcp   IN  NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
-* Doublet cancellation, about 25 kOhm and 200 fF in series, switched with Rp.
-* The NMOS joins the loop through the tail bypass from about 20 MHz, which
-* lifts the low-range transimpedance by about 4 % and gives the step a tail
-* of about 5 ns. This branch lowers the feedback impedance by the same 4 %
-* over the same band. It is wide only to keep every unit of the bank at the
-* matched width.
-xrc   IN  NC  VSS sky130_fd_pr__res_high_po w=2.85 l=218
-xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Doublet cancellation, about 18 kOhm and 290 fF in series, switched with Rp.
+* The NMOS joins the loop through the tail bypass from about 25 MHz, which
+* lifts the low-range transimpedance by 5 % at tt and 10 % at ff_hot and
+* gives the step a tail of about 6 ns. This branch lowers the feedback
+* impedance by about 5 % over the same band. It is wide only to keep every
+* unit of the bank at the matched width.
+xrc   IN  NC  VSS sky130_fd_pr__res_high_po w=2.85 l=160
+xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---------------------------------------------------------------------------
 * Switch driver
