@@ -111,7 +111,110 @@ of the named bench at the named corner, on the schematic.
        with a unity-gain frequency of 3.7 to 4.6 MHz at the five process and
        temperature corners (passives typical in that run).
 
-2. Rows at the corners and crossings
+2. Failures of the corner and layout work
+-----------------------------------------
+
+The failures below were met while the corners and crossings were closed and
+the core was drawn. Figures come from ``signoff sim`` runs of the named bench
+(``bench/crossings.toml`` for the crossings), or from ``signoff run
+signoff/core.toml`` for the layout, as noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - gain1
+     - With the pair at L = 0.15 and w = 384 um, gain1 spread from 5.23 dB
+       (ss_cold) to 4.03 dB (ff_hot) in gain_stages. The short device's
+       drain conductance (gm/gds 9 at ff_hot, 18 at ss_cold) moves a gain
+       of 1.6 by about 0.6 dB.
+     - Pair at L = 0.25, w = 384 um (gm/gds 46 to 60), near weak inversion
+       at gm/Id 22.6.
+   * - bias
+     - gain1 fell to 2.18 dB at ss_hot_rclow with the first new generator,
+       because its pfet_01v8 feed needed 1.54 V of source-gate voltage, which
+       put the cascode and M2 in triode at 1.71 V.
+     - Low-threshold feed and copy at L = 20 (GEN_D at 0.63 V at ss_cold).
+   * - gain1, gain2
+     - gain1 was 0.18 dB lower at ss_cold than at ss_cold_highvdd, because
+       the lvt L = 4 tail carried 2.2 % less current at its 0.29 V drain than
+       the diode at 0.59 V.
+     - nfet_01v8 tails and VB_GAIN diode at L = 8 (0.10 dB).
+   * - bias
+     - gain1 was up to 0.29 dB low at the cold corners with the generator's
+       M1 deep in weak inversion, whose dVGS is then proportional to absolute
+       temperature while the pairs' gm/Id falls faster at cold.
+     - M1 at 0.17 uA per square (w = 1600 um, L = 2), and M2's own current
+       left out of the copy into the VB_GAIN diode, which pulls the cold and
+       high-resistor corners down.
+   * - bias
+     - The zt_high mismatch sigma was 0.079 dB at ff_cold with an lvt feed
+       of w = 48, L = 12 and an eight-times copy.
+     - Feed w = 60, L = 20, copy ratio 4, M1 at 1600 um2 and a 40 uA density
+       feed (0.068 dB at ff_cold, 30 samples).
+   * - gain2
+     - gain1's pole fell to 380 MHz and bw_high to 140.1 MHz at
+       ff_hot_rchigh with gain2's pair at w = 288 um.
+     - gain2's pair at w = 192 um (gain1 pole 463 MHz).
+   * - tia_inverter
+     - More tail current lowered bw_high instead of raising it (127.4 MHz at
+       2.0 mA, 121.6 MHz at 3.2 mA, ff_hot_rchigh, 25 fF across the
+       inverter). The high range is a one-pole loop set by Rf and the
+       feedback capacitance over the loop gain, and more current at the same
+       widths raises the output conductance faster than gm.
+     - Loop gain raised instead: the NMOS at L = 0.2 (gds 2.70 to 0.87 mS at
+       ff_hot_rchigh) and the tail lowered to 1.79 mA, which also restores
+       the tail's headroom at ss_cold.
+   * - tia_feedback
+     - The first drawn core gave bw_high 130.3 MHz at ff_hot_rchigh and
+       166.5 MHz at ss_hot. The open range switch's OUT and NP2 strips lie
+       side by side (46.7 fF extracted), and in the high range NP2 hangs on
+       IN through Cp, so that capacitance acts across Rf. The device model
+       carries no drain-source capacitance of an off switch.
+     - Range switch 20 and 160 um (NMOS and PMOS) instead of 80 and 240 um,
+       replica a quarter of it.
+   * - tia_feedback
+     - overshoot_low reached 12.3 % at ss_hot_rclow with the VDD-returned
+       filter and 13.3 % with the L = 0.2 NMOS. The tail bypass adds a
+       pole-zero doublet near 25 MHz, whose slow tail of 4 to 10 % adds to
+       the peak.
+     - A cancelling branch (18.4 kOhm and 288 fF in series) beside Rp and Cp
+       of 162 fF (6.85 % worst at the crossings on the schematic).
+   * - tia_feedback
+     - ambient_ratio fell to 0.911 at ss_cold with a balanced smaller range
+       switch. The replica is in series with Rf, and a balanced transmission
+       gate gets stronger as the bank's level falls under DC photocurrent.
+     - PMOS-heavy switch and replica (0.978 to 1.052 over the corners and
+       crossings).
+   * - layout
+     - Magic's LU.3 failed on the 75 um fingers of the MOS bypass, and LU.2
+       on the 46.5 um TIA tail fingers and the 140 um gain1 tail fingers.
+     - Bypass in three rows of 40 fingers of 25 um, TIA tail in 16 fingers,
+       gain1 tail in four rows of ten 28 um fingers, with the schematics
+       refingered to match.
+   * - layout
+     - The segment at l = 0.5 failed Magic's P+ poly.1a on a 0.01 um sliver of
+       the kit generator's own shape.
+     - Segment at l = 0.7, which also centres the range ratio.
+   * - layout
+     - Nets were open where a via box was under one cut, because Magic writes
+       no via2 cut into a 0.26 um box.
+     - The drawing helper grows every via box to one cut and its metals to
+       the enclosure rules.
+   * - layout
+     - LVS found half the gate fingers of the l = 0.15 switches and the
+       l = 0.25 gain1 pair floating, because below l = 0.26 the generator
+       contacts alternate fingers at alternate ends.
+     - Both gate rows joined round the side of each such device.
+   * - layout
+     - LVS reported gain1's lower pair row reaching TAIL only through the
+       p-well.
+     - The TAIL spine starts at the pair rows' own bands.
+
+3. Rows at the corners and crossings
 ------------------------------------
 
 In the whole run at every corner (``signoff run signoff/gretil.toml``) every
@@ -155,7 +258,7 @@ open items and are mended with the corners.
      - Not analysed yet. The low range's damping rests on Cp, which is low
        at this crossing.
 
-3. Plan targets not reached
+4. Plan targets not reached
 ---------------------------
 
 The targets below come from the plan's budgets. The specification's limits
