@@ -11,12 +11,12 @@
 #                   kind            w       l      nf
 set size(xmp)     {pfet_01v8_lvt   12.5    0.35   24}
 set size(xmn)     {nfet_01v8_lvt   10      0.2    12}
-set size(xmt)     {nfet_01v8_lvt   23.25   0.5    16}
+set size(xmt)     {nfet_01v8_lvt   21.25   0.5    16}
 set size(xmc)     {pfet_01v8       25      2.5    40}
-set size(xswn)    {nfet_01v8_lvt   10      0.15   8}
-set size(xswp)    {pfet_01v8_lvt   10      0.35   24}
-set size(xrepn)   {nfet_01v8_lvt   10      0.15   2}
-set size(xrepp)   {pfet_01v8_lvt   10      0.35   6}
+set size(xswn)    {nfet_01v8_lvt   10      0.15   2}
+set size(xswp)    {pfet_01v8_lvt   10      0.35   16}
+set size(xrepn)   {nfet_01v8_lvt   2.5     0.15   2}
+set size(xrepp)   {pfet_01v8_lvt   10      0.35   4}
 set size(xd1n)    {nfet_01v8       1       0.15   1}
 set size(xd1p)    {pfet_01v8       2       0.15   1}
 set size(xd2n)    {nfet_01v8       1       0.15   1}
@@ -31,15 +31,15 @@ set tail_rows     4
 # Resistor rows, one generator call each; widths are the kit's own
 #                   kind               w       l      units
 set size(bank)    {res_high_po_5p73   5.73    22.75  7}
-set size(xrs)     {res_high_po_5p73   5.73    0.6    1}
-set size(xrc)     {res_high_po_2p85   2.85    27.25  8}
+set size(xrs)     {res_high_po_5p73   5.73    0.7    1}
+set size(xrc)     {res_high_po_2p85   2.85    20     8}
 set size(filter)  {res_high_po_0p69   0.69    65     8}
 set size(loads)   {res_high_po_2p85   2.85    9.28   8}
 
 # MIM capacitors
 #                   w       l
 set size(xcp)     {9       9}
-set size(xcc)     {10      10}
+set size(xcc)     {12      12}
 set size(xc)      {50      50}
 
 # Rails
@@ -506,10 +506,10 @@ proc tia_feedback {bx by} {
     set yn [expr {$by - 14.0}]
     mos xswp $xa $yp xswp t
     mos xswn $xa $yn xswn l
-    set p_np2 [strap xswp 2.5 odd]
-    set p_out [strap xswp -2.5 even]
-    set n_out [strap xswn 2.5 even]
-    set n_np2 [strap xswn -2.5 odd]
+    set p_np2 [strap xswp [expr {[geo xswp w] / 4.0}] odd]
+    set p_out [strap xswp [expr {-[geo xswp w] / 4.0}] even]
+    set n_out [strap xswn [expr {[geo xswn w] / 4.0}] even]
+    set n_np2 [strap xswn [expr {-[geo xswn w] / 4.0}] odd]
     rect m2 [expr {$xa - 1.0}] [lindex $n_out 0] [expr {$xa + 1.0}] [lindex $p_out 1]
     foreach band [list $p_np2 $n_np2] name {xswp xswn} {
         lassign $band y0 y1
@@ -565,7 +565,7 @@ proc tia_feedback {bx by} {
     # SEL_N: xswp gate row to driver 1 and the input of driver 2
     set y [bar_y xswp s]
     set xe [expr {[ring_x xswp] + 0.8}]
-    rect m1 [gate xswp 23] [expr {$y - 0.115}] [expr {$xe + 0.6}] [expr {$y + 0.115}]
+    rect m1 [gate xswp [expr {[geo xswp nf] - 1}]] [expr {$y - 0.115}] [expr {$xe + 0.6}] [expr {$y + 0.115}]
     rect m1 $xe [expr {$y - 0.25}] [expr {$xe + 0.6}] [expr {$y + 0.25}]
     rect via1 $xe [expr {$y - 0.25}] [expr {$xe + 0.6}] [expr {$y + 0.25}]
     rect m2 $xe [expr {$y - 0.25}] [expr {$x1 - 0.09}] [expr {$y + 0.25}]
@@ -596,10 +596,10 @@ proc tia_feedback {bx by} {
     set xb [expr {$xa + 23.0}]
     mos xrepp $xb $yp xrepp t
     mos xrepn $xb $yn xrepn l
-    set p_nf4 [strap xrepp 2.5 odd]
-    set p_out [strap xrepp -2.5 even]
-    set n_out [strap xrepn 2.5 even]
-    set n_nf4 [strap xrepn -2.5 odd]
+    set p_nf4 [strap xrepp [expr {[geo xrepp w] / 4.0}] odd]
+    set p_out [strap xrepp [expr {-[geo xrepp w] / 4.0}] even]
+    set n_out [strap xrepn [expr {[geo xrepn w] / 4.0}] even]
+    set n_nf4 [strap xrepn [expr {-[geo xrepn w] / 4.0}] odd]
     rect m2 [expr {$xb - 1.0}] [lindex $n_out 0] [expr {$xb + 1.0}] [lindex $p_out 1]
     foreach band [list $p_nf4 $n_nf4] name {xrepp xrepn} {
         lassign $band y0 y1
@@ -616,7 +616,7 @@ proc tia_feedback {bx by} {
     # Replica gates: PMOS to VSS, NMOS to VDD
     set y [bar_y xrepp s]
     set xv [expr {[ring_x xrepp] + 1.2}]
-    rect m1 [gate xrepp 5] [expr {$y - 0.115}] [expr {$xv + 0.6}] [expr {$y + 0.115}]
+    rect m1 [gate xrepp [expr {[geo xrepp nf] - 1}]] [expr {$y - 0.115}] [expr {$xv + 0.6}] [expr {$y + 0.115}]
     rect m1 $xv [expr {$y - 0.25}] [expr {$xv + 0.6}] [expr {$y + 0.25}]
     rect via1 $xv [expr {$y - 0.25}] [expr {$xv + 0.6}] [expr {$y + 0.25}]
     rect m2 $xv [lindex $vss_rail 0] [expr {$xv + 0.6}] [expr {$y + 0.25}]
@@ -637,9 +637,11 @@ proc tia_feedback {bx by} {
         stack 1 3 [expr {$x - 1.0}] [expr {$y + 0.0}] [expr {$x + 1.0}] [expr {$y + 0.4}]
         rect m3 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [lindex $vdd_rail 1]
     }
+    # NMOS body taps at the foot of the ring, below the lower strap, which
+    # covers the middle of the narrow replica
     foreach name {xswn xrepn} {
         set x [ring_xl $name]
-        set y [geo $name y]
+        set y [expr {[ring_y $name s] + 0.35}]
         stack 1 3 [expr {$x - 0.16}] [expr {$y - 0.3}] [expr {$x + 0.16}] [expr {$y + 0.3}]
         rect m3 [expr {$x - 0.3}] [lindex $vss_rail 0] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
