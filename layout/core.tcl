@@ -205,12 +205,16 @@ proc gate_via {name side x} {
 
 # Metal 2 strap across the strips at offset dy from the centre, with vias on
 # the strips of one parity (even, odd or all). With body set, the strap runs
-# on to the guard ring's right side and ties it in.
-proc strap {name dy parity {body 0}} {
+# on to the guard ring's right side and ties it in. A height replaces the
+# default strap height.
+proc strap {name dy parity {body 0} {height ""}} {
     global strap_height
+    if {$height eq ""} {
+        set height $strap_height
+    }
     set yc [expr {[geo $name y] + $dy}]
-    set y0 [expr {$yc - $strap_height / 2.0}]
-    set y1 [expr {$yc + $strap_height / 2.0}]
+    set y0 [expr {$yc - $height / 2.0}]
+    set y1 [expr {$yc + $height / 2.0}]
     set nf [geo $name nf]
     set x1 [expr {$body ? [ring_x $name] + 0.16 : [strip $name $nf] + 0.16}]
     rect m2 [expr {[strip $name 0] - 0.19}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}]
@@ -506,11 +510,15 @@ proc tia_feedback {bx by} {
     set yn [expr {$by - 14.0}]
     mos xswp $xa $yp xswp t
     mos xswn $xa $yn xswn l
-    set p_np2 [strap xswp [expr {[geo xswp w] / 4.0}] odd]
-    set p_out [strap xswp [expr {-[geo xswp w] / 4.0}] even]
-    set n_out [strap xswn [expr {[geo xswn w] / 4.0}] even]
-    set n_np2 [strap xswn [expr {-[geo xswn w] / 4.0}] odd]
-    rect m2 [expr {$xa - 1.0}] [lindex $n_out 0] [expr {$xa + 1.0}] [lindex $p_out 1]
+
+    # Straps of 0.4 um, because each crossing of the other net's strips adds
+    # to the TIA_OUT to NP2 capacitance, which acts across Rf in the high
+    # range. OUT is on the NMOS's middle strip, under the OUT link.
+    set p_np2 [strap xswp [expr {[geo xswp w] / 4.0}] odd 0 0.4]
+    set p_out [strap xswp [expr {-[geo xswp w] / 4.0}] even 0 0.4]
+    set n_out [strap xswn [expr {[geo xswn w] / 4.0}] odd 0 0.4]
+    set n_np2 [strap xswn [expr {-[geo xswn w] / 4.0}] even 0 0.4]
+    rect m2 [expr {$xa - 0.3}] [lindex $n_out 0] [expr {$xa + 0.3}] [lindex $p_out 1]
     foreach band [list $p_np2 $n_np2] name {xswp xswn} {
         lassign $band y0 y1
         rect m2 [expr {$np_x - 0.5}] $y0 [strip $name 0] $y1
@@ -609,8 +617,8 @@ proc tia_feedback {bx by} {
     rect m4 [expr {$nf4_x - 0.4}] [lindex $n_nf4 0] [expr {$nf4_x + 0.4}] $n1
 
     # OUT of both switches joined between the rows
-    rect m3 [expr {$xa - 1.0}] [expr {$out_y - 0.5}] [expr {$xb + 1.0}] [expr {$out_y + 0.5}]
-    rect via2 [expr {$xa - 1.0}] [expr {$out_y - 0.5}] [expr {$xa + 1.0}] [expr {$out_y + 0.5}]
+    rect m3 [expr {$xa - 0.3}] [expr {$out_y - 0.5}] [expr {$xb + 1.0}] [expr {$out_y + 0.5}]
+    rect via2 [expr {$xa - 0.3}] [expr {$out_y - 0.5}] [expr {$xa + 0.3}] [expr {$out_y + 0.5}]
     rect via2 [expr {$xb - 1.0}] [expr {$out_y - 0.5}] [expr {$xb + 1.0}] [expr {$out_y + 0.5}]
 
     # Replica gates: PMOS to VSS, NMOS to VDD
@@ -984,8 +992,8 @@ proc core {} {
     set trunk {-12.85 -11.85}
     lassign $trunk t0 t1
     stack 2 4 -0.5 $t0 0.5 $t1
-    stack 2 4 71.5 $t0 72.5 $t1
-    rect m4 -14.5 $t0 72.5 $t1
+    stack 2 4 71.75 $t0 72.25 $t1
+    rect m4 -14.5 $t0 72.3 $t1
     lassign $pin_at(FIN) layer x y
     rect m4 -14.5 [expr {$y - 0.35}] -13.5 $t1
     rect m4 [expr {$x - 0.3}] [expr {$y - 0.35}] -13.5 [expr {$y + 0.35}]
