@@ -124,5 +124,109 @@ It held for the plan and is taken into the layout work.
        filter and the first pair. DRC, LVS and extraction run on it, its
        extracted netlist replaces the four schematics in the chain, and
        estimated wire loads stay only on nets that leave the core.
-     - Not built yet: the drawn core stands in the open items with this
-       rule.
+     - Built: the core cell (``layout/core.tcl``) is signed off by
+       ``signoff/core.toml`` with DRC, LVS and extraction, and every chain
+       bench simulates its extraction.
+
+3. Review of the first cut
+--------------------------
+
+The first cut of the whole chain was read as netlists and waveforms, its
+benches were rerun with extra probes, and the revised plan was read again
+against the specification. The table below holds each finding with the state
+it was left in. Figures name the bench that made them, and the extracted
+figures come from ``signoff run signoff/gretil.toml`` and ``signoff run
+signoff/crossings.toml`` at commit 27cfa29, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix and state
+     - Covered by
+   * - DR10
+     - A 50 mV supply step gave about 8 uA of differential output referred
+       to the input, and supply ripple 192 uA/V, because TIA_OUT follows VDD
+       while REF was held by a capacitor to VSS.
+     - serious
+     - Fixed. The filter capacitor returns to VDD with its top plate on REF
+       (s2d_filter ports IN REF VDD VSS). The supply step's plateau is now
+       +0.4 uA against -7.7 uA, and the supply step bench prints its peak
+       referred to the input (step_peak_in_ua). Supply rejection is 10.7 and
+       49.8 uA/V at worst over the corners.
+     - supply_rejection bench, project rows supply_rejection_1mhz (20 uA/V)
+       and supply_rejection_10mhz (60 uA/V) at every corner and crossing;
+       planted fault filter_cap_to_vss.
+   * - DR11
+     - Overshoot was read from 5 and 25 uA steps, where the weak-inversion
+       pairs compress by about 7 %.
+     - moderate
+     - Fixed. The rows use 1 uA (high range) and 5 uA (low range) steps, and
+       the large steps are printed as overshoot_high_large_pct and
+       overshoot_low_large_pct. The worst is 0.39 % and 6.73 % over the
+       corners, 2.11 % and 7.16 % over the crossings.
+     - overshoot_high and overshoot_low at every corner and crossing.
+   * - DR12
+     - The low range settled with a slow tail of about 2.5 % from a pole-zero
+       doublet of the tail bypass.
+     - moderate
+     - Fixed in the circuit, open for the model. The doublet is kept and
+       cancelled by an 18.4 kOhm and 288 fF branch beside Rp. Fitted from the
+       schematic's AC response, it is cancelled at tt and leaves a pair near
+       19 MHz of +3.8 % at ff_hot and -2.3 % at ss_cold. The model must carry
+       that pair, and stands in the open items.
+     - overshoot_low at every corner and crossing; model_agreement, open.
+   * - DR13
+     - zt_high had a mismatch sigma of 0.31 dB at tt with the corners using
+       3.47 dB of the 4 dB window.
+     - serious
+     - Fixed. The dVGS/R generator and its mirrors were resized and the
+       VB_GAIN diode is fed from one device. The sigma is 0.061 to 0.063 dB
+       over 30 samples on the extracted core (78.45 to 81.63 dBOhm over the
+       three corners). vb_gain_ringing was rerun with the
+       slower loop (84 to 86 degrees of phase margin).
+     - project row zt_high_mismatch, 30 samples at ff_cold, ff_hot and
+       ss_hot, every sample in 78 to 82 dBOhm; vb_gain_ringing.
+   * - DR14
+     - The crossings missed gain1_gain, gain2_gain and zt_high, because the
+       pairs ran in moderate inversion.
+     - serious
+     - Fixed by other means. At L = 0.15 the kit's device has too much drain
+       conductance (gain1 spread 1.2 dB), and an inversion coefficient of
+       0.1 would need about 4600 um per gain1 device. The pairs run at
+       L = 0.25 at about 0.8 of their weak-inversion gm/Id, the generator's
+       devices at L = 2 for matching, and M2's own current is left out of
+       the copy to cancel the rest. gain1 spans 4.24 to 4.45 dB and gain2
+       2.22 to 2.41 dB over the eleven corner sets.
+     - gain1_gain, gain2_gain and zt_high in signoff/crossings.toml.
+   * - DR15
+     - A crossings configuration that included the whole sign-off would have
+       rerun every locked corner and sample.
+     - serious
+     - Fixed. signoff/crossings.toml stands alone with its six corners and
+       the short benches, sharing only the chain's cells and short benches
+       with the main configuration. The long transients run at the crossings
+       by ``make crossings``. .ci/run prints its run time.
+     - the verdicts of both configurations and the CI run time.
+   * - DR16
+     - Extraction adds capacitance across Rf in a high range with no Cf.
+     - serious
+     - Fixed, though not with more inverter current, which lowered the
+       bandwidth. The inverter was drawn and extracted first (12.7 fF from IN
+       to TIA_OUT). The first whole core showed a larger cost, the open range
+       switch's strips (46.7 fF from TIA_OUT to NP2, which acts across Rf
+       through Rp and Cp). The NMOS went to L = 0.2 for loop gain and the
+       range switch was made smaller and mostly PMOS (24.2 fF extracted).
+       bw_high is 206 MHz at worst over the corners and 158.5 MHz at
+       ff_hot_rchigh.
+     - bw_high on the extracted core at every corner and crossing.
+   * - DR17
+     - Nothing guarded the claim that the filter removes DC photocurrent.
+     - moderate
+     - Fixed. The ambient bench runs the recovery pulses with and without
+       30 uA of DC photocurrent. The ratio is 0.993 to 1.042 over the
+       corners.
+     - project row ambient (0.9 to 1.1) at every corner.

@@ -217,95 +217,133 @@ signoff/core.toml`` for the layout, as noted.
 3. Rows at the corners and crossings
 ------------------------------------
 
-In the whole run at every corner (``signoff run signoff/gretil.toml``) every
-row that has a bench is met on the schematic. No row fails at a corner. The
-model row model_agreement has no bench yet and stands in the open items.
+In the whole run at every corner (``signoff run signoff/gretil.toml`` at
+commit 27cfa29, extracted core) every row that has a bench is met. The model
+row model_agreement has no bench yet and stands in the open items.
 
-The first run of ``make crossings`` missed the rows below. They stand in the
-open items and are mended with the corners.
+The first run of ``make crossings``, on the schematic of the first cut,
+missed the rows below. Each is now met on the extracted core in
+``signoff run signoff/crossings.toml`` at commit 27cfa29.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 16 18 18 18 30
 
    * - Row
-     - Figure
+     - First cut
      - Crossing
-     - Cause
+     - Now
+     - Cause and fix
    * - zt_high
      - 77.92 dBOhm
      - ss_cold_rclow
-     - Low resistors lower Rf, and the two gain stages lose 1.0 dB with
-       them (gain_stages).
+     - 78.61 to 81.36 dBOhm over the six
+     - Moderate inversion in the gain stages. Pairs near weak inversion
+       and the generator's uncopied M2 share (section 2).
    * - gain1_gain
      - 3.57 dB, 4.83 dB
      - ss_cold_rclow, ff_hot_rchigh
-     - The dVGS/R tail current follows 1/R, but the pair in moderate
-       inversion gains less than in proportion, so gm·RL keeps part of the
-       resistor corner.
+     - 4.22 to 4.42 dB
+     - As zt_high.
    * - gain2_gain
      - 2.58 dB
      - ff_cold_rchigh
-     - As gain1, in the other direction.
+     - 2.22 to 2.41 dB
+     - As zt_high.
    * - bw_high
      - 146.3 MHz
      - ff_hot_rchigh
-     - Not analysed yet. Rf is high here, and the fast-hot inverter has
-       the lowest gm of the corners (11.3 mS in tia_block at ff_hot).
+     - 158.5 MHz
+     - Loop gain lost to the L = 0.15 NMOS's output conductance, and later
+       the range switch's strip coupling. NMOS at L = 0.2 and a smaller
+       switch (section 2).
    * - overshoot_low
      - 11.4 %
      - ss_hot_rclow
-     - Not analysed yet. The low range's damping rests on Cp, which is low
-       at this crossing.
+     - 7.16 % at worst (ff_hot_lowvdd)
+     - The tail doublet's slow tail added to the peak. Cancelling branch
+       and a larger Cp (section 2).
+
+The long transients were run once at the six crossings by ``make crossings``
+at commit 27cfa29 on the extracted core, outside CI. Every row that they
+print is met there. The worst figures were noise 68.8 nA (ss_hot_rclow),
+recovery ratio 0.960 (ss_hot_rclow), the isolated small return 11.67 mV
+(ff_hot_lowvdd), output common mode 0.988 to 1.110 V, common-mode ringing
+0.002 %, VB_GAIN ringing 0.72 % (ff_hot_rchigh), ambient ratio 1.021 to
+1.058, and a power-up error of 0.0002 % on VB_GAIN and 0.0004 mV on the
+output common mode. The offset bench ran without mismatch there, so it gives
+no sigma.
 
 4. Plan targets not reached
 ---------------------------
 
-The targets below come from the plan's budgets. The specification's limits
-are met, and each target is taken up again with the corners.
+The targets below come from the plan's budgets and its layout rules. The
+specification's limits are met without them, as section 3 shows. Figures
+name the bench that made them at commit 27cfa29, on the schematic unless
+they say extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 22 48
 
    * - Target
      - Reached
      - Reason
    * - TIA bandwidth of 400 MHz, high range
-     - 208 to 320 MHz (tia_block)
+     - 284 to 365 MHz (tia_block)
      - The inverter's open-loop gain is only about 9 because of the PMOS
        output conductance, and the PMOS gate adds 0.54 pF to the input. The
-       chain reaches 204 MHz at ff_hot against the 150 MHz limit.
+       extracted chain reaches 206 MHz at ss_hot and 158.5 MHz at
+       ff_hot_rchigh against the 150 MHz limit.
    * - Inverter gm of 13 mS at every corner
-     - 11.3 mS at ff_hot, 12.3 mS at ss_hot
-     - With a current-source tail the NMOS is degenerated, so at 10 MHz only
-       the PMOS counts. The range ratio still stays within 0.13 dB of its
-       typical value over the corners.
-   * - 100 mV to spare in the TIA stack at ss_cold
-     - 68 mV on the tail
-     - A wider PMOS or NMOS costs bandwidth (NMOS 200 um gives 90 mV and
-       13 % less bandwidth).
+     - 10.9 mS at ff_hot, 12.7 mS at tt (tia_block)
+     - The tail was lowered to 1.79 mA, because more current at the same
+       widths lowers the loop gain. The range ratio stays within 0.12 dB of
+       its typical value over the corners and crossings (extracted).
    * - TIA output level 1.05 V at tt
-     - 1.20 V (0.95 V at ss_cold, 1.43 V at ff_hot)
-     - Set by the PMOS at 2 mA. gain1 takes the higher level.
+     - 1.21 V (0.95 V at ss_cold, 1.45 V at ff_hot)
+     - Set by the PMOS. gain1 takes the higher level.
    * - Cf across Rf
      - not placed
-     - The NMOS gate-drain overlap already damps the high range, and a MIM
-       there only costs bandwidth.
+     - The NMOS gate-drain overlap and the extracted wiring damp the high
+       range (0.39 % overshoot at worst, extracted), and a MIM there only
+       costs bandwidth.
    * - gain1 input of 0.2 pF on TIA_OUT
-     - 0.30 pF
-     - The pair's area holds its offset at 1 mV.
-   * - gain1 within 0.15 dB over the corners
-     - -0.30 to +0.25 dB
-     - The L = 0.5 pair's gm/Id falls more at cold than the generator's
-       dVGS/UT rises. The project row holds it within 0.35 dB.
+     - 0.45 pF (gain_stages)
+     - The pair is 384 um wide to run near weak inversion at L = 0.25.
+   * - Pairs and the generator's pair at an inversion coefficient of 0.1,
+       the generator at the pairs' length
+     - gm/Id at about 0.8 of its weak-inversion value; generator at L = 2
+     - 0.1 would take about 4600 um per gain1 device, and the generator's
+       matching area at L = 0.25 about 4.9 mA. The corner spread of gain1
+       (4.20 to 4.43 dB over eleven corner sets) is met instead.
+   * - gain1 within 0.15 dB of its typical gain over the corners
+     - -0.05 to +0.18 dB (gain_stages)
+     - The project row holds it within 0.35 dB.
    * - Noise share of gain2 and buffer, 10 nA
      - about 27 nA from the buffer alone
      - Follower channel noise and the loop sinks. Three times the follower
-       current would meet it, at a cost in power. The chain is at 48 to
-       69 nA against the 100 nA limit.
+       current would meet it, at a cost in power. The extracted chain is at
+       43 to 68 nA against the 100 nA limit.
    * - VB_P into the output buffer
      - not used there
      - An error amplifier on a PMOS tail has too little headroom at
        ss_cold, so the buffer runs from VB_BUF alone. VB_P feeds the bias
        block's own mirrors.
+   * - Few, long fingers on the MOS bypass and the tails
+     - bypass 120 fingers, TIA tail 16, gain1 tail 40
+     - The kit's latch-up rules keep every diffusion within 15 um of a tap
+       (LU.2, LU.3), so the extracted core holds 334 devices. One extracted
+       recovery run takes about 2 minutes at tt against 20 s on the
+       schematic, and the whole sign-off about 9 minutes on 8 cores.
+   * - One short layout script
+     - about 1,000 lines
+     - Most of it is the hand routing of the switch column and of gain1.
+   * - Filter units interdigitated with the feedback units
+     - filter units in their own row
+     - They are 0.69 um units that nothing matches to.
+   * - The low-range doublet moved away from the loop bandwidth
+     - kept and cancelled
+     - A larger bypass lowers it only in proportion, and a smaller one
+       gives back the bandwidth that the NMOS buys. The cancelling branch
+       leaves a pair near 19 MHz of +3.8 % at ff_hot and -2.3 % at ss_cold.
