@@ -199,7 +199,7 @@ signoff/crossings.toml`` at commit 27cfa29, on the extracted core.
        0.1 would need about 4600 um per gain1 device. The pairs run at
        L = 0.25 at about 0.8 of their weak-inversion gm/Id, the generator's
        devices at L = 2 for matching, and M2's own current is left out of
-       the copy to cancel the rest. gain1 spans 4.24 to 4.45 dB and gain2
+       the copy to cancel the rest. gain1 spans 4.20 to 4.43 dB and gain2
        2.22 to 2.41 dB over the eleven corner sets.
      - gain1_gain, gain2_gain and zt_high in signoff/crossings.toml.
    * - DR15
