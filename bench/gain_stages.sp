@@ -19,10 +19,13 @@ iref      vdd_bias  ibias  dc 50u
 * ---------------------------------------------------------------------------
 * Input common mode
 * ---------------------------------------------------------------------------
-* Stand-in for the TIA output level: 1.05 V at tt, 0.86 V at ss_cold and
-* 1.34 V at ff_hot, with VDD standing for the process and 1.5 mV/K between.
+* Stand-in for the TIA output level of the chain's operating point: 1.23 V
+* at tt, 0.98 V at ss_cold and 1.46 V at ff_hot, with VDD standing for the
+* process and 1.5 mV/K between. ambient = 1 lowers it by 185 mV, which is
+* 30 uA of DC photocurrent through the high-range Rf at ss_cold.
 
-bcm       cm  0  v = 1.05 + 0.0015*(temper - 27) + ({vdd} - 1.8)*(({vdd} < 1.8) ? 0.994 : 2.26)
+.param ambient = 0
+bcm       cm  0  v = 1.229 + 0.0015*(temper - 27) + 1.64*({vdd} - 1.8) - 0.185*ambient
 vref      ref  cm  dc 0 ac 0
 vtia      tia_out  cm  dc 0 ac -1 pwl(0 0 500n 0)
 
@@ -127,6 +130,13 @@ meas tran base_second avg vout from=290n to=299n
 meas tran peak_second max vout from=320n to=330n
 let g_recovery_ratio = (peak_second - base_second)/(peak_first - base_first)
 print g_recovery_ratio
+
+* Gain under 30 uA of DC photocurrent, printed only
+alterparam ambient = 1
+reset
+ac lin 1 10meg 10meg
+let gain1_ambient_db = db(v(g1p) - v(g1n))
+print gain1_ambient_db
 .endc
 
 .end

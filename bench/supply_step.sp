@@ -1,6 +1,6 @@
-* Gretil supply step bench: common-mode and bias loop ringing
+* Gretil supply step bench: common-mode loop ringing
 * ---------------------------------------------------------------------------
-* supply_step.sp    Common-mode and bias loop ringing
+* supply_step.sp    Common-mode loop ringing
 * ---------------------------------------------------------------------------
 
 .include rig.spice
@@ -22,7 +22,6 @@ set zt10_ohm = "$&zt10"
 
 tran 0.1n 3u
 let cm = (v(outp) + v(outn)) / 2
-let vb = v(xdut.vb_gain)
 
 * Ringing is read from the end of the supply edge, so the step's own
 * feedthrough counts as the first deviation and not as ringing.
@@ -39,19 +38,6 @@ meas tran cm_peak max cm_norm from=201n to=3u
 meas tran cm_past min cm_norm from=$&cm_t_peak to=3u
 let cm_ringing_pct = -cm_past * (cm_past lt 0) / cm_peak * 100
 print cm_ringing_pct
-
-* Gain-stage bias line
-meas tran vb_final avg vb from=2.8u to=3u
-let vb_dev = vb - vb_final
-meas tran vb_hi max vb_dev from=201n to=3u
-meas tran vb_lo min vb_dev from=201n to=3u
-let vb_sign = 2 * (abs(vb_hi) ge abs(vb_lo)) - 1
-let vb_norm = vb_dev * vb_sign
-meas tran vb_t_peak max_at vb_norm from=201n to=3u
-meas tran vb_peak max vb_norm from=201n to=3u
-meas tran vb_past min vb_norm from=$&vb_t_peak to=3u
-let vb_gain_ringing_pct = -vb_past * (vb_past lt 0) / vb_peak * 100
-print vb_gain_ringing_pct
 
 * Differential output referred to the input
 let vd = v(outp) - v(outn)

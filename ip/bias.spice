@@ -98,8 +98,8 @@ xc_comp  GEN_D    VDD      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * The diode is the tails' nfet_01v8 at L = 8, 2300 um2 for matching.
 xm_pout  GAIN_DIO GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=240   l=20   nf=8  ad=34.8    as=43.5    pd=242.32   ps=302.9
 xm_gdio  GAIN_DIO GAIN_DIO VSS      VSS      sky130_fd_pr__nfet_01v8     w=286   l=8    nf=8  ad=41.47   as=51.84   pd=288.32   ps=360.4
-* 20 kOhm into the tail gates and 10 pF, about 1 us, so that the large
-* return cannot move the line within 20 ns.
+* 20 kOhm into 10 pF and the tail gates (about 86 pF), about 2 us, so that
+* the large return cannot move the line within 20 ns.
 xr_gain  GAIN_DIO VB_GAIN  VSS      sky130_fd_pr__res_high_po w=0.35 l=20.5
 xc_gain  VB_GAIN  VSS      sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 

@@ -13,11 +13,11 @@
 * 5.73 um width keeps the head mismatch near 0.1 % and lets the segment
 * below cancel the 1/gm term at a drawable length.
 xdum1 VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
-xrf1  IN  NF1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrf1  OUT NF1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 xrf2  NF1 NF2 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 xrf3  NF2 NF3 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 xrf4  NF3 NF4 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
-xrp   IN  NP1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrp   OUT NP1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 xdum2 VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
 
 * Segment of about 100 Ohm in series with Rp. Its length centres the range
@@ -34,13 +34,13 @@ xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
 * is therefore small, and mostly PMOS, because at the 0.8 to 1.45 V level of
 * the bank a balanced gate left the replica's resistance, and with it the
 * high-range gain, moving with DC photocurrent.
-xswn  NP2 SEL   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16  ps=41.16
-xswp  NP2 SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.28 ps=189.28
+xswn  NP2 SEL   IN  VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16  ps=41.16
+xswp  NP2 SEL_N IN  VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.28 ps=189.28
 
 * Replica switch, always on, a quarter of the range switch, so the range
 * ratio does not depend on the switch resistance
-xrepn NF4 VDD   OUT VSS sky130_fd_pr__nfet_01v8_lvt w=5   l=0.15 nf=2  ad=1.45 as=1.45 pd=6.16   ps=11.16
-xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 as=11.6 pd=42.32  ps=62.32
+xrepn NF4 VDD   IN  VSS sky130_fd_pr__nfet_01v8_lvt w=5   l=0.15 nf=2  ad=1.45 as=1.45 pd=6.16   ps=11.16
+xrepp NF4 VSS   IN  VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 as=11.6 pd=42.32  ps=62.32
 
 * ---------------------------------------------------------------------------
 * Feedback capacitance
@@ -52,7 +52,7 @@ xrepp NF4 VSS   OUT VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 a
 
 * Cp, about 160 fF, switched with Rp for low-range overshoot near 7 % at
 * the worst crossing
-xcp   IN  NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcp   OUT NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * Doublet cancellation, about 18 kOhm and 290 fF in series, switched with Rp.
 * The NMOS joins the loop through the tail bypass from about 25 MHz, which
@@ -60,7 +60,7 @@ xcp   IN  NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * gives the step a tail of about 6 ns. This branch lowers the feedback
 * impedance by about 5 % over the same band. It is wide only to keep every
 * unit of the bank at the matched width.
-xrc   IN  NC  VSS sky130_fd_pr__res_high_po w=2.85 l=160
+xrc   OUT NC  VSS sky130_fd_pr__res_high_po w=2.85 l=160
 xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---------------------------------------------------------------------------
