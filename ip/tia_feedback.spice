@@ -28,12 +28,15 @@ xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
 * Switches
 * ---------------------------------------------------------------------------
 
-* Range switch. Its source and drain strips couple TIA_OUT to NP2 by about
-* 0.15 fF per um of width, and in the high range NP2 follows IN through Rp,
-* so that coupling adds to the high-range feedback capacitance. The switch
-* is therefore small, and mostly PMOS, because at the 0.8 to 1.45 V level of
-* the bank a balanced gate left the replica's resistance, and with it the
-* high-range gain, moving with DC photocurrent.
+* Range switch
+* Both gates sit at the IN end of their branches, where the level stays at
+* the inverter's trip point under DC photocurrent. At the TIA_OUT end the
+* replica's resistance followed the level, which falls by the photocurrent
+* times Rf in the high range only, and the range ratio left its window at
+* ss_cold from about 30 uA. The strips couple IN to NP2 by about 0.15 fF per
+* um of width, and NP2 follows TIA_OUT through Rp in the high range, so the
+* switch is kept small. The PMOS carries most of the current at the 0.95 to
+* 1.45 V level of IN.
 xswn  NP2 SEL   IN  VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16  ps=41.16
 xswp  NP2 SEL_N IN  VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.28 ps=189.28
 
@@ -54,13 +57,21 @@ xrepp NF4 VSS   IN  VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 a
 * the worst crossing
 xcp   OUT NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
-* Doublet cancellation, about 18 kOhm and 290 fF in series, switched with Rp.
+* Doublet cancellation, about 19 kOhm in eight units and 290 fF in series,
+* switched with Rp.
 * The NMOS joins the loop through the tail bypass from about 25 MHz, which
 * lifts the low-range transimpedance by 5 % at tt and 10 % at ff_hot and
 * gives the step a tail of about 6 ns. This branch lowers the feedback
 * impedance by about 5 % over the same band. It is wide only to keep every
 * unit of the bank at the matched width.
-xrc   OUT NC  VSS sky130_fd_pr__res_high_po w=2.85 l=160
+xrc1  OUT NC1  VSS sky130_fd_pr__res_high_po w=2.85 l=20
+xrc2  NC1 NC2  VSS sky130_fd_pr__res_high_po w=2.85 l=20
+xrc3  NC2 NC3  VSS sky130_fd_pr__res_high_po w=2.85 l=20
+xrc4  NC3 NC4  VSS sky130_fd_pr__res_high_po w=2.85 l=20
+xrc5  NC4 NC5  VSS sky130_fd_pr__res_high_po w=2.85 l=20
+xrc6  NC5 NC6  VSS sky130_fd_pr__res_high_po w=2.85 l=20
+xrc7  NC6 NC7  VSS sky130_fd_pr__res_high_po w=2.85 l=20
+xrc8  NC7 NC   VSS sky130_fd_pr__res_high_po w=2.85 l=20
 xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---------------------------------------------------------------------------
