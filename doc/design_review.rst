@@ -230,3 +230,95 @@ signoff/crossings.toml`` at commit 27cfa29, on the extracted core.
        30 uA of DC photocurrent. The ratio is 0.993 to 1.042 over the
        corners.
      - project row ambient (0.9 to 1.1) at every corner.
+
+4. Review of the corner and layout work
+---------------------------------------
+
+The changes of the corner and layout work (the resized TIA and feedback
+bank, the doublet branch, the VDD-returned filter, the dVGS/R generator and
+gain stages, and the drawn core) were read again by two readings that had
+no part in them, one for the transimpedance stage and one for the gain
+stages and their bias. Each worked cases by hand from the netlists and the
+kit's model cards and reran benches with extra probes on the extracted core.
+The findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix and state
+     - Covered by
+   * - DR18
+     - The replica switch sat at the TIA_OUT end of Rf, where the level falls
+       by the DC photocurrent times Rf in the high range only. At ss_cold
+       1.71 V its NMOS is off and its resistance went from 447 Ohm dark to
+       668 Ohm at 15 uA and 366 Ohm at 50 uA, so the range ratio read 14.39,
+       13.73 and 12.70 dB at 15, 30 and 50 uA, and 14.57 dB at 20 uA at
+       ss_cold_rclow. The ambient row missed it because the gain curve
+       happens to return to its dark value at 30 uA.
+     - serious
+     - Fixed. The range and replica switches sit at the IN end of their
+       branches, where the level stays at the inverter's trip point. An
+       n-well tie to TIA_OUT was tried on the schematic and dropped, because
+       it put the well junction across Rf (bw_high 136 MHz at ff_hot_rchigh)
+       and left the ratio at 13.46 dB at 50 uA.
+     - ambient_ac bench, project rows zt_high_15ua, zt_high_30ua,
+       range_ratio_15ua and range_ratio_30ua at every corner and crossing;
+       50 uA printed.
+   * - DR19
+     - The vb_gain_ringing row read its final value 2.8 to 3 us after the
+       supply step, while VB_GAIN settles with about 2.3 us and the loop
+       crosses unity near 130 kHz. Its 0.56 % was the decay slope in the
+       window (0.005 % with a 30 us window), and an underdamped loop would
+       first undershoot about 3.8 us after the step, beyond the window.
+     - moderate
+     - Fixed. The row moves to the bias_step bench (bias, gain1 and gain2
+       with a 50 mV supply step), which runs for 45 us and reads the final
+       value over the last 5 us. The readings found the loop overdamped at
+       every corner, with one operating point from six power-up orders.
+     - vb_gain_ringing at every corner.
+   * - DR20
+     - The gain_stages bench held its inputs at 1.05, 0.86 and 1.34 V (tt,
+       ss_cold, ff_hot) while the chain sits at 1.23, 0.98 and 1.46 V, and
+       0.80 V at ss_cold with 30 uA of DC photocurrent, so gain1_gain read
+       0.03 to 0.04 dB off.
+     - minor
+     - Fixed. The stand-in follows the chain's operating point, and the
+       bench prints gain1 at the lowered level (gain1_ambient_db).
+     - gain1_gain and gain2_gain at every corner and crossing.
+   * - DR21
+     - The doublet resistor was one 160 um unit in the schematic and eight
+       20 um units in the layout, 5.5 % more resistance from the extra heads.
+       LVS merged them by length.
+     - minor
+     - Fixed. The schematic carries the eight units.
+     - LVS of the core.
+   * - DR22
+     - The zt_high_mismatch row left ss_cold out with a stated margin of
+       0.69 dB, which is 0.56 dB on the extraction.
+     - minor
+     - Fixed. The row runs at the four extreme corners.
+     - zt_high_mismatch.
+   * - DR23
+     - The comment on the VB_GAIN low-pass gave 10 pF and about 1 us, while
+       the tail gates add about 86 pF (about 2.3 us).
+     - minor
+     - Fixed in the comment. The intent, that the large return cannot move
+       the line within 20 ns, holds.
+     - recovery_high.
+
+The readings also found sound, with figures: the replica's tracking with no
+light (within 2 % at every corner), the inverter's headroom at ss_cold with
+the 70 uA return (0.36 V on the NMOS), the high range's bandwidth under DC
+photocurrent, the doublet branch mistuned by 20 to 25 % (low-range overshoot
+6 % or less), supply rejection near the filter corner (no peak), a 180 mV
+supply step (15 to 19 uA peak, set by the photodiode capacitance), the RANGE
+pin as a static CMOS input, the bank's drawn arrangement, the headroom of
+every generator and gain-stage device at ss_cold (122 mV or more), the
+reference current's effect (0.11 dB for 20 %), the gain stages' recovery
+after the large return, and gain1's common-centroid pair in its own deep
+n-well. gain1's loads are interdigitated but their two sides' centroids lie
+one unit pitch (3.33 um) apart.

@@ -214,6 +214,21 @@ signoff/core.toml`` for the layout, as noted.
        p-well.
      - The TAIL spine starts at the pair rows' own bands.
 
+   * - tia_feedback
+     - The range ratio left its window under DC photocurrent at 1.71 V and
+       cold (13.73 dB at 30 uA at ss_cold, 14.57 dB at 20 uA at
+       ss_cold_rclow, extracted). The replica switch sat at the TIA_OUT end,
+       whose level falls by the photocurrent times Rf in the high range
+       only, and its PMOS alone conducts there.
+     - Both switches at the IN end of their branches (13.91 to 14.28 dB at
+       15 and 30 uA over the eleven corner sets, schematic). An n-well tie to
+       TIA_OUT was tried first and cut bw_high to 136 MHz at ff_hot_rchigh.
+   * - supply_step
+     - The VB_GAIN ringing figure read its final value 3 us after the step,
+       before VB_GAIN had settled (time constant about 2.3 us), so it printed
+       the decay slope and would have missed a loop that rings at 130 kHz.
+     - The row reads the bias_step bench, which runs for 45 us.
+
 3. Rows at the corners and crossings
 ------------------------------------
 
