@@ -443,7 +443,7 @@ proc tia_inverter {x0 y0} {
 # ---------------------------------------------------------------------------
 # Resistor row left to right: dummy, Rf1, Rf2, Rp, Rf3, Rf4, dummy. The
 # segment sits under Rp. Range switch, drivers and replica switch follow in
-# columns to the right, PMOS over NMOS, with OUT between the rows.
+# columns to the right, PMOS over NMOS, with IN between the rows.
 
 proc tia_feedback {bx by} {
     global pin_at vdd_rail vss_rail
@@ -470,14 +470,14 @@ proc tia_feedback {bx by} {
     }
     rect m1 [expr {$bx - 1.0}] [lindex [head xrs 0 n upper] 1] [expr {$bx + 1.0}] [lindex [head bank 3 s upper] 3]
 
-    # IN over Rf1 and Rp
-    lassign [head bank 1 n upper] - in0 - in1
+    # TIA_OUT over Rf1 and Rp
+    lassign [head bank 1 n upper] - out0 - out1
     foreach i {1 3} {
         lassign [head bank $i n upper] x0 y0 x1 y1
         rect via1 [expr {$x0 + 0.3}] $y0 [expr {$x1 - 0.3}] $y1
     }
-    set in_left [expr {$bx - 24.4}]
-    rect m2 $in_left $in0 [expr {$bx + 26.0}] $in1
+    set out_left [expr {$bx - 24.4}]
+    rect m2 $out_left $out0 [expr {$bx + 26.0}] $out1
 
     # NF2 over Rp in metal 3
     lassign [head bank 2 n lower] - n0 - n1
@@ -512,26 +512,27 @@ proc tia_feedback {bx by} {
     mos xswn $xa $yn xswn l
 
     # Straps of 0.4 um, because each crossing of the other net's strips adds
-    # to the TIA_OUT to NP2 capacitance, which acts across Rf in the high
-    # range. OUT is on the NMOS's middle strip, under the OUT link.
+    # to the IN to NP2 capacitance, which acts across Rf in the high range.
+    # IN is on the NMOS's middle strip, under the IN link.
     set p_np2 [strap xswp [expr {[geo xswp w] / 4.0}] odd 0 0.4]
-    set p_out [strap xswp [expr {-[geo xswp w] / 4.0}] even 0 0.4]
-    set n_out [strap xswn [expr {[geo xswn w] / 4.0}] odd 0 0.4]
+    set p_in  [strap xswp [expr {-[geo xswp w] / 4.0}] even 0 0.4]
+    set n_in  [strap xswn [expr {[geo xswn w] / 4.0}] odd 0 0.4]
     set n_np2 [strap xswn [expr {-[geo xswn w] / 4.0}] even 0 0.4]
-    rect m2 [expr {$xa - 0.3}] [lindex $n_out 0] [expr {$xa + 0.3}] [lindex $p_out 1]
+    rect m2 [expr {$xa - 0.3}] [lindex $n_in 0] [expr {$xa + 0.3}] [lindex $p_in 1]
     foreach band [list $p_np2 $n_np2] name {xswp xswn} {
         lassign $band y0 y1
         rect m2 [expr {$np_x - 0.5}] $y0 [strip $name 0] $y1
         rect via2 [expr {$np_x - 0.5}] $y0 [expr {$np_x + 0.5}] $y1
     }
     rect m3 [expr {$np_x - 0.5}] $np_y0 [expr {$np_x + 0.5}] [lindex $p_np2 1]
-    set out_y [expr {$by - 5.0}]
+    set in_y [expr {$by - 5.0}]
 
-    # Cp under the segment end line, bottom plate on NP2
+    # Cp under the segment end line, bottom plate on NP2, top plate up to
+    # the TIA_OUT line
     lassign [mim xcp [expr {$np_x + 1.0}] [expr {$by - 4.0}]] t0 t1 t2 t3
-    set in_x [expr {$np_x - 2.0}]
-    rect m4 [expr {$in_x - 0.4}] [expr {$t3 - 0.3}] [expr {$in_x + 0.4}] $in1
-    stack 2 4 [expr {$in_x - 0.4}] $in0 [expr {$in_x + 0.4}] $in1
+    set out_x [expr {$np_x - 2.0}]
+    rect m4 [expr {$out_x - 0.4}] [expr {$t3 - 0.3}] [expr {$out_x + 0.4}] $out1
+    stack 2 4 [expr {$out_x - 0.4}] $out0 [expr {$out_x + 0.4}] $out1
 
     # Drivers
     set x1 [expr {$xa + 12.0}]
@@ -605,10 +606,10 @@ proc tia_feedback {bx by} {
     mos xrepp $xb $yp xrepp t
     mos xrepn $xb $yn xrepn l
     set p_nf4 [strap xrepp [expr {[geo xrepp w] / 4.0}] odd]
-    set p_out [strap xrepp [expr {-[geo xrepp w] / 4.0}] even]
-    set n_out [strap xrepn [expr {[geo xrepn w] / 4.0}] even]
+    set p_in  [strap xrepp [expr {-[geo xrepp w] / 4.0}] even]
+    set n_in  [strap xrepn [expr {[geo xrepn w] / 4.0}] even]
     set n_nf4 [strap xrepn [expr {-[geo xrepn w] / 4.0}] odd]
-    rect m2 [expr {$xb - 1.0}] [lindex $n_out 0] [expr {$xb + 1.0}] [lindex $p_out 1]
+    rect m2 [expr {$xb - 1.0}] [lindex $n_in 0] [expr {$xb + 1.0}] [lindex $p_in 1]
     foreach band [list $p_nf4 $n_nf4] name {xrepp xrepn} {
         lassign $band y0 y1
         rect m2 [expr {$nf4_x - 0.4}] $y0 [strip $name 0] $y1
@@ -616,10 +617,10 @@ proc tia_feedback {bx by} {
     }
     rect m4 [expr {$nf4_x - 0.4}] [lindex $n_nf4 0] [expr {$nf4_x + 0.4}] $n1
 
-    # OUT of both switches joined between the rows
-    rect m3 [expr {$xa - 0.3}] [expr {$out_y - 0.5}] [expr {$xb + 1.0}] [expr {$out_y + 0.5}]
-    rect via2 [expr {$xa - 0.3}] [expr {$out_y - 0.5}] [expr {$xa + 0.3}] [expr {$out_y + 0.5}]
-    rect via2 [expr {$xb - 1.0}] [expr {$out_y - 0.5}] [expr {$xb + 1.0}] [expr {$out_y + 0.5}]
+    # IN of both switches joined between the rows
+    rect m3 [expr {$xa - 0.3}] [expr {$in_y - 0.5}] [expr {$xb + 1.0}] [expr {$in_y + 0.5}]
+    rect via2 [expr {$xa - 0.3}] [expr {$in_y - 0.5}] [expr {$xa + 0.3}] [expr {$in_y + 0.5}]
+    rect via2 [expr {$xb - 1.0}] [expr {$in_y - 0.5}] [expr {$xb + 1.0}] [expr {$in_y + 0.5}]
 
     # Replica gates: PMOS to VSS, NMOS to VDD
     set y [bar_y xrepp s]
@@ -681,7 +682,7 @@ proc tia_feedback {bx by} {
     rect m4 [expr {$tab - 0.24}] [expr {$by - 43.0}] [expr {$tab + 0.24}] $np_y1
     lassign [head xrc 0 s upper] x0 y0 x1 y1
     stack 1 4 $x0 $y0 $x1 $y1
-    set pin_at(in_low) [list [expr {($x0 + $x1) / 2.0}] [expr {$y0 - 1.5}] $y1]
+    set pin_at(out_low) [list [expr {($x0 + $x1) / 2.0}] [expr {$y0 - 1.5}] $y1]
 
     # xrc ring to VSS
     set xr [res_ring_x xrc e]
@@ -689,7 +690,7 @@ proc tia_feedback {bx by} {
     stack 1 3 [expr {$xr - 0.16}] [expr {$yr - 0.3}] [expr {$xr + 0.16}] [expr {$yr + 0.3}]
     rect m3 [expr {$xr - 0.3}] [expr {$yr - 0.3}] [expr {$xr + 0.3}] [lindex $vss_rail 1]
 
-    set pin_at(fb_in) [list $in_left $in0 $in1]
+    set pin_at(fb_out) [list $out_left $out0 $out1]
 }
 
 # ---------------------------------------------------------------------------
@@ -976,28 +977,31 @@ proc core {} {
     s2d_filter -20.0 -20.0 -56.5 0
     rails
 
-    # IN: inverter gate loop to the bank, and its lower corner to xrc
-    rect m1 0.25 -8.45 11.4 -8.15
-    rect via1 10.6 -8.6 11.4 -8.0
-    lassign $pin_at(fb_in) x in0 in1
-    rect m2 10.6 -8.6 11.4 $in1
-    stack 1 4 -4.8 -21.6 -4.2 -21.0
-    lassign $pin_at(in_low) x y0 y1
-    rect m4 -5.0 $y0 -4.0 -21.0
-    rect m4 -5.0 $y0 [expr {$x + 0.5}] [expr {$y0 + 1.0}]
-    rect m4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
-    set pin_at(IN) [list m1 6.0 -8.3]
-
-    # TIA_OUT: trunk from the inverter to the switches and the filter
+    # IN: inverter gate loop to the switch columns, in metal 4 over the bank
     set trunk {-12.85 -11.85}
     lassign $trunk t0 t1
-    stack 2 4 -0.5 $t0 0.5 $t1
+    rect m1 0.25 -8.45 12.45 -8.15
+    stack 1 4 11.85 -8.6 12.45 -8.0
+    rect m4 11.85 $t0 12.45 -8.0
     stack 2 4 71.75 $t0 72.25 $t1
-    rect m4 -14.5 $t0 72.3 $t1
+    rect m4 11.85 $t0 72.3 $t1
+    set pin_at(IN) [list m1 6.0 -8.3]
+
+    # TIA_OUT: trunk from the inverter to the filter, up to the bank's head
+    # line and down to xrc
+    stack 2 4 -0.5 $t0 0.5 $t1
+    rect m4 -14.5 $t0 11.4 $t1
+    lassign $pin_at(fb_out) x out0 out1
+    rect m2 10.6 $t0 11.4 $out1
+    stack 2 4 10.6 $t0 11.4 $t1
+    lassign $pin_at(out_low) x y0 y1
+    rect m4 -6.0 $y0 -5.0 $t1
+    rect m4 -6.0 $y0 [expr {$x + 0.5}] [expr {$y0 + 1.0}]
+    rect m4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
     lassign $pin_at(FIN) layer x y
     rect m4 -14.5 [expr {$y - 0.35}] -13.5 $t1
     rect m4 [expr {$x - 0.3}] [expr {$y - 0.35}] -13.5 [expr {$y + 0.35}]
-    set pin_at(TIA_OUT) [list m4 30.0 -12.35]
+    set pin_at(TIA_OUT) [list m4 5.0 -12.35]
 
     # gain1 over the VDD rail, INN from the trunk, INP from the capacitors
     gain1 30.0 66.0
