@@ -476,7 +476,7 @@ proc tia_feedback {bx by} {
         lassign [head bank $i n upper] x0 y0 x1 y1
         rect via1 [expr {$x0 + 0.3}] $y0 [expr {$x1 - 0.3}] $y1
     }
-    set out_left [expr {$bx - 24.4}]
+    set out_left [expr {$bx - 27.0}]
     rect m2 $out_left $out0 [expr {$bx + 26.0}] $out1
 
     # NF2 over Rp in metal 3
@@ -987,13 +987,9 @@ proc core {} {
     rect m4 11.85 $t0 72.3 $t1
     set pin_at(IN) [list m1 6.0 -8.3]
 
-    # TIA_OUT: trunk from the inverter to the filter, up to the bank's head
-    # line and down to xrc
+    # TIA_OUT: trunk from the inverter to the filter and down to xrc
     stack 2 4 -0.5 $t0 0.5 $t1
-    rect m4 -14.5 $t0 11.4 $t1
-    lassign $pin_at(fb_out) x out0 out1
-    rect m2 10.6 $t0 11.4 $out1
-    stack 2 4 10.6 $t0 11.4 $t1
+    rect m4 -14.5 $t0 9.0 $t1
     lassign $pin_at(out_low) x y0 y1
     rect m4 -6.0 $y0 -5.0 $t1
     rect m4 -6.0 $y0 [expr {$x + 0.5}] [expr {$y0 + 1.0}]
@@ -1014,6 +1010,11 @@ proc core {} {
     lassign $pin_at(ref_top) top
     rect m4 $xm [expr {$top - 1.0}] [expr {$x_a + 0.3}] $top
     rect via3 [expr {$x_a - 0.3}] [expr {$top - 1.0}] [expr {$x_a + 0.3}] $top
+
+    # Bank head line down the INN riser, which keeps TIA_OUT clear of the IN
+    # wiring at the bank's left end
+    lassign $pin_at(fb_out) - out0 out1
+    stack 2 4 8.1 $out0 8.9 $out1
 
     # VSS of the filter ring
     rect m3 -15.5 [lindex $vss_rail 0] -14.5 [lindex $vss_rail 1]
