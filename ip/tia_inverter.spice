@@ -18,8 +18,9 @@ xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24  ad=
 * NMOS at L = 0.2, because at 0.15 its output conductance cut the loop gain
 * by about 40 % above 25 MHz, where the bypass puts it in the loop. Its
 * gate-drain overlap is the high-range feedback capacitance, so it is kept
-* narrow.
-xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=0.2  nf=12  ad=34.8   as=34.8   pd=127    ps=147
+* narrow: 102 um instead of 120 um buys 3.5 % of bw_high at ff_hot_rchigh
+* for 9 mV of tail headroom at ss_cold.
+xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=102  l=0.2  nf=12  ad=29.58  as=29.58  pd=108.96 ps=125.96
 
 * ---------------------------------------------------------------------------
 * Tail

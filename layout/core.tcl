@@ -10,7 +10,7 @@
 
 #                   kind            w       l      nf
 set size(xmp)     {pfet_01v8_lvt   12.5    0.35   24}
-set size(xmn)     {nfet_01v8_lvt   10      0.2    12}
+set size(xmn)     {nfet_01v8_lvt   8.5     0.2    12}
 set size(xmt)     {nfet_01v8_lvt   21.25   0.5    16}
 set size(xmc)     {pfet_01v8       25      2.5    40}
 set size(xswn)    {nfet_01v8_lvt   10      0.15   2}
