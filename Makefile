@@ -41,7 +41,7 @@ layout-png: layout
 # there in CI through signoff/crossings.toml)
 CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,ff_hot_lowvdd,ss_cold_highvdd
 crossings: layout
-	signoff sim bench/crossings.toml noise offset recovery supply_step powerup ambient \
+	signoff sim bench/crossings.toml noise offset recovery supply_step powerup ambient bias_step \
 	    --corner $(CROSSINGS) --samples 0
 
 $(VENV)/done: requirements.txt

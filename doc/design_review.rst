@@ -136,7 +136,7 @@ benches were rerun with extra probes, and the revised plan was read again
 against the specification. The table below holds each finding with the state
 it was left in. Figures name the bench that made them, and the extracted
 figures come from ``signoff run signoff/gretil.toml`` and ``signoff run
-signoff/crossings.toml`` at commit 27cfa29, on the extracted core.
+signoff/crossings.toml`` at commit f2c138e, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ signoff/crossings.toml`` at commit 27cfa29, on the extracted core.
      - Fixed. The filter capacitor returns to VDD with its top plate on REF
        (s2d_filter ports IN REF VDD VSS). The supply step's plateau is now
        +0.4 uA against -7.7 uA, and the supply step bench prints its peak
-       referred to the input (step_peak_in_ua). Supply rejection is 10.7 and
-       49.8 uA/V at worst over the corners.
+       referred to the input (step_peak_in_ua). Supply rejection is 11.0 and
+       48.4 uA/V at worst over the corners.
      - supply_rejection bench, project rows supply_rejection_1mhz (20 uA/V)
        and supply_rejection_10mhz (60 uA/V) at every corner and crossing;
        planted fault filter_cap_to_vss.
@@ -166,27 +166,29 @@ signoff/crossings.toml`` at commit 27cfa29, on the extracted core.
      - moderate
      - Fixed. The rows use 1 uA (high range) and 5 uA (low range) steps, and
        the large steps are printed as overshoot_high_large_pct and
-       overshoot_low_large_pct. The worst is 0.39 % and 6.73 % over the
-       corners, 2.11 % and 7.16 % over the crossings.
+       overshoot_low_large_pct. The worst is 0.35 % and 2.77 % over the
+       corners, 2.44 % and 3.30 % over the crossings.
      - overshoot_high and overshoot_low at every corner and crossing.
    * - DR12
      - The low range settled with a slow tail of about 2.5 % from a pole-zero
        doublet of the tail bypass.
      - moderate
      - Fixed in the circuit, open for the model. The doublet is kept and
-       cancelled by an 18.4 kOhm and 288 fF branch beside Rp. Fitted from the
-       schematic's AC response, it is cancelled at tt and leaves a pair near
-       19 MHz of +3.8 % at ff_hot and -2.3 % at ss_cold. The model must carry
-       that pair, and stands in the open items.
+       cancelled by a branch of about 19 kOhm and 288 fF beside Rp. Fitted
+       from the schematic's AC response before the switches moved to the IN
+       end (DR18), it was cancelled at tt and left a pair near 19 MHz of
+       +3.8 % at ff_hot and -2.3 % at ss_cold. The extracted low-range
+       overshoot is now 2.77 % at worst over the corners. The model must
+       carry the residue, and stands in the open items.
      - overshoot_low at every corner and crossing; model_agreement, open.
    * - DR13
      - zt_high had a mismatch sigma of 0.31 dB at tt with the corners using
        3.47 dB of the 4 dB window.
      - serious
      - Fixed. The dVGS/R generator and its mirrors were resized and the
-       VB_GAIN diode is fed from one device. The sigma is 0.061 to 0.063 dB
-       over 30 samples on the extracted core (78.45 to 81.63 dBOhm over the
-       three corners). vb_gain_ringing was rerun with the
+       VB_GAIN diode is fed from one device. The sigma over 30 samples on the
+       extracted core is 0.064 to 0.067 dB at ff_cold, ff_hot and ss_hot
+       and 0.091 dB at ss_cold (78.47 to 81.66 dBOhm over the four). vb_gain_ringing was rerun with the
        slower loop (84 to 86 degrees of phase margin).
      - project row zt_high_mismatch, 30 samples at ff_cold, ff_hot and
        ss_hot, every sample in 78 to 82 dBOhm; vb_gain_ringing.
@@ -199,7 +201,7 @@ signoff/crossings.toml`` at commit 27cfa29, on the extracted core.
        0.1 would need about 4600 um per gain1 device. The pairs run at
        L = 0.25 at about 0.8 of their weak-inversion gm/Id, the generator's
        devices at L = 2 for matching, and M2's own current is left out of
-       the copy to cancel the rest. gain1 spans 4.20 to 4.43 dB and gain2
+       the copy to cancel the rest. gain1 spans 4.23 to 4.45 dB and gain2
        2.22 to 2.41 dB over the eleven corner sets.
      - gain1_gain, gain2_gain and zt_high in signoff/crossings.toml.
    * - DR15
@@ -220,14 +222,15 @@ signoff/crossings.toml`` at commit 27cfa29, on the extracted core.
        switch's strips (46.7 fF from TIA_OUT to NP2, which acts across Rf
        through Rp and Cp). The NMOS went to L = 0.2 for loop gain and the
        range switch was made smaller and mostly PMOS (24.2 fF extracted).
-       bw_high is 206 MHz at worst over the corners and 158.5 MHz at
-       ff_hot_rchigh.
+       After the switches moved to the IN end (DR18) the NMOS went to
+       102 um. bw_high is 207 MHz at worst over the corners and 158.3 MHz
+       at ff_hot_rchigh.
      - bw_high on the extracted core at every corner and crossing.
    * - DR17
      - Nothing guarded the claim that the filter removes DC photocurrent.
      - moderate
      - Fixed. The ambient bench runs the recovery pulses with and without
-       30 uA of DC photocurrent. The ratio is 0.993 to 1.042 over the
+       30 uA of DC photocurrent. The ratio is 1.001 to 1.037 over the
        corners.
      - project row ambient (0.9 to 1.1) at every corner.
 

@@ -220,8 +220,8 @@ signoff/core.toml`` for the layout, as noted.
        ss_cold_rclow, extracted). The replica switch sat at the TIA_OUT end,
        whose level falls by the photocurrent times Rf in the high range
        only, and its PMOS alone conducts there.
-     - Both switches at the IN end of their branches (13.91 to 14.28 dB at
-       15 and 30 uA over the eleven corner sets, schematic). An n-well tie to
+     - Both switches at the IN end of their branches (13.92 to 14.28 dB at
+       15 and 30 uA over the eleven corner sets, extracted). An n-well tie to
        TIA_OUT was tried first and cut bw_high to 136 MHz at ff_hot_rchigh.
    * - supply_step
      - The VB_GAIN ringing figure read its final value 3 us after the step,
@@ -233,12 +233,12 @@ signoff/core.toml`` for the layout, as noted.
 ------------------------------------
 
 In the whole run at every corner (``signoff run signoff/gretil.toml`` at
-commit 27cfa29, extracted core) every row that has a bench is met. The model
+commit f2c138e, extracted core) every row that has a bench is met. The model
 row model_agreement has no bench yet and stands in the open items.
 
 The first run of ``make crossings``, on the schematic of the first cut,
 missed the rows below. Each is now met on the extracted core in
-``signoff run signoff/crossings.toml`` at commit 27cfa29.
+``signoff run signoff/crossings.toml`` at commit f2c138e.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +258,7 @@ missed the rows below. Each is now met on the extracted core in
    * - gain1_gain
      - 3.57 dB, 4.83 dB
      - ss_cold_rclow, ff_hot_rchigh
-     - 4.22 to 4.42 dB
+     - 4.25 to 4.44 dB
      - As zt_high.
    * - gain2_gain
      - 2.58 dB
@@ -268,33 +268,34 @@ missed the rows below. Each is now met on the extracted core in
    * - bw_high
      - 146.3 MHz
      - ff_hot_rchigh
-     - 158.5 MHz
+     - 158.3 MHz
      - Loop gain lost to the L = 0.15 NMOS's output conductance, and later
-       the range switch's strip coupling. NMOS at L = 0.2 and a smaller
-       switch (section 2).
+       the range switch's strip coupling. NMOS at L = 0.2 and 102 um, and a
+       smaller switch (section 2).
    * - overshoot_low
      - 11.4 %
      - ss_hot_rclow
-     - 7.16 % at worst (ff_hot_lowvdd)
+     - 3.30 % at worst (ss_hot_rclow)
      - The tail doublet's slow tail added to the peak. Cancelling branch
        and a larger Cp (section 2).
 
 The long transients were run once at the six crossings by ``make crossings``
-at commit 27cfa29 on the extracted core, outside CI. Every row that they
-print is met there. The worst figures were noise 68.8 nA (ss_hot_rclow),
-recovery ratio 0.960 (ss_hot_rclow), the isolated small return 11.67 mV
-(ff_hot_lowvdd), output common mode 0.988 to 1.110 V, common-mode ringing
-0.002 %, VB_GAIN ringing 0.72 % (ff_hot_rchigh), ambient ratio 1.021 to
-1.058, and a power-up error of 0.0002 % on VB_GAIN and 0.0004 mV on the
-output common mode. The offset bench ran without mismatch there, so it gives
-no sigma.
+at commit f2c138e on the extracted core, outside CI, and the bias_step bench
+with them. Every row that they print is met there. The worst figures were
+noise 68.9 nA (ss_hot_rclow), recovery ratio 0.961 (ss_hot_rclow), the
+isolated small return 11.67 mV (ff_hot_lowvdd), output common mode 0.988 to
+1.110 V, common-mode ringing 0.002 %, VB_GAIN ringing 0.04 %
+(ff_hot_lowvdd), ambient ratio 1.003 to 1.054, and a power-up error of
+0.0002 % on VB_GAIN and 0.0004 mV on the output common mode. The supply
+step's peak, referred to the input, was 10.6 to 16.7 uA. The offset bench
+ran without mismatch there, so it gives no sigma.
 
 4. Plan targets not reached
 ---------------------------
 
 The targets below come from the plan's budgets and its layout rules. The
 specification's limits are met without them, as section 3 shows. Figures
-name the bench that made them at commit 27cfa29, on the schematic unless
+name the bench that made them at commit f2c138e, on the schematic unless
 they say extracted.
 
 .. list-table::
@@ -305,10 +306,10 @@ they say extracted.
      - Reached
      - Reason
    * - TIA bandwidth of 400 MHz, high range
-     - 284 to 365 MHz (tia_block)
+     - 276 to 353 MHz (tia_block)
      - The inverter's open-loop gain is only about 9 because of the PMOS
        output conductance, and the PMOS gate adds 0.54 pF to the input. The
-       extracted chain reaches 206 MHz at ss_hot and 158.5 MHz at
+       extracted chain reaches 207 MHz at ss_hot and 158.3 MHz at
        ff_hot_rchigh against the 150 MHz limit.
    * - Inverter gm of 13 mS at every corner
      - 10.9 mS at ff_hot, 12.7 mS at tt (tia_block)
@@ -321,7 +322,7 @@ they say extracted.
    * - Cf across Rf
      - not placed
      - The NMOS gate-drain overlap and the extracted wiring damp the high
-       range (0.39 % overshoot at worst, extracted), and a MIM there only
+       range (0.35 % overshoot at worst, extracted), and a MIM there only
        costs bandwidth.
    * - gain1 input of 0.2 pF on TIA_OUT
      - 0.45 pF (gain_stages)
@@ -331,15 +332,15 @@ they say extracted.
      - gm/Id at about 0.8 of its weak-inversion value; generator at L = 2
      - 0.1 would take about 4600 um per gain1 device, and the generator's
        matching area at L = 0.25 about 4.9 mA. The corner spread of gain1
-       (4.20 to 4.43 dB over eleven corner sets) is met instead.
+       (4.23 to 4.45 dB over eleven corner sets) is met instead.
    * - gain1 within 0.15 dB of its typical gain over the corners
-     - -0.05 to +0.18 dB (gain_stages)
+     - -0.06 to +0.16 dB (gain_stages)
      - The project row holds it within 0.35 dB.
    * - Noise share of gain2 and buffer, 10 nA
      - about 27 nA from the buffer alone
      - Follower channel noise and the loop sinks. Three times the follower
        current would meet it, at a cost in power. The extracted chain is at
-       43 to 68 nA against the 100 nA limit.
+       42 to 68 nA against the 100 nA limit.
    * - VB_P into the output buffer
      - not used there
      - An error amplifier on a PMOS tail has too little headroom at
@@ -348,7 +349,7 @@ they say extracted.
    * - Few, long fingers on the MOS bypass and the tails
      - bypass 120 fingers, TIA tail 16, gain1 tail 40
      - The kit's latch-up rules keep every diffusion within 15 um of a tap
-       (LU.2, LU.3), so the extracted core holds 334 devices. One extracted
+       (LU.2, LU.3), so the extracted core holds over 300 devices. One extracted
        recovery run takes about 2 minutes at tt against 20 s on the
        schematic, and the whole sign-off about 9 minutes on 8 cores.
    * - One short layout script
@@ -357,6 +358,11 @@ they say extracted.
    * - Filter units interdigitated with the feedback units
      - filter units in their own row
      - They are 0.69 um units that nothing matches to.
+   * - zt_high mismatch sigma of 0.08 dB or less
+     - 0.064 to 0.067 dB at ff_cold, ff_hot and ss_hot, 0.091 dB at ss_cold
+       (extracted, 30 samples)
+     - Every sample stays in 78 to 82 dBOhm at the four extreme corners
+       (zt_high_mismatch). ss_cold was not in the first sizing's check.
    * - The low-range doublet moved away from the loop bandwidth
      - kept and cancelled
      - A larger bypass lowers it only in proportion, and a smaller one

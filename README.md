@@ -31,63 +31,68 @@ IBIAS --[bias]-- VB_TIA (own low-pass), VB_GAIN (dVGS/R), VB_BUF, VB_P
 
 Every locked row with a bench is met at the five corners on the extracted
 core. The extracted column comes from `signoff run signoff/gretil.toml` at
-commit 27cfa29, in which bias, gain2 and the output buffer are schematics and
+commit f2c138e, in which bias, gain2 and the output buffer are schematics and
 the core is its capacitance extraction (`make layout` first). The schematic
 column comes from `signoff sim signoff/gretil.toml ac noise offset step
-recovery supply_step ambient powerup gain_stages supply_rejection
---schematic` at the same commit, with no wire estimate inside the core. The
-typical figure is tt (1.80 V, 27 C), and the worst is the worst of the five
-corners with its corner.
+recovery supply_step ambient powerup gain_stages supply_rejection ambient_ac
+bias_step --schematic` at the same commit, with no wire estimate inside the
+core. The typical figure is tt (1.80 V, 27 C), and the worst is the worst of
+the five corners with its corner.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Unit |
 |---|---|---|---|---|---|---|
-| High-range transimpedance, 10 MHz | 78 to 82 | 80.18 | 78.67 (ff_hot), 81.58 (ss_hot) | 80.17 | 78.67 (ff_hot), 81.55 (ss_hot) | dBOhm |
-| Same, 30 mismatch samples at ff_cold, ff_hot, ss_hot | 78 to 82 | | 78.54 to 81.68 | | 78.45 to 81.63 | dBOhm |
-| Range ratio | 13.6 to 14.4 | 13.99 | 13.93 (ss_cold), 14.09 (ff_hot) | 13.99 | 13.93 (ss_cold), 14.08 (ff_hot) | dB |
-| Range ratio, 30 mismatch samples | 13.6 to 14.4 | 13.91 to 14.07 | | 13.93 to 14.06 | | dB |
-| High-range bandwidth | 150 min | 334 | 294 (ss_hot) | 230 | 206 (ss_hot) | MHz |
+| High-range transimpedance, 10 MHz | 78 to 82 | 80.18 | 78.67 (ff_hot), 81.57 (ss_hot) | 80.16 | 78.66 (ff_hot), 81.55 (ss_hot) | dBOhm |
+| Same, 30 mismatch samples at the four extreme corners | 78 to 82 | | 78.52 to 81.67 | | 78.47 to 81.66 | dBOhm |
+| Range ratio | 13.6 to 14.4 | 14.00 | 13.93 (ss_cold), 14.10 (ff_hot) | 14.00 | 13.93 (ss_cold), 14.09 (ff_hot) | dB |
+| Range ratio, 30 mismatch samples | 13.6 to 14.4 | 13.92 to 14.07 | | 13.92 to 14.07 | | dB |
+| High-range bandwidth | 150 min | 326 | 289 (ss_hot) | 231 | 207 (ss_hot) | MHz |
 | High-range low-side corner | 100 max | 31.2 | 41.6 (ff_cold) | 29.7 | 39.5 (ff_cold) | kHz |
-| Low-range bandwidth (stretch) | 300 min | 453 | 368 (ss_hot) | 424 | 346 (ss_hot) | MHz |
-| Offset sigma, 30 samples | 0.5 max | 0.26 | 0.31 (ff_hot) | 0.19 | 0.23 (ff_hot) | uA |
-| Noise, 100 kHz to 1 GHz | 100 max | 62.1 | 74.7 (ff_hot) | 55.6 | 68.0 (ff_hot) | nA rms |
-| Recovery ratio, 1.4 uApp 20 ns after 70 uApp | 0.8 to 1.2 | 0.974 | 0.960 (ff_hot) | 0.978 | 0.965 (ff_cold) | |
-| Step overshoot, high range, 1 uA | 10 max | 4.44 | 6.80 (ss_cold) | 0.19 | 0.39 (ff_hot) | % |
-| Step overshoot, low range, 5 uA | 10 max | 3.33 | 7.07 (ff_hot) | 3.11 | 6.73 (ff_hot) | % |
-| Isolated 1.4 uApp return at the outputs | 7 min | 14.8 | 12.2 (ff_hot) | 13.9 | 11.7 (ff_hot) | mV |
-| Output common mode over the two-pulse run | 0.8 to 1.3 | 1.041 to 1.061 | 0.987 (ss_hot), 1.112 (ff_hot) | 1.042 to 1.058 | 0.988 (ss_hot), 1.110 (ff_hot) | V |
+| Low-range bandwidth (stretch) | 300 min | 420 | 345 (ss_hot) | 388 | 321 (ss_hot) | MHz |
+| Offset sigma, 30 samples | 0.5 max | 0.20 | 0.24 (ff_hot) | 0.20 | 0.24 (ff_hot) | uA |
+| Noise, 100 kHz to 1 GHz | 100 max | 63.0 | 75.8 (ff_hot) | 55.2 | 67.9 (ff_hot) | nA rms |
+| Recovery ratio, 1.4 uApp 20 ns after 70 uApp | 0.8 to 1.2 | 0.977 | 0.963 (ff_hot) | 0.979 | 0.966 (ff_cold) | |
+| Step overshoot, high range, 1 uA | 10 max | 3.85 | 7.27 (ss_cold) | 0.18 | 0.35 (ff_cold) | % |
+| Step overshoot, low range, 5 uA | 10 max | 0.29 | 2.97 (ff_hot) | 0.12 | 2.77 (ff_hot) | % |
+| Isolated 1.4 uApp return at the outputs | 7 min | 14.7 | 12.1 (ff_hot) | 14.0 | 11.7 (ff_hot) | mV |
+| Output common mode over the two-pulse run | 0.8 to 1.3 | 1.041 to 1.061 | 0.987 (ss_hot), 1.112 (ff_hot) | 1.042 to 1.058 | 0.988 (ss_hot), 1.109 (ff_hot) | V |
 | Common-mode ringing after a 50 mV supply step | 10 max | 0.002 | 0.002 (tt) | 0.0004 | 0.002 (ss_hot) | % |
-| Supply power | 12 max | 5.83 | | 5.83 | | mW |
-| Supply rejection at 1 MHz (project row) | 20 max | 8.8 | 10.5 (ss_cold) | 9.1 | 10.7 (ss_cold) | uA/V |
-| Supply rejection up to 10 MHz (project row) | 60 max | 44.2 | 45.6 (ss_cold) | 48.4 | 49.8 (ss_cold) | uA/V |
-| Small return with 30 uA DC photocurrent, ratio (project row) | 0.9 to 1.1 | 1.025 | 0.994 (ss_cold), 1.045 (ff_hot) | 1.023 | 0.993 (ss_cold), 1.042 (ff_hot) | |
-| gain1 gain, 10 MHz (project row) | 3.90 to 4.60 | 4.25 | 4.20 (ss_hot), 4.43 (ff_cold) | | | dB |
+| Supply power | 12 max | 5.82 | | 5.82 | | mW |
+| Supply rejection at 1 MHz (project row) | 20 max | 9.0 | 10.9 (ss_cold) | 9.1 | 11.0 (ss_cold) | uA/V |
+| Supply rejection up to 10 MHz (project row) | 60 max | 46.6 | 46.8 (ss_hot) | 48.3 | 48.4 (ss_hot) | uA/V |
+| Small return with 30 uA DC photocurrent, ratio (project row) | 0.9 to 1.1 | 1.010 | 1.038 (ff_hot) | 1.008 | 1.037 (ff_hot) | |
+| High-range transimpedance with 15 and 30 uA DC photocurrent (project rows) | 78 to 82 | 80.20, 80.22 | 78.76 (ff_cold), 81.60 (ss_hot) | 80.19, 80.21 | 78.77 (ff_cold), 81.58 (ss_hot) | dBOhm |
+| Range ratio with 15 and 30 uA DC photocurrent (project rows) | 13.6 to 14.4 | 14.02, 14.03 | 13.91 (ss_cold), 14.26 (ff_hot) | 14.02, 14.03 | 13.92 (ss_cold), 14.26 (ff_hot) | dB |
+| gain1 gain, 10 MHz (project row) | 3.90 to 4.60 | 4.29 | 4.23 (ss_hot), 4.45 (ff_cold) | | | dB |
 | gain2 gain, 10 MHz (project row) | 1.85 to 2.55 | 2.33 | 2.27 (ss_cold), 2.38 (ff_cold) | | | dB |
-| VB_GAIN ringing after a 50 mV supply step (project row) | 10 max | 0.53 | 0.64 (ff_hot) | 0.56 | 0.67 (ff_hot) | % |
+| VB_GAIN ringing after a 50 mV supply step, 45 us (project row) | 10 max | 0 | 0.04 (ss_hot) | | | % |
 | VB_GAIN error after power-up (project row) | 1 max | 0.00002 | 0.0001 (ss_cold) | 0.00003 | 0.0002 (ss_cold) | % |
 | Output common-mode error after power-up (project row) | 10 max | 0.00004 | 0.0001 (ff_cold) | 0.00004 | 0.0002 (ff_cold) | mV |
 | Model against transistors, two-pulse amplitude | 10 max | not built | | not built | | % |
 
-The gain rows come from the gain_stages block bench, which always simulates
-the schematics of bias, gain1 and gain2. Without the extracted coupling
-across Rf, the schematic overshoots more in the high range and is faster.
+The gain rows come from the gain_stages block bench and the VB_GAIN ringing
+row from the bias_step block bench, which always simulate the schematics of
+bias, gain1 and gain2. Without the extracted coupling across Rf, the
+schematic overshoots more in the high range and is faster.
 
 The crossings configuration (`signoff run signoff/crossings.toml` at commit
-27cfa29, extracted core) runs the short benches at six crossings of process,
+f2c138e, extracted core) runs the short benches at six crossings of process,
 passives, supply and temperature, and ends in SIGNOFF PASS. Its worst figures
 are listed below.
 
 | Figure | Limit | Worst (crossing) | Unit |
 |---|---|---|---|
-| High-range transimpedance | 78 to 82 | 78.61 (ff_hot_lowvdd), 81.36 | dBOhm |
-| Range ratio | 13.6 to 14.4 | 13.91, 14.10 (ff_hot_lowvdd) | dB |
-| High-range bandwidth | 150 min | 158.5 (ff_hot_rchigh) | MHz |
-| Step overshoot, high and low range | 10 max | 2.11 (ss_hot_rclow), 7.16 (ff_hot_lowvdd) | % |
-| gain1 and gain2 gain | 3.90 to 4.60, 1.85 to 2.55 | 4.22 to 4.42, 2.22 to 2.41 | dB |
-| Supply rejection at 1 MHz and up to 10 MHz | 20 max, 60 max | 13.9, 50.4 (ss_cold_rclow) | uA/V |
+| High-range transimpedance | 78 to 82 | 78.61 (ff_hot_lowvdd), 81.36 (ss_cold_highvdd) | dBOhm |
+| Range ratio | 13.6 to 14.4 | 13.91 (ff_cold_rchigh), 14.11 (ff_hot_lowvdd) | dB |
+| Range ratio with 15 and 30 uA DC photocurrent | 13.6 to 14.4 | 13.93, 14.28 (ff_hot_lowvdd) | dB |
+| High-range bandwidth | 150 min | 158.3 (ff_hot_rchigh) | MHz |
+| Low-range bandwidth (stretch) | 300 min | 290.3 (ff_hot_rchigh), missed | MHz |
+| Step overshoot, high and low range | 10 max | 2.44 (ss_cold_rclow), 3.30 (ss_hot_rclow) | % |
+| gain1 and gain2 gain | 3.90 to 4.60, 1.85 to 2.55 | 4.25 to 4.44, 2.22 to 2.41 | dB |
+| Supply rejection at 1 MHz and up to 10 MHz | 20 max, 60 max | 14.5 (ss_cold_rclow), 50.2 (ss_hot_rclow) | uA/V |
 
 The drawn core (`signoff run signoff/core.toml`, kind analog) passes DRC
 with no error in the kit's KLayout deck and in Magic, matches its schematic
-in LVS (44 devices and 10 ports), and covers 81,287 um2. Its picture is
+in LVS (51 devices and 10 ports), and covers 81,287 um2. Its picture is
 doc/core_layout.png. Both planted faults are caught: the filter capacitors
 returned to VSS by the supply rejection row, and a feedback unit wired to
 the wrong node by LVS.
@@ -95,7 +100,7 @@ the wrong node by LVS.
 The last line of `signoff run signoff/gretil.toml` reads SIGNOFF OPEN. The
 model row stands in `signoff/pending`, with every part of the specification
 that is not built yet (the model, the measurement code, the model's planted
-fault and the datasheet).
+fault and the datasheet) and the low-range stretch figure at one crossing.
 
 ## 2. Use
 
