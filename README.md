@@ -121,7 +121,7 @@ machine's sign-off command, besides ngspice, Magic, the SKY130 kit under
 for the picture. Only a run whose last line reads SIGNOFF PASS is signed
 off. Open items stand in `signoff/pending`, which CI prints. CI (`.ci/run`)
 runs the tests, draws the core and runs every configuration in signoff/. On a
-clean clone at commit 6fad28a it took 687 s on 8 cores.
+clean clone at commit 3d29290 it took 680 s on 8 cores.
 
 ## 3. Files
 
