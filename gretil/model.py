@@ -260,19 +260,21 @@ def returns_current(t, starts, amplitudes):
 
 
 def return_train(rng, shots, period, small, large, spacing, per_shot):
-    """Laser shots at a fixed period. Each shot holds one small return and
-    0 to per_shot larger ones, log-uniform in amplitude, at random ranges
-    no closer than spacing to each other or to the shot's ends."""
+    """Laser shots at a fixed period. Each shot holds a fixed number of
+    small returns and up to a number of larger ones, log-uniform in amplitude, at
+    random ranges no closer than spacing to each other or to the shot's
+    ends."""
     starts, amplitudes = [], []
+    small_count, large_count = per_shot
     for shot in range(shots):
-        count = 1 + rng.integers(0, per_shot + 1)
+        count = small_count + rng.integers(0, large_count + 1)
 
         # Sorted uniform cuts of the free time keep every gap above spacing
         free = period - (count + 1) * spacing
         cuts = np.sort(rng.uniform(0, free, count))
         times = shot * period + spacing * (1 + np.arange(count)) + cuts
         levels = np.exp(rng.uniform(np.log(large[0]), np.log(large[1]), count))
-        levels[rng.integers(0, count)] = small
+        levels[rng.permutation(count)[:small_count]] = small
         starts.append(times)
         amplitudes.append(levels)
     return np.concatenate(starts), np.concatenate(amplitudes)
@@ -313,3 +315,12 @@ def detections(t, out, threshold, starts, amplitudes, small, window):
     hit[owner[matched]] = True
     is_small = np.isclose(amplitudes, small)
     return int(hit[is_small].sum()), int(is_small.sum()), int((~matched).sum())
+
+
+def settling_pct(chain, after, span, dt=10e-12):
+    """Largest departure of the step response from its final value after
+    a delay, in percent, with the reference filter left out."""
+    t = np.arange(0, span, dt)
+    step = chain.gain.filter(chain.g0 * chain.tia.filter(np.ones_like(t), dt), dt)
+    final = chain.g0 * chain.tia.dc * chain.gain.dc
+    return 100 * float(np.max(np.abs(step[t >= after] / final - 1)))

@@ -13,7 +13,8 @@ import numpy as np
 
 from gretil import measure, raw
 from gretil.model import (Chain, ModelError, detections, fit_error_db, fit_gain,
-                          fit_overload, noise, return_train, returns_current, vector_fit)
+                          fit_overload, noise, return_train, returns_current, settling_pct,
+                          vector_fit)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
@@ -24,10 +25,10 @@ LARGE = 70e-6
 THRESHOLD = 0.7e-6
 
 # Return train: shots, parts and time step
-SHOTS_PER_PART = 1000
+SHOTS_PER_PART = 500
 SHOT_PERIOD = 1e-6
 SPACING = 20e-9
-LARGE_PER_SHOT = 2
+RETURNS_PER_SHOT = (2, 2)
 LEAD = 2e-6
 TRAIN_STEP = 100e-12
 MATCH_WINDOW = 15e-9
@@ -156,13 +157,16 @@ def train(chain, offsets, density, zt10):
     f_noise, s_noise = density
     found = total = false_alarms = returns = 0
     duration = 0.0
+    spread = []
     for offset in offsets:
         starts, amplitudes = return_train(rng, SHOTS_PER_PART, SHOT_PERIOD, SMALL,
-                                          (2 * SMALL, LARGE), SPACING, LARGE_PER_SHOT)
+                                          (2 * SMALL, LARGE), SPACING, RETURNS_PER_SHOT)
         starts = starts + LEAD
         t = np.arange(0, LEAD + SHOTS_PER_PART * SHOT_PERIOD, TRAIN_STEP)
         out = chain.output(returns_current(t, starts, amplitudes), TRAIN_STEP)
-        out += offset + noise(rng, len(t), TRAIN_STEP, f_noise, s_noise)
+        hiss = noise(rng, len(t), TRAIN_STEP, f_noise, s_noise)
+        spread.append(np.std(hiss))
+        out += offset + hiss
 
         base = measure.baseline(t, out, 0.1 * LEAD, 0.9 * LEAD)
         hit, small, false = detections(t, out, base + THRESHOLD * zt10, starts,
@@ -172,7 +176,7 @@ def train(chain, offsets, density, zt10):
         false_alarms += false
         returns += len(starts)
         duration += t[-1]
-    return found, total, false_alarms, returns, duration
+    return found, total, false_alarms, returns, duration, float(np.mean(spread))
 
 
 # ---------------------------------------------------------------------------
@@ -198,14 +202,9 @@ def run():
     figures["bw_high_mhz"] = measure.f3db(grid, chain.zt(grid), 10e6, "high") / 1e6
     figures["fl_high_khz"] = measure.f3db(grid, chain.zt(grid), 10e6, "low") / 1e3
 
-    # Low-range doublet: the slow real mode of the TIA in the low range
-    slow = [p for p in chain_low.tia.poles
-            if p.imag == 0 and 1e6 < -p.real / (2 * np.pi) < 100e6]
-    if not slow:
-        raise BenchError("low range: no real TIA mode between 1 and 100 MHz")
-    doublet = max(slow, key=lambda p: abs(chain_low.tia.mode_share(p)))
-    figures["low_doublet_ns"] = -1e9 / doublet.real
-    figures["low_doublet_pct"] = 100 * chain_low.tia.mode_share(doublet)
+    # Slow settling of the step, where the low range's doublet shows
+    figures["low_settling_pct"] = settling_pct(chain_low, 20e-9, 300e-9)
+    figures["high_settling_pct"] = settling_pct(chain, 20e-9, 300e-9)
 
     # Clip level and overload tail from the largest return alone
     plot = raw.read_plot(folder / "model_overload.raw", "Transient")
@@ -243,7 +242,9 @@ def run():
     figures["offset_sigma_ua"] = np.std(offsets / plot["zt"].real, ddof=1) * 1e6
 
     # Long return train over the ten mismatch parts
-    found, total, false_alarms, returns, duration = train(chain, offsets, (f_noise, s_noise), zt10)
+    found, total, false_alarms, returns, duration, spread = train(chain, offsets,
+                                                                  (f_noise, s_noise), zt10)
+    figures["train_noise_in_na"] = spread / zt10 * 1e9
     figures["detect_pct"] = 100 * found / total
     figures["false_alarms_per_ns"] = false_alarms / (duration * 1e9)
     figures["false_alarms"] = false_alarms

@@ -9,7 +9,7 @@ ilarge VPD IN pulse(0 70u 5n 0.5n 0.5n 2.5n 1)
 
 .control
 set num_threads=1
-tran 10p 50n
+tran 20p 50n
 write model_overload.raw v(outp) v(outn) v(xdut.tia_out) v(xdut.ref)
 .endc
 

@@ -11,7 +11,7 @@ isecnd VPD IN pulse(0 1.4u 45n 0.5n 0.5n 2.5n 1)
 
 .control
 set num_threads=1
-tran 10p 60n
+tran 20p 60n
 write model_two_pulse.raw v(outp) v(outn)
 .endc
 
