@@ -368,3 +368,63 @@ they say extracted.
      - A larger bypass lowers it only in proportion, and a smaller one
        gives back the bandwidth that the NMOS buys. The cancelling branch
        leaves a pair near 19 MHz of +3.8 % at ff_hot and -2.3 % at ss_cold.
+
+5. Failures of the model work
+-----------------------------
+
+The failures below were met while the error and noise model and its
+planted fault were built. Figures come from ``signoff sim
+signoff/gretil.toml model`` at the corner named, or from the transistor
+runs named, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Run time
+     - The first model bench took 176 s of CPU at tt against its budget of
+       two minutes. Its return train ran 10 ms at 100 ps through complex
+       first-order sections, with noise made by FFTs of an awkward length,
+       and its two transients ran at 10 ps steps.
+     - Complex pairs run as real second-order sections, the noise FFT takes
+       a fast length, a shot holds two small returns (5 ms for 10,000), and
+       the transients run at 20 ps. The 20 ps two-pulse run gives the same
+       amplitudes within 0.002 % in half the time. ss_cold now takes 53 s.
+   * - Clip level and overload tail
+     - Taken as the peak of the 70 uApp run (121 mV at tt), the clip level
+       held the edge's overshoot rather than the flat top. The tail, fitted
+       from 15 ns, followed the 2 mV undershoot just after the return with
+       a 1.4 ns decay instead of the slow residue. The recovered amplitude
+       was 0.81 % low at tt.
+     - The clip level is fitted to the output during the return (112 mV),
+       and the tail from 10 ns after its end. The error is 0.17 % at tt.
+   * - Low-range doublet
+     - The bench took the doublet as the low range's real TIA mode between
+       1 and 100 MHz. At ff_cold its share is only 0.2 %, and the fit put
+       it at 0.55 MHz or 20.6 MHz with the order, so the bench failed.
+     - The model reports the low-range step's largest departure from its
+       final value after 20 ns (low_settling_pct), which is the part of the
+       doublet that reaches the overshoot rows' settled window, whichever
+       mode carries it.
+   * - Planted fault
+     - The example slip, the TIA tail's gate low-pass bypassed, moved the
+       transistors' two-pulse ratio from 0.979 to 0.976 at tt (with the
+       MIM on the diode side, and also with the resistor shorted). A
+       shorted VB_GAIN resistor left it at 0.979, and the tail's MOS bypass
+       cut from the tail 0.970. The 3000 um bypass holds the tail node, and
+       what shrinks the small return is the drop of REF.
+     - The planted fault moves REF's time constant. filter_input_tap straps
+       the filter's input to the second unit from REF, which leaves one
+       unit of eight. The two-pulse ratio falls to 0.781 on the transistors
+       and 0.780 in the model at tt.
+   * - Planted fault, drawn
+     - The first slips tried on the filter's sizes (units 6.5 um long,
+       units 5.73 um wide, capacitors 5 um long) broke the drawn core. The
+       layout script places the capacitors and routes REF from the sizes,
+       and the extraction shorted REF to VDD or IN to the substrate.
+     - The slip moved to the filter's input tap, a change of one head in
+       the script and of three nodes in the schematic, which extracts and
+       matches in LVS.

@@ -20,27 +20,28 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
 
 # Returns and threshold
-SMALL = 1.4e-6
-LARGE = 70e-6
+SMALL     = 1.4e-6
+LARGE     = 70e-6
 THRESHOLD = 0.7e-6
 
-# Return train: shots, parts and time step
+# Return train: per part, shots of two small returns and up to two larger
 SHOTS_PER_PART = 500
-SHOT_PERIOD = 1e-6
-SPACING = 20e-9
-RETURNS_PER_SHOT = (2, 2)
-LEAD = 2e-6
-TRAIN_STEP = 100e-12
-MATCH_WINDOW = 15e-9
-TRAIN_SEED = 7
+SHOT_PERIOD    = 1e-6
+SPACING        = 20e-9
+SMALL_PER_SHOT = 2
+LARGE_PER_SHOT = 2
+LEAD           = 2e-6
+TRAIN_STEP     = 100e-12
+MATCH_WINDOW   = 15e-9
+TRAIN_SEED     = 7
 
-# Fit bands
-TIA_BAND = (1e5, 5e9)
+# Fit bands and steps
+TIA_BAND    = (1e5, 5e9)
 FILTER_BAND = (1e3, 1e7)
-GAIN_BAND = (1e6, 5e9)
-CHECK_BAND = (1e5, 3e9)
-TAILS = np.geomspace(0.5e-9, 50e-9, 41)
-STEP = 10e-12
+GAIN_BAND   = (1e6, 5e9)
+CHECK_BAND  = (1e5, 3e9)
+TAILS       = np.geomspace(0.5e-9, 50e-9, 41)
+STEP        = 10e-12
 
 
 class BenchError(Exception):
@@ -116,7 +117,7 @@ def fit_chain(folder, ac_file):
     gain_fit, g0 = fit_gain(f, tia, ref, out, GAIN_BAND)
     chain = Chain(tia_fit, filter_fit, gain_fit, g0, clip=1.0)
     check = (f >= CHECK_BAND[0]) & (f <= CHECK_BAND[1])
-    return chain, fit_error_db(chain.zt, f[check], out[check]), (f, out)
+    return chain, fit_error_db(chain.zt, f[check], out[check])
 
 
 def uniform(plot, names, step):
@@ -139,9 +140,11 @@ TWO_PULSE = [(5e-9, SMALL), (25e-9, LARGE), (45e-9, SMALL)]
 
 
 def two_pulse_amplitudes(t, out):
+    """The isolated return must be a valid pulse. The recovered one is its
+    peak over the quiet baseline, which a large wake may take below zero."""
     base = (1e-9, 4.5e-9)
     first = measure.pulse_amplitude(t, out, base, (5e-9, 20e-9))
-    second = measure.pulse_amplitude(t, out, base, (45e-9, 60e-9))
+    second = measure.peak(t, out, 45e-9, 60e-9)[1] - measure.baseline(t, out, *base)
     return first, second
 
 
@@ -160,7 +163,8 @@ def train(chain, offsets, density, zt10):
     spread = []
     for offset in offsets:
         starts, amplitudes = return_train(rng, SHOTS_PER_PART, SHOT_PERIOD, SMALL,
-                                          (2 * SMALL, LARGE), SPACING, RETURNS_PER_SHOT)
+                                          (2 * SMALL, LARGE), SPACING,
+                                          (SMALL_PER_SHOT, LARGE_PER_SHOT))
         starts = starts + LEAD
         t = np.arange(0, LEAD + SHOTS_PER_PART * SHOT_PERIOD, TRAIN_STEP)
         out = chain.output(returns_current(t, starts, amplitudes), TRAIN_STEP)
@@ -192,8 +196,8 @@ def run():
     figures = {}
 
     # Poles, filter and gain from the small-signal runs
-    chain, error_high, (f, zt_high) = fit_chain(folder, "model_ac_high.raw")
-    chain_low, error_low, (f_low, zt_low) = fit_chain(folder, "model_ac_low.raw")
+    chain, error_high = fit_chain(folder, "model_ac_high.raw")
+    chain_low, error_low = fit_chain(folder, "model_ac_low.raw")
     zt10 = abs(chain.zt(10e6))
     figures["zt_high_dbohm"] = 20 * np.log10(zt10)
     figures["zt_low_dbohm"] = 20 * np.log10(abs(chain_low.zt(10e6)))

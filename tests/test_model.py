@@ -1,0 +1,159 @@
+# ---------------------------------------------------------------------------
+# test_model.py    Model equations on known answers
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from gretil.model import (Chain, ModelError, Rational, detections, noise, return_train,
+                          returns_current, settling_pct, vector_fit)
+
+# A TIA-like response: 5 kOhm, a 200 MHz pair at Q = 0.7 and a 1 GHz pole
+R0 = 5e3
+W0 = 2 * np.pi * 200e6
+Q = 0.7
+WP = 2 * np.pi * 1e9
+
+
+def known(f):
+    s = 2j * np.pi * f
+    return R0 * W0 ** 2 / (s ** 2 + s * W0 / Q + W0 ** 2) * WP / (s + WP)
+
+
+def one_pole(tau, gain=1.0):
+    return Rational(np.array([complex(-1 / tau, 0)]), np.array([complex(gain / tau, 0)]), 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Rational fit and response
+# ---------------------------------------------------------------------------
+
+def test_fit_recovers_poles():
+    f = np.geomspace(1e5, 5e9, 300)
+    fit = vector_fit(f, known(f), pairs=1, real=1)
+    pair = [p for p in fit.poles if p.imag != 0]
+    real = [p for p in fit.poles if p.imag == 0]
+    assert len(pair) == 1 and len(real) == 1
+    assert abs(pair[0]) == pytest.approx(W0, rel=1e-3)
+    assert -real[0].real == pytest.approx(WP, rel=1e-3)
+    assert fit.dc == pytest.approx(R0, rel=1e-3)
+
+
+def test_fit_needs_points():
+    f = np.geomspace(1e5, 1e9, 5)
+    with pytest.raises(ModelError):
+        vector_fit(f, known(f), pairs=2, real=2)
+
+
+def test_one_pole_step():
+    tau, dt = 10e-9, 10e-12
+    t = np.arange(0, 100e-9, dt)
+    step = one_pole(tau).filter(np.ones_like(t), dt)
+    assert np.max(np.abs(step - (1 - np.exp(-t / tau)))) < 1e-3
+
+
+def test_pair_step_matches_response():
+    f = np.geomspace(1e5, 5e9, 300)
+    fit = vector_fit(f, known(f), pairs=1, real=1)
+    dt = 5e-12
+    t = np.arange(0, 40e-9, dt)
+    step = fit.filter(np.ones_like(t), dt)
+    exact = signal.step(signal.lti([R0 * W0 ** 2 * WP],
+                                   np.polymul([1, W0 / Q, W0 ** 2], [1, WP])), T=t)[1]
+    assert np.max(np.abs(step - exact)) < 2e-3 * R0
+
+
+def test_settling_of_a_doublet():
+    # A 2 % mode at 50 ns beside a fast pole settles after 20 ns by about
+    # 2 % x exp(-20/50)
+    fast = one_pole(1e-9, 0.98)
+    slow = one_pole(50e-9, 0.02)
+    tia = Rational(np.concatenate([fast.poles, slow.poles]),
+                   np.concatenate([fast.residues, slow.residues]), 0.0)
+    chain = Chain(tia, one_pole(1e-3), one_pole(0.1e-9), g0=2.0, clip=1.0)
+    assert settling_pct(chain, 20e-9, 300e-9) == pytest.approx(2 * np.exp(-20 / 50), rel=0.05)
+
+
+# ---------------------------------------------------------------------------
+# Chain
+# ---------------------------------------------------------------------------
+
+def test_chain_small_and_clipped():
+    chain = Chain(one_pole(1e-9, -5e3), one_pole(5e-6), one_pole(0.2e-9), g0=-2.0, clip=0.11)
+    dt = 10e-12
+    t = np.arange(0, 40e-9, dt)
+    small = returns_current(t, np.array([5e-9]), np.array([1.4e-6]))
+
+    # Small return against the two poles alone, the filter being far below
+    cascade = signal.lti([1e4 / (1e-9 * 0.2e-9)], np.polymul([1, 1 / 1e-9], [1, 1 / 0.2e-9]))
+    exact = signal.lsim(cascade, small, t)[1].max()
+    linear = Chain(chain.tia, chain.filter, chain.gain, chain.g0, clip=1e3).output(small, dt)
+    assert linear.max() == pytest.approx(exact, rel=2e-3)
+
+    # tanh takes x^2 / 3 off a small return and holds a large one at the clip
+    x = exact / 0.11
+    assert chain.output(small, dt).max() == pytest.approx(exact * (1 - x * x / 3), rel=2e-3)
+    large = chain.output(returns_current(t, np.array([5e-9]), np.array([70e-6])), dt)
+    assert large.max() == pytest.approx(0.11, rel=0.02)
+
+
+def test_returns_shape():
+    dt = 10e-12
+    t = np.arange(0, 20e-9, dt)
+    current = returns_current(t, np.array([5e-9]), np.array([1e-6]))
+    assert current.max() == pytest.approx(1e-6)
+
+    # 3 ns at half height
+    high = t[current >= 0.5e-6]
+    assert high[-1] - high[0] == pytest.approx(3e-9, abs=2 * dt)
+
+
+# ---------------------------------------------------------------------------
+# Train, noise and detection
+# ---------------------------------------------------------------------------
+
+def test_train_spacing_and_counts():
+    rng = np.random.default_rng(1)
+    starts, amplitudes = return_train(rng, 200, 1e-6, 1.4e-6, (2.8e-6, 70e-6), 20e-9, (2, 2))
+    assert np.all(np.diff(starts) >= 20e-9 - 1e-15)
+    assert np.count_nonzero(amplitudes == 1.4e-6) == 400
+    large = amplitudes[amplitudes != 1.4e-6]
+    assert large.min() >= 2.8e-6 and large.max() <= 70e-6
+    shot = np.floor(starts / 1e-6)
+    inside = starts - shot * 1e-6
+    assert inside.min() >= 20e-9 and inside.max() <= 1e-6 - 20e-9
+
+
+def test_noise_density():
+    rng = np.random.default_rng(2)
+    dt = 100e-12
+    f = np.array([1e5, 1e9])
+    density = np.array([1e-8, 1e-8])
+    hiss = noise(rng, 2 ** 20, dt, f, density)
+    assert np.std(hiss) == pytest.approx(1e-8 * np.sqrt(1e9 - 1e5), rel=0.02)
+
+
+def test_detections_count_hits_misses_and_false_alarms():
+    dt = 100e-12
+    t = np.arange(0, 1e-6, dt)
+    starts = np.array([100e-9, 300e-9, 500e-9])
+    amplitudes = np.array([1.4e-6, 1.4e-6, 20e-6])
+    out = np.zeros_like(t)
+
+    # The first small return crosses, the second stays low, and a lone
+    # crossing at 800 ns matches no return
+    for start, height in [(102e-9, 1.0), (502e-9, 1.0), (800e-9, 1.0), (302e-9, 0.2)]:
+        out[(t >= start) & (t < start + 3e-9)] = height
+    found, small, false = detections(t, out, 0.5, starts, amplitudes, 1.4e-6, 15e-9)
+    assert (found, small, false) == (1, 2, 1)
+
+
+def test_swapped_return_is_no_detection():
+    dt = 100e-12
+    t = np.arange(0, 200e-9, dt)
+    out = np.zeros_like(t)
+    out[(t >= 102e-9) & (t < 105e-9)] = -1.0
+    found, small, false = detections(t, out, 0.5, np.array([100e-9]), np.array([1.4e-6]),
+                                     1.4e-6, 15e-9)
+    assert (found, small, false) == (0, 1, 0)

@@ -102,7 +102,71 @@ model row stands in `signoff/pending`, with every part of the specification
 that is not built yet (the model, the measurement code, the model's planted
 fault and the datasheet) and the low-range stretch figure at one crossing.
 
-## 2. Use
+## 2. Model
+
+gretil/model.py describes the chain by its equations. The photocurrent i
+reaches TIA_OUT through T(s), and REF follows TIA_OUT through the filter's
+low-pass F(s). The gain stages see u = g0 (TIA_OUT - REF), limit it as
+clip tanh(u / clip), and add their own poles G(s) of unit DC gain. A large
+return leaves an overload tail, a first-order decay of the part of u that
+the limiter cut off. T, F and G are pole-residue fits (vector fitting) to
+the AC run at the corner, so T carries the low range's doublet with its
+cancelling branch. The clip level and the tail are fitted to a 70 uApp
+return alone.
+
+The model bench (`gretil/model_bench.py`, listed as the command bench
+`model` in signoff/gretil.toml) runs its decks in bench/model/ through the
+sign-off's header and netlist at each corner: the AC runs in both ranges
+with .noise in the high range, the 70 uApp return, the transistors'
+two-pulse run, and ten fixed seeds of the offset deck with the kit's
+mismatch models (`mc_source` after `setseed` 1 to 10). It then prints the
+figures below, about 50 to 60 s of CPU a corner.
+
+| Figure | Meaning |
+|---|---|
+| recovery_error_pct | the model's amplitude of a 1.4 uApp return 20 ns after a 70 uApp one, against the transistors' from the bench's own run |
+| recovery_ratio | the model's own two-pulse ratio (project row model_recovery) |
+| detect_pct, false_alarms_per_ns | detection of 1.4 uApp returns and threshold crossings with no return, over the return train |
+| small_returns, returns, train_ns, false_alarms | size of the train and the count behind the false-alarm rate |
+| zt_high_dbohm, zt_low_dbohm, bw_high_mhz, fl_high_khz, fit_error_db | the fitted transimpedance and its largest error against the AC run, 100 kHz to 3 GHz |
+| low_settling_pct, high_settling_pct | largest departure of the step from its final value after 20 ns, where the low range's doublet shows |
+| clip_mv, tail_ns, tail_gain | the gain stages' clip level and the overload tail |
+| noise_in_na, train_noise_in_na, offset_sigma_ua | the .noise result referred to the input, the same for the train's synthesised noise, and the offset sigma of the ten seeds |
+
+The return train holds 5,000 laser shots at a 1 us period, 500 for each of
+the ten mismatch parts. Each shot carries two 1.4 uApp returns and zero to
+two larger ones, log-uniform from 2.8 to 70 uApp, at random ranges no
+closer than 20 ns to each other or to the shot's ends. Noise is Gaussian,
+shaped by the .noise density from 100 kHz to 1 GHz, from a fixed seed.
+Each part measures its baseline over a quiet 2 us lead and sets its
+threshold 0.7 uA above it, referred to the input by the model's 10 MHz
+transimpedance. A return is detected when the output crosses the threshold
+upwards within 15 ns of its start, and a crossing that matches no return is
+a false alarm.
+
+## 3. Measurement code
+
+gretil/raw.py reads ngspice raw files, binary and ASCII, with every plot
+they hold, and fails with the file's name and the cause on anything short or
+malformed. gretil/measure.py holds the measures that the model and the
+datasheet use: baseline, peak, pulse amplitude with a check of its sign, edge
+time, single-pole time constant, overshoot against a settled window, -3 dB
+frequency on either side, gain at a frequency and the worst of a set of
+corners. Both are written on numpy. Of the PyPI packages that read ngspice
+raw files, spyci reads no binary file and fails under numpy 2, and spicelib
+(1.6.4) reads good files correctly but read most of the broken files of the
+tests without an error: a file cut inside a header gave zero or fewer
+plots, a value cut short was read as it stood, a changed point or variable
+count was taken as written, and a NaN was read. Wrapping it would have meant
+parsing the header again around it, so the reader is the project's own,
+about 220 lines. The tests (tests/test_measure.py, on an RC and an RLC deck
+in tests/cases/ that they run with ngspice) recover the RC's time constant
+and -3 dB frequency within 1 %, refuse a sign-swapped edge and pulse, pick
+the same worst corner from both orders of unequal values, and fail on
+truncated and garbled files of both kinds. tests/test_model.py checks the
+model's equations against known responses.
+
+## 4. Use
 
 Three commands do all the set-up on a fresh machine:
 
@@ -123,7 +187,7 @@ off. Open items stand in `signoff/pending`, which CI prints. CI (`.ci/run`)
 runs the tests, draws the core and runs every configuration in signoff/. On a
 clean clone at commit 3d29290 it took 680 s on 8 cores.
 
-## 3. Files
+## 5. Files
 
 The files are arranged as shown below.
 
