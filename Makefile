@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim check signoff crossings layout layout-png clean
+.PHONY: sim check signoff crossings layout layout-png datasheet clean
 
 # Main job: the two-pulse recovery run at the typical corner
 sim: layout
@@ -36,6 +36,10 @@ layout:
 # Layout picture for the documents, with KLayout's Python module
 layout-png: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/render.py
+
+# Datasheet curves and figures from the extracted chain
+datasheet: layout $(VENV)/done
+	$(PYTHON) -m gretil.datasheet
 
 # Long transients at the crossings, once outside CI (the short benches run
 # there in CI through signoff/crossings.toml)
