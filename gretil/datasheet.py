@@ -38,7 +38,7 @@ BENCHES = {
 # Return timing of compression.sp
 COMPRESSION_START   = 10e-9
 COMPRESSION_SPACING = 25e-9
-COMPRESSION_HIGH_UA = [0.5, 2, 4, 6, 8, 10, 13, 16, 20, 30, 45, 70]
+COMPRESSION_HIGH_UA = [0.5, 2, 3, 4, 5, 6, 7, 8, 10, 20, 40, 70]
 COMPRESSION_LOW_UA  = [5 * amplitude for amplitude in COMPRESSION_HIGH_UA]
 
 # Probe timing of overload.sp
@@ -393,6 +393,7 @@ def overload(figures):
         figures.add("overload_recovery_worst", corner, value, "ns")
     for edge in (1 - RECOVERY_BAND, 1 + RECOVERY_BAND):
         axes.axhline(edge, color="grey", linewidth=0.8)
+    axes.set_ylim(0, 1.3)
     axes.set_xlabel("Delay after 700 uApp return (ns)")
     axes.set_ylabel("1.4 uApp return over isolated")
     axes.grid(True, alpha=0.3)

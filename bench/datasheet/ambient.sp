@@ -17,7 +17,7 @@ save outp outn
 * Both ranges at 10 MHz at each level
 set high_list  = ( )
 set ratio_list = ( )
-foreach level 0 20 40 60 80 100 120 140 160 180 200 250 300
+foreach level 0 20 40 60 80 90 100 110 120 130 140 160 200
   alterparam idc = {$level*1e-6}
   alterparam rsel = 0
   reset
@@ -33,14 +33,16 @@ foreach level 0 20 40 60 80 100 120 140 160 180 200 250 300
 end
 
 * Curves against the DC photocurrent
+echo high $high_list
+echo ratio $ratio_list
 setplot new
-compose idc_ua values 0 20 40 60 80 100 120 140 160 180 200 250 300
+compose idc_ua values 0 20 40 60 80 90 100 110 120 130 140 160 200
 compose zt_high_dbohm values $high_list
 compose range_ratio_db values $ratio_list
-setscale idc_ua zt_high_dbohm range_ratio_db
+setscale idc_ua
 write ambient.raw idc_ua zt_high_dbohm range_ratio_db
 let zt_high_0ua_dbohm   = zt_high_dbohm[0]
-let zt_high_100ua_dbohm = zt_high_dbohm[5]
+let zt_high_100ua_dbohm = zt_high_dbohm[6]
 print zt_high_0ua_dbohm zt_high_100ua_dbohm
 .endc
 

@@ -8,18 +8,18 @@
 * Twelve returns of 3 ns, 25 ns apart, rising in amplitude. The low range
 * takes five times the high range's amplitudes.
 .param scale = 1
-i01 VPD IN pulse(0 {0.5u*scale} 10n  0.5n 0.5n 2.5n 1)
-i02 VPD IN pulse(0 {2u*scale}   35n  0.5n 0.5n 2.5n 1)
-i03 VPD IN pulse(0 {4u*scale}   60n  0.5n 0.5n 2.5n 1)
-i04 VPD IN pulse(0 {6u*scale}   85n  0.5n 0.5n 2.5n 1)
-i05 VPD IN pulse(0 {8u*scale}   110n 0.5n 0.5n 2.5n 1)
-i06 VPD IN pulse(0 {10u*scale}  135n 0.5n 0.5n 2.5n 1)
-i07 VPD IN pulse(0 {13u*scale}  160n 0.5n 0.5n 2.5n 1)
-i08 VPD IN pulse(0 {16u*scale}  185n 0.5n 0.5n 2.5n 1)
-i09 VPD IN pulse(0 {20u*scale}  210n 0.5n 0.5n 2.5n 1)
-i10 VPD IN pulse(0 {30u*scale}  235n 0.5n 0.5n 2.5n 1)
-i11 VPD IN pulse(0 {45u*scale}  260n 0.5n 0.5n 2.5n 1)
-i12 VPD IN pulse(0 {70u*scale}  285n 0.5n 0.5n 2.5n 1)
+i01 VPD IN pulse(0 {0.5u*scale}  10n   0.5n 0.5n 2.5n 1)
+i02 VPD IN pulse(0 {2u*scale}    35n   0.5n 0.5n 2.5n 1)
+i03 VPD IN pulse(0 {3u*scale}    60n   0.5n 0.5n 2.5n 1)
+i04 VPD IN pulse(0 {4u*scale}    85n   0.5n 0.5n 2.5n 1)
+i05 VPD IN pulse(0 {5u*scale}    110n  0.5n 0.5n 2.5n 1)
+i06 VPD IN pulse(0 {6u*scale}    135n  0.5n 0.5n 2.5n 1)
+i07 VPD IN pulse(0 {7u*scale}    160n  0.5n 0.5n 2.5n 1)
+i08 VPD IN pulse(0 {8u*scale}    185n  0.5n 0.5n 2.5n 1)
+i09 VPD IN pulse(0 {10u*scale}   210n  0.5n 0.5n 2.5n 1)
+i10 VPD IN pulse(0 {20u*scale}   235n  0.5n 0.5n 2.5n 1)
+i11 VPD IN pulse(0 {40u*scale}   260n  0.5n 0.5n 2.5n 1)
+i12 VPD IN pulse(0 {70u*scale}   285n  0.5n 0.5n 2.5n 1)
 
 .control
 set num_threads=1
