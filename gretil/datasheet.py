@@ -318,6 +318,8 @@ def compression(figures):
             else:
                 points[corner] = point
                 figures.add(f"input_1db_{key}", corner, point, "uApp")
+                output = point * 1e-6 * gains[0] * 10 ** (-1 / 20)
+                figures.add(f"output_1db_{key}", corner, output * 1e3, "mV")
 
         # Typical and the corners of the lowest and highest 1 dB point
         shown = [TYPICAL]
@@ -445,6 +447,9 @@ def ambient(figures):
         zt = real(plot, "zt_high_dbohm")
         ratio = real(plot, "range_ratio_db")
         bounds = [tolerance(current, zt, ZT_HIGH_WINDOW), tolerance(current, ratio, RATIO_WINDOW)]
+        for label, bound in zip(("transimpedance", "ratio"), bounds):
+            text = f">{current[-1]:g}" if bound is None else bound
+            figures.add(f"dc_photocurrent_{label}_limit", corner, text, "uA")
         found = [b for b in bounds if b is not None]
         if found:
             limits[corner] = min(found)
