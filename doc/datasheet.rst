@@ -1,0 +1,677 @@
+Gretil lidar receive channel
+============================
+
+1. Description
+--------------
+
+Gretil is a single-channel receive front end for pulsed 904 nm scanning
+lidar in the SKY130 process. It converts photodiode returns of 1.4 to
+70 uApp into a differential voltage for a timing comparator. The high range
+has a transimpedance of 80 dBOhm, and the low range is 14 dB below it. The
+range is chosen by the static pin RANGE, and the channel has no control
+logic.
+
+A current-starved inverter with a switched res_high_po feedback bank forms
+the transimpedance amplifier (TIA). A passive res_high_po and MIM low-pass
+filter derives REF, the slow average of the TIA output (TIA_OUT), and REF
+drives the second input of the first gain stage. The first stage therefore
+amplifies TIA_OUT minus REF, which removes the inverter's offset and any DC
+photocurrent without a servo loop. Two resistor-loaded NMOS stages in weak
+inversion follow. Their tail current comes from a dVGS/R generator, so that
+their gain is a resistor ratio. Source-follower buffers with a slow
+common-mode loop drive the comparator. Every bias current is mirrored from
+a 50 uA reference at IBIAS, so no block needs a start-up circuit.
+
+The core (inverter, feedback bank, filter and gain1) is drawn from the
+PDK's device generators. Every figure in this datasheet that comes from the
+transistors simulates the capacitance extraction of the core, with bias,
+gain2 and output_buffer as schematics, unless it is marked schematic. Each
+figure names its run, and the runs are listed in section 9.
+
+2. Block diagram
+----------------
+
+The signal path is shown below, with the extent of the drawn core marked
+under it. A return (current into IN) drives TIA_OUT down and OUTP above
+OUTN.
+
+::
+
+             RANGE                                                       VCM = 0.583 VDD
+               |                                                              |
+      +--[tia_feedback]--+
+      |                  |                +-------+     +-------+     +---------------+
+ IN --+--[tia_inverter]--+----TIA_OUT-----| INN   |     |       |     |               |-- OUTP
+                         |                | gain1 |=====| gain2 |=====| output_buffer |
+                         +--[s2d_filter]--| INP   |     |       |     |   + CM loop   |-- OUTN
+                                REF       +-------+     +-------+     +---------------+
+
+ IBIAS --[bias]-- VB_TIA (own low-pass), VB_GAIN (dVGS/R), VB_BUF, VB_P
+
+      |<-------------- drawn core --------------->|
+
+3. Pins
+-------
+
+The subcircuit gretil has the ports listed below. The quiescent levels are
+from the levels bench of run C in the high range, at tt with the range over
+the five corners in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 30 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - IN
+     - input
+     - 1.23 V (0.98 to 1.46 V), held by the TIA
+     - Photodiode anode. Photocurrent flows into IN.
+   * - OUTP, OUTN
+     - output
+     - common mode 1.05 V (1.00 to 1.10 V)
+     - Differential output to the comparator input pair. OUTP rises above
+       OUTN on a return.
+   * - RANGE
+     - input
+     - VSS or VDD, static
+     - VSS selects the high range (80 dBOhm), VDD the low range (66 dBOhm).
+   * - IBIAS
+     - input
+     - 50 uA into the pin, 0.64 V (0.59 to 0.69 V)
+     - Bias reference current, fed from VDD.
+   * - VDD
+     - supply
+     - 1.71 to 1.89 V
+     - Supply of every block.
+   * - VSS
+     - ground
+     - 0 V
+     - Ground and substrate.
+
+4. Operating conditions
+-----------------------
+
+Every figure in this datasheet holds under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Bias reference into IBIAS
+     -
+     - 50
+     -
+     - uA
+   * - Return amplitude (3 ns at half height, 0.5 ns edges)
+     - 1.4
+     -
+     - 70
+     - uApp
+   * - Photodiode capacitance, with 100 MOhm in parallel
+     -
+     - 0.5
+     -
+     - pF
+   * - DC photocurrent held by the project rows
+     - 0
+     -
+     - 30
+     - uA
+   * - Load on each output, wiring
+     -
+     - 100
+     -
+     - fF
+
+Each output also drives one gate of the comparator's input pair
+(nfet_01v8, W = 4 um, L = 0.15 um, 100 uA tail, 4 kOhm loads). The
+photodiode cathode returns to a quiet node at VDD.
+
+The five corners of the sign-off are listed below. Slow devices are paired
+with high resistor and capacitor values and fast devices with low ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+   * - ss_hot
+     - ss
+     - 1.71
+     - 85
+     - high
+   * - ff_cold
+     - ff
+     - 1.89
+     - -40
+     - low
+   * - ff_hot
+     - ff
+     - 1.89
+     - 85
+     - low
+
+5. Electrical characteristics
+-----------------------------
+
+5.1 Specification
+~~~~~~~~~~~~~~~~~
+
+The rows of the specification are listed below, at tt with the worst of the
+five corners beside each figure. Transimpedances are taken at 10 MHz in the
+high range unless the row says otherwise. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 24 8 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - Worst (corner)
+     - Unit
+     - Source
+   * - Transimpedance, high range
+     - 78 to 82
+     - 80.16
+     - 78.66 (ff_hot), 81.55 (ss_hot)
+     - dBOhm
+     - extracted, A
+   * - Range ratio
+     - 13.6 to 14.4
+     - 14.00
+     - 13.93 (ss_cold), 14.09 (ff_hot)
+     - dB
+     - extracted, A
+   * - Range ratio, 30 mismatch samples
+     - 13.6 to 14.4
+     - 13.92 to 14.07
+     -
+     - dB
+     - extracted, A
+   * - -3 dB bandwidth, high range
+     - 150 min
+     - 231
+     - 207 (ss_hot)
+     - MHz
+     - extracted, A
+   * - Low-side -3 dB corner, high range
+     - 100 max
+     - 29.7
+     - 39.5 (ff_cold)
+     - kHz
+     - extracted, A
+   * - -3 dB bandwidth, low range (stretch)
+     - 300 min
+     - 388
+     - 321 (ss_hot)
+     - MHz
+     - extracted, A
+   * - Input-referred offset sigma, untrimmed, 30 samples
+     - 0.5 max
+     - 0.20
+     - 0.24 (ff_hot)
+     - uA
+     - extracted, A
+   * - Input-referred noise, 100 kHz to 1 GHz
+     - 100 max
+     - 55.2
+     - 67.9 (ff_hot)
+     - nA rms
+     - extracted, A
+   * - Two-pulse recovery ratio, 1.4 uApp 20 ns after 70 uApp
+     - 0.8 to 1.2
+     - 0.979
+     - 0.966 (ff_cold)
+     - 
+     - extracted, A
+   * - Step overshoot, high range, 1 uA
+     - 10 max
+     - 0.18
+     - 0.35 (ff_cold)
+     - %
+     - extracted, A
+   * - Step overshoot, low range, 5 uA
+     - 10 max
+     - 0.12
+     - 2.77 (ff_hot)
+     - %
+     - extracted, A
+   * - Isolated 1.4 uApp return at the outputs
+     - 7 min
+     - 14.0
+     - 11.7 (ff_hot)
+     - mV
+     - extracted, A
+   * - Output common mode over the two-pulse run
+     - 0.8 to 1.3
+     - 1.042 to 1.058
+     - 0.988 (ss_hot), 1.109 (ff_hot)
+     - V
+     - extracted, A
+   * - Common-mode ringing after a 50 mV supply step
+     - 10 max
+     - 0.0004
+     - 0.002 (ss_hot)
+     - %
+     - extracted, A
+   * - Supply power at 1.80 V, reference included
+     - 12 max
+     - 5.82
+     -
+     - mW
+     - extracted, A
+
+The rows judged on the error and noise model (its two-pulse agreement with
+the transistors, and the stretch rows on detection and false alarms) are
+not covered by this section. At the corner crossings of run F, the low-range
+bandwidth is 290.3 MHz at ff_hot_rchigh (fast devices with high passives at
+85 C), below its stretch target of 300 MHz, and every other row is met.
+
+5.2 Project rows
+~~~~~~~~~~~~~~~~
+
+The design also holds the rows below, which it sets for itself. Every row
+is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 24 8 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - Worst (corner)
+     - Unit
+     - Source
+   * - Transimpedance, high range, 30 mismatch samples at ss_cold, ss_hot,
+       ff_cold and ff_hot
+     - 78 to 82
+     -
+     - 78.47 to 81.66
+     - dBOhm
+     - extracted, A
+   * - Supply rejection at 1 MHz
+     - 20 max
+     - 9.1
+     - 11.0 (ss_cold)
+     - uA/V
+     - extracted, A
+   * - Supply rejection, largest from 100 kHz to 10 MHz
+     - 60 max
+     - 48.3
+     - 48.4 (ss_hot)
+     - uA/V
+     - extracted, A
+   * - 1.4 uApp return with 30 uA DC photocurrent, over its value without
+     - 0.9 to 1.1
+     - 1.008
+     - 1.037 (ff_hot)
+     -
+     - extracted, A
+   * - Transimpedance, high range, with 15 and 30 uA DC photocurrent
+     - 78 to 82
+     - 80.19, 80.21
+     - 78.77 (ff_cold), 81.58 (ss_hot)
+     - dBOhm
+     - extracted, A
+   * - Range ratio with 15 and 30 uA DC photocurrent
+     - 13.6 to 14.4
+     - 14.02, 14.03
+     - 13.92 (ss_cold), 14.26 (ff_hot)
+     - dB
+     - extracted, A
+   * - gain1 gain
+     - 3.90 to 4.60
+     - 4.29
+     - 4.23 (ss_hot), 4.45 (ff_cold)
+     - dB
+     - schematic, B
+   * - gain2 gain
+     - 1.85 to 2.55
+     - 2.33
+     - 2.27 (ss_cold), 2.38 (ff_cold)
+     - dB
+     - schematic, B
+   * - VB_GAIN ringing after a 50 mV supply step
+     - 10 max
+     - 0
+     - 0.04 (ss_hot)
+     - %
+     - schematic, B
+   * - VB_GAIN error 49 to 50 us after power-up
+     - 1 max
+     - 0.00003
+     - 0.0002 (ss_cold)
+     - %
+     - extracted, A
+   * - Output common-mode error 49 to 50 us after power-up
+     - 10 max
+     - 0.00004
+     - 0.0002 (ff_cold)
+     - mV
+     - extracted, A
+
+Supply rejection is the differential output per volt of ripple on VDD,
+divided by the transimpedance at 10 MHz, so it reads as an input current.
+The gain rows come from a block testbench of gain1 and gain2, and the
+VB_GAIN ringing row from a block testbench of the bias, which always
+simulate the schematics.
+
+5.3 Application figures
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below describe the channel in use. They are defined in
+section 5.4 and carry no limit. Supply power and the two supply rejection
+rows are given in sections 5.1 and 5.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 26 10 12
+
+   * - Parameter
+     - tt
+     - Worst (corner)
+     - Unit
+     - Source
+   * - Input at 1 dB compression, high range
+     - 6.57
+     - 4.53 (ss_cold)
+     - uApp
+     - extracted, C
+   * - Input at 1 dB compression, low range
+     - 32.3
+     - 22.3 (ss_cold)
+     - uApp
+     - extracted, C
+   * - Overload recovery after a 700 uApp return
+     - 9.1
+     - 9.1 (tt)
+     - ns
+     - extracted, C
+   * - Baseline shift after a 700 uApp return, referred to the input
+     - -0.28
+     - -0.39 (ff_cold)
+     - uA
+     - extracted, C
+   * - DC photocurrent tolerance
+     - 114
+     - 50 (ss_cold)
+     - uA
+     - extracted, C
+   * - 10 to 90 % rise time, high range, 1 uA step
+     - 1.53
+     -
+     - ns
+     - extracted, C
+   * - 10 to 90 % rise time, low range, 5 uA step
+     - 0.97
+     -
+     - ns
+     - extracted, C
+   * - Input-referred noise density at 10 MHz, high range
+     - 2.13
+     -
+     - pA/√Hz
+     - extracted, C
+   * - Supply rejection, peak up to 1 GHz
+     - 899 (299 MHz)
+     -
+     - uA/V
+     - extracted, C
+
+5.4 Definitions
+~~~~~~~~~~~~~~~
+
+Input at 1 dB compression. Twelve 3 ns returns of rising amplitude, 25 ns
+apart, pass through the chain in one transient. The peak output of each
+return is measured from the output just before it and divided by its
+amplitude. The figure is the amplitude at which this gain has fallen 1 dB
+below that of a 0.5 uApp return (2.5 uApp in the low range), interpolated
+in the logarithm of the amplitude. Both ranges reach the 1 dB point at
+about 59 mV of differential output at tt (47 to 71 mV over the corners),
+which places the compression after the TIA. A 70 uApp return in the high
+range comes out at 121 mV at tt.
+
+Overload recovery. A 1.4 uApp return that follows a 700 uApp return (ten
+times the largest return of the specification) is measured as the
+difference between runs with and without it, so its height is taken on top
+of the recovering output. The figure is the delay from the start of the
+large return after which every such small return comes out within 20 % of
+its isolated amplitude. Probes were placed every 5 ns from 5 to 85 ns.
+
+Baseline shift after overload. While the 700 uApp return holds TIA_OUT
+low, REF follows it down slightly through the filter, and the output
+settles below its quiet level.
+The figure is the output 90 to 100 ns after the large return, less the
+quiet output, referred to the input through the isolated 1.4 uApp
+amplitude. At tt it is 20 % of a 1.4 uApp return (28 % at ff_cold), so a
+small return measured from the quiet baseline reads about 0.8 of its
+amplitude at tt until the shift decays. The shift is expected to decay with
+the filter, whose low-side corner of 29.7 kHz at tt (run A) corresponds to
+a time constant of 5.4 us. The decay was not simulated, because the
+extracted transient would have to run for several microseconds.
+
+DC photocurrent tolerance. AC runs at 10 MHz in both ranges are made at DC
+photocurrents from 0 to 200 uA, in steps of 10 uA up to 140 uA. The
+figure is the largest DC photocurrent at which the high-range
+transimpedance stays within 78 to 82 dBOhm and the range ratio within 13.6
+to 14.4 dB, interpolated between the steps. The range ratio leaves its window first at every
+corner. The transimpedance alone would allow 129 uA at tt and 64 uA at
+ss_cold.
+
+Rise time. The 10 % and 90 % points of a step, against the mean output 20
+to 40 ns after the edge, with 0.5 ns input edges.
+
+6. Modes
+--------
+
+The two ranges are listed below, at tt with the worst of the corners that
+run C simulated beside each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 26 22 22
+
+   * - Range
+     - RANGE
+     - Transimpedance at 10 MHz (dBOhm)
+     - -3 dB bandwidth (MHz)
+     - Input at 1 dB compression (uApp)
+   * - High
+     - VSS
+     - 80.16 (78.66 ff_hot, 81.55 ss_hot)
+     - 230.9 (207.2 ss_hot)
+     - 6.57 (4.53 ss_cold)
+   * - Low
+     - VDD
+     - 66.17 (64.58 ff_hot, 67.54 ss_hot)
+     - 388.5 (321.2 ss_hot)
+     - 32.3 (22.3 ss_cold)
+
+The high range is the one for weak returns. Its noise and offset rows are
+specified in section 5.1. The low range takes about five times the current
+before it compresses and has the wider bandwidth.
+
+7. Typical curves
+-----------------
+
+Every curve was made by run C on the extracted core. Figure 1 shows the
+transimpedance in both ranges at tt and at the two corners that bound it.
+
+.. figure:: transimpedance.png
+
+   Figure 1. Transimpedance against frequency, both ranges (run C, tt,
+   ss_hot and ff_hot).
+
+Figure 2 shows the noise density referred to the input, which is the
+output noise density over the transimpedance at each frequency.
+
+.. figure:: noise.png
+
+   Figure 2. Input-referred noise density, high range (run C, tt).
+
+Figure 3 shows the step response in both ranges, each step sized to stay
+within 1 % of linear.
+
+.. figure:: step.png
+
+   Figure 3. Step response, 1 uA in the high range and 5 uA in the low
+   range (run C, tt).
+
+Figure 4 shows the two-pulse run of the recovery row. The right-hand panel
+lays the small return after the large one over the isolated small return.
+
+.. figure:: recovery.png
+
+   Figure 4. Two-pulse recovery, 1.4, 70 and 1.4 uApp returns, high range
+   (run C, tt).
+
+Figure 5 shows the supply rejection against the ripple frequency. At low
+frequencies the filter capacitor, returned to VDD, keeps REF moving with
+TIA_OUT. At high frequencies the ripple also reaches IN through the
+photodiode capacitance, whose cathode stays quiet.
+
+.. figure:: supply_rejection.png
+
+   Figure 5. Supply rejection referred to the input, high range (run C,
+   tt).
+
+Figure 6 shows the gain of a 3 ns return against its amplitude, relative to
+a small return, at tt and at the corners of the lowest and highest 1 dB
+point.
+
+.. figure:: compression.png
+
+   Figure 6. Compression of 3 ns returns in both ranges (run C).
+
+Figure 7 shows the height of a 1.4 uApp return at each delay after a
+700 uApp return. The dotted curve measures it from the quiet baseline and
+so includes the baseline shift.
+
+.. figure:: overload.png
+
+   Figure 7. Small returns after a 700 uApp return, high range (run C).
+
+Figure 8 shows the high-range transimpedance and the range ratio against
+DC photocurrent at the five corners, with the specification's windows.
+
+.. figure:: ambient.png
+
+   Figure 8. Transimpedance and range ratio against DC photocurrent
+   (run C).
+
+8. Drawn core
+-------------
+
+The core holds the inverter with its tail and MOS bypass, the feedback
+bank, the filter and gain1. They are placed and routed together, so that IN
+and TIA_OUT stay short and their wiring is extracted with the devices. The
+five feedback units lie in one row in one orientation with dummies at both
+ends. gain1's pair is common-centroid with dummies, in its own deep n-well
+tied to the tail, and its loads are interdigitated. Each MIM has its top
+plate on REF. The core's figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Source
+   * - Size
+     - 270.93 um x 300.03 um
+     - E
+   * - Area
+     - 81,287 um²
+     - D, E
+   * - DRC, the kit's KLayout deck and Magic
+     - no violation
+     - D
+   * - LVS against ip/core.spice
+     - match, 51 devices and 10 ports
+     - D
+
+The DRC check runs neither the density rules, for which the core cell is
+not marked, nor the antenna rules.
+
+.. figure:: core_layout.png
+
+   Figure 9. The drawn core (make layout-png, run E).
+
+9. Runs
+-------
+
+The runs that made the figures of this datasheet are listed below. Each
+runs from the project's root after ``make layout``. Extracted runs simulate
+the core's capacitance extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 12 18
+
+   * - Run
+     - Command
+     - Commit
+     - Corners
+   * - A
+     - ``signoff run signoff/gretil.toml``
+     - f2c138e
+     - five, with 30 mismatch samples where a row has them
+   * - B
+     - ``signoff sim signoff/gretil.toml ac noise offset step recovery
+       supply_step ambient powerup gain_stages supply_rejection ambient_ac
+       bias_step --schematic``
+     - f2c138e
+     - five
+   * - C
+     - ``make datasheet``, which runs ``signoff sim bench/datasheet.toml
+       BENCH --corner CORNERS --samples 0 -j 2`` for each datasheet bench
+       and draws the figures from the raw files
+     - d50e0be
+     - as each figure states
+   * - D
+     - ``signoff run signoff/core.toml --only drc,lvs``
+     - d50e0be
+     - none
+   * - E
+     - ``make layout-png``, and the bounding box of build/gds/core.gds
+       read with KLayout's Python module
+     - d50e0be
+     - none
+   * - F
+     - ``signoff run signoff/crossings.toml``
+     - f2c138e
+     - six crossings
