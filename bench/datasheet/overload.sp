@@ -30,6 +30,9 @@ meas tran base avg vd from=2n to=4.5n
 meas tran settled avg vd from=110n to=120n
 let shift_mv = (settled - base) * 1e3
 print shift_mv
+
+* Each run is put on the 10 ps grid of its tran step, so that the runs
+* subtract point by point. The first run's grid becomes the plot tran2.
 linearize vd
 let vd_alone = vd
 write overload_alone.raw vd_alone
@@ -53,7 +56,7 @@ linearize vd
 let vd_odd = vd - tran2.vd_alone
 write overload_odd.raw vd_odd
 
-* Isolated probe on each run
+* Isolated probe
 meas tran probe_isolated max vd_odd from=5n to=15n
 let probe_isolated_mv = probe_isolated * 1e3
 print probe_isolated_mv
