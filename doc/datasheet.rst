@@ -191,7 +191,7 @@ with high resistor and capacitor values and fast devices with low ones.
 
 The rows of the specification are listed below, at tt with the worst of the
 five corners beside each figure. Transimpedances are taken at 10 MHz in the
-high range unless the row says otherwise. Every row is met.
+high range unless the row says otherwise. Every row listed is met.
 
 .. list-table::
    :header-rows: 1
@@ -298,13 +298,14 @@ The rows judged on the error and noise model (its two-pulse agreement with
 the transistors, and the stretch rows on detection and false alarms) are
 not covered by this section. At the corner crossings of run F, the low-range
 bandwidth is 290.3 MHz at ff_hot_rchigh (fast devices with high passives at
-85 C), below its stretch target of 300 MHz, and every other row is met.
+85 C), below its stretch target of 300 MHz, and every other row of that
+configuration is met.
 
 5.2 Project rows
 ~~~~~~~~~~~~~~~~
 
 The design also holds the rows below, which it sets for itself. Every row
-is met.
+listed is met.
 
 .. list-table::
    :header-rows: 1
