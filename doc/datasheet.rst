@@ -26,7 +26,7 @@ The core (inverter, feedback bank, filter and gain1) is drawn from the
 PDK's device generators. Every figure in this datasheet that comes from the
 transistors simulates the capacitance extraction of the core, with bias,
 gain2 and output_buffer as schematics, unless it is marked schematic. Each
-figure names its run, and the runs are listed in section 9.
+figure names its run, and the runs are listed in section 10.
 
 2. Block diagram
 ----------------
@@ -296,7 +296,7 @@ high range unless the row says otherwise. Every row listed is met.
 
 The rows judged on the error and noise model (its two-pulse agreement with
 the transistors, and the stretch rows on detection and false alarms) are
-not covered by this section. At the corner crossings of run F, the low-range
+given in section 9. At the corner crossings of run F, the low-range
 bandwidth is 290.3 MHz at ff_hot_rchigh (fast devices with high passives at
 85 C), below its stretch target of 300 MHz, and every other row of that
 configuration is met.
@@ -632,8 +632,116 @@ not marked, nor the antenna rules.
 
    Figure 9. The drawn core (make layout-png, run E).
 
-9. Runs
--------
+9. Error and noise model
+------------------------
+
+The model describes the chain by its equations. The photocurrent reaches
+TIA_OUT through T(s), and REF follows TIA_OUT through the filter's low-pass
+F(s). The gain stages see u = g0 (TIA_OUT - REF), limit it as
+clip tanh(u / clip) and add their own poles G(s). A large return leaves an
+overload tail, a first-order decay driven by the part of u that the limiter
+cut off. At each corner the model bench fits T, F and G as pole-residue
+functions to AC runs of the extracted chain in both ranges, takes the clip
+level and the tail from a 70 uApp return alone, the noise density from
+.noise and the offset sigma from ten fixed mismatch seeds. It then repeats
+the transistors' two-pulse run and runs a long return train.
+
+The return train holds 5,000 laser shots at a 1 us period, 500 for each of
+ten parts, which carry the offsets of the ten mismatch seeds. Each shot
+holds two 1.4 uApp returns and up to two larger ones, log-uniform from 2.8
+to 70 uApp, no closer than 20 ns to each other, with noise shaped by the
+.noise density. Each part sets its threshold 0.7 uA above its baseline,
+measured over a quiet 2 us lead. A return is detected when the output
+crosses the threshold upwards within 15 ns of its start, and any other
+upward crossing is a false alarm. Each corner runs 10,000 returns of
+1.4 uApp among 14,948 returns in 5.02 ms.
+
+The model's figures are listed below, at tt with the worst corner beside
+each, all from run G.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 24 8 6
+
+   * - Parameter
+     - Limit
+     - tt
+     - Worst (corner)
+     - Unit
+     - Source
+   * - Two-pulse recovered amplitude, model against transistors
+     - 10 max
+     - 0.16
+     - 0.39 (ff_cold)
+     - %
+     - model, G
+   * - Two-pulse ratio of the model, 1.4 uApp 20 ns after 70 uApp
+     - 0.8 to 1.2
+     - 0.978
+     - 0.966 (ff_cold)
+     -
+     - model, G
+   * - Detection of 1.4 uApp returns (stretch)
+     - 99 min
+     - 100
+     - 100 (every corner)
+     - %
+     - model, G
+   * - False alarms (stretch), none counted in 5.02 ms
+     - 1e-4 max
+     - 0
+     - 0 (every corner)
+     - 1/ns
+     - model, G
+   * - Transimpedance, high range, 10 MHz
+     -
+     - 80.17
+     - 78.67 (ff_hot), 81.56 (ss_hot)
+     - dBOhm
+     - model, G
+   * - Largest fit error against the AC run, 100 kHz to 3 GHz
+     -
+     - 0.11
+     - 0.16 (ff_cold)
+     - dB
+     - model, G
+   * - Low-range step, largest departure from its final value after 20 ns
+     -
+     - 0.14
+     - 0.66 (ff_hot)
+     - %
+     - model, G
+   * - Clip level of the gain stages, differential
+     -
+     - 112
+     - 92 (ss_cold), 131 (ff_hot)
+     - mV
+     - model, G
+   * - Input-referred noise of the train, 100 kHz to 1 GHz
+     -
+     - 55.2
+     - 67.9 (ff_hot)
+     - nA rms
+     - model, G
+   * - Offset sigma, ten seeds
+     -
+     - 0.22
+     - 0.27 (ff_hot)
+     - uA
+     - model, G
+
+The low-range figure carries the doublet of the tail bypass and its
+cancelling branch, which the specification's overshoot rows read in their
+settled window. The threshold sits about ten times the rms noise above
+the baseline, so the detection and false-alarm figures are set by the wake
+of the larger returns. 20 ns after a 70 uApp return a 1.4 uApp return is
+0.30 mV short of its isolated 13.99 mV at tt, on the transistors of the
+model bench's two-pulse run, against 6.85 mV between the return's peak and
+the threshold. A 700 uApp return, ten times the largest, shifts the
+baseline by 0.28 uA at tt (section 5.4), and the train holds none.
+
+10. Runs
+--------
 
 The runs that made the figures of this datasheet are listed below. Each
 runs from the project's root after ``make layout``. Extracted runs simulate
@@ -676,3 +784,7 @@ the core's capacitance extraction.
      - ``signoff run signoff/crossings.toml``
      - f2c138e
      - six crossings
+   * - G
+     - ``signoff run signoff/gretil.toml``, the model bench
+     - f743707
+     - five

@@ -95,8 +95,9 @@ crossings have run and the drawn core has been extracted.
      - moderate
      - The model bench runs ten fixed seeds of the offset deck inside its
        own command within two CPU minutes a corner.
-     - model_agreement at every corner; the model bench is not built yet
-       and stands in the open items.
+     - model_agreement at every corner (0.39 % at worst, ff_cold), and the
+       model bench's printed CPU time (77 to 93 s a corner in the whole
+       run at f743707).
 
 2. Second review
 ----------------
@@ -178,9 +179,11 @@ signoff/crossings.toml`` at commit f2c138e, on the extracted core.
        from the schematic's AC response before the switches moved to the IN
        end (DR18), it was cancelled at tt and left a pair near 19 MHz of
        +3.8 % at ff_hot and -2.3 % at ss_cold. The extracted low-range
-       overshoot is now 2.77 % at worst over the corners. The model must
-       carry the residue, and stands in the open items.
-     - overshoot_low at every corner and crossing; model_agreement, open.
+       overshoot is now 2.77 % at worst over the corners. The model fits
+       the low range's TIA response with the residue and prints the step's
+       largest departure after 20 ns, 0.14 % at tt and 0.66 % at ff_hot.
+     - overshoot_low at every corner and crossing; low_settling_pct of the
+       model bench.
    * - DR13
      - zt_high had a mismatch sigma of 0.31 dB at tt with the corners using
        3.47 dB of the 4 dB window.

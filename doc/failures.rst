@@ -233,8 +233,9 @@ signoff/core.toml`` for the layout, as noted.
 ------------------------------------
 
 In the whole run at every corner (``signoff run signoff/gretil.toml`` at
-commit f2c138e, extracted core) every row that has a bench is met. The model
-row model_agreement has no bench yet and stands in the open items.
+commit f2c138e, extracted core) every row that has a bench is met. The
+model rows, added with the model bench, are met in the whole run at commit
+f743707.
 
 The first run of ``make crossings``, on the schematic of the first cut,
 missed the rows below. Each is now met on the extracted core in

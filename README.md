@@ -12,7 +12,10 @@ resistor-loaded NMOS stages and source-follower buffers with a common-mode
 loop drive the comparator. Every bias mirrors from a 50 uA reference, so no
 block needs start-up. The core (inverter, feedback bank, filter and gain1)
 is drawn in Magic from the kit's device generators, and every chain bench
-simulates its extraction.
+simulates its extraction. An error and noise model, fitted to block runs at
+each corner, runs the long return trains, and doc/datasheet.rst is the
+channel's datasheet. Gretil has no logic, so it has no logic bench and no
+OpenROAD flow.
 
 ```
             RANGE                                                       VCM = 0.583 VDD
@@ -37,7 +40,10 @@ column comes from `signoff sim signoff/gretil.toml ac noise offset step
 recovery supply_step ambient powerup gain_stages supply_rejection ambient_ac
 bias_step --schematic` at the same commit, with no wire estimate inside the
 core. The typical figure is tt (1.80 V, 27 C), and the worst is the worst of
-the five corners with its corner.
+the five corners with its corner. The rows marked model come from the model
+bench (section 2) in `signoff run signoff/gretil.toml` at commit f743707,
+which fits the model to block runs of the extracted chain at each corner.
+That run gave every transistor figure of the table unchanged.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Unit |
 |---|---|---|---|---|---|---|
@@ -67,7 +73,10 @@ the five corners with its corner.
 | VB_GAIN ringing after a 50 mV supply step, 45 us (project row) | 10 max | 0 | 0.04 (ss_hot) | | | % |
 | VB_GAIN error after power-up (project row) | 1 max | 0.00002 | 0.0001 (ss_cold) | 0.00003 | 0.0002 (ss_cold) | % |
 | Output common-mode error after power-up (project row) | 10 max | 0.00004 | 0.0001 (ff_cold) | 0.00004 | 0.0002 (ff_cold) | mV |
-| Model against transistors, two-pulse amplitude | 10 max | not built | | not built | | % |
+| Model against transistors, two-pulse recovered amplitude (model) | 10 max | | | 0.16 | 0.39 (ff_cold) | % |
+| Model's own two-pulse ratio (model, project row) | 0.8 to 1.2 | | | 0.978 | 0.966 (ff_cold) | |
+| Detection of 1.4 uApp returns over the return train (model, stretch) | 99 min | | | 100 | 100 | % |
+| False alarms over the return train (model, stretch) | 1e-4 max | | | 0 | 0 | 1/ns |
 
 The gain rows come from the gain_stages block bench and the VB_GAIN ringing
 row from the bias_step block bench, which always simulate the schematics of
@@ -179,10 +188,14 @@ make check    # the tests
 `make signoff` runs the core's sign-off, the whole chain over every corner
 and mismatch sample, and the crossings configuration. `make crossings` runs
 the long transients once at the six crossings, outside CI, and `make
-layout-png` renders the layout picture. The project needs `signoff`, the
-machine's sign-off command, besides ngspice, Magic, the SKY130 kit under
-`$PDK_ROOT` and Python 3, with KLayout's Python module under `$PYTHON_EXE`
-for the picture. Only a run whose last line reads SIGNOFF PASS is signed
+layout-png` renders the layout picture. `make datasheet` runs the
+datasheet's own decks (bench/datasheet/, through `signoff sim
+bench/datasheet.toml`) and redraws the curves in doc/ from their raw files,
+which takes about half an hour on two cores. The project needs `signoff`,
+the machine's sign-off command, besides ngspice, Magic, the SKY130 kit under
+`$PDK_ROOT` and Python 3 with numpy, scipy and matplotlib (installed into
+build/venv by `make check`), with KLayout's Python module under
+`$PYTHON_EXE` for the layout picture. Only a run whose last line reads SIGNOFF PASS is signed
 off. Open items stand in `signoff/pending`, which CI prints. CI (`.ci/run`)
 runs the tests, draws the core and runs every configuration in signoff/. On a
 clean clone at commit 3d29290 it took 680 s on 8 cores.
@@ -195,8 +208,8 @@ The files are arranged as shown below.
 |---|---|
 | ip/ | one SPICE subcircuit per block, the drawn core core.spice, and the top level gretil.spice |
 | layout/ | core.tcl, the Magic script of the drawn core, and render.py for its picture |
-| bench/ | ngspice decks, the bench loads (photodiode, comparator pair) and the configuration of the long crossings runs |
-| gretil/ | Python code, at present the circuit-rule reader |
+| bench/ | ngspice decks, the bench loads (photodiode, comparator pair), the configuration of the long crossings runs, the model's decks (bench/model/) and the datasheet's decks with their configuration (bench/datasheet/) |
+| gretil/ | Python code: the raw reader and measures, the model and its bench, the datasheet script and the circuit-rule reader |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 | signoff/ | the locked limits, the chain, crossings and core configurations, their shared parts and the open items |
-| doc/ | design review, failure log and the layout picture |
+| doc/ | the datasheet with its curves, design review, failure log and the layout picture |
