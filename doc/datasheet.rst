@@ -651,10 +651,10 @@ ten parts, which carry the offsets of the ten mismatch seeds. Each shot
 holds two 1.4 uApp returns and up to two larger ones, log-uniform from 2.8
 to 70 uApp, no closer than 20 ns to each other, with noise shaped by the
 .noise density. Each part sets its threshold 0.7 uA above its baseline,
-measured over a quiet 2 us lead. A return is detected when the output
-crosses the threshold upwards within 15 ns of its start, and any other
-upward crossing is a false alarm. Each corner runs 10,000 returns of
-1.4 uApp among 14,948 returns in 5.02 ms.
+measured over 2 us of quiet output before the first shot. A return is
+detected when the output crosses the threshold upwards within 15 ns of its
+start, and any other upward crossing is a false alarm. Each corner runs
+10,000 returns of 1.4 uApp among 14,948 returns in 5.02 ms.
 
 The model's figures are listed below, at tt with the worst corner beside
 each, all from run G.

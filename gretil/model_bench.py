@@ -30,7 +30,7 @@ SHOT_PERIOD    = 1e-6
 SPACING        = 20e-9
 SMALL_PER_SHOT = 2
 LARGE_PER_SHOT = 2
-LEAD           = 2e-6
+QUIET          = 2e-6
 TRAIN_STEP     = 100e-12
 MATCH_WINDOW   = 15e-9
 TRAIN_SEED     = 7
@@ -154,8 +154,8 @@ def two_pulse_amplitudes(t, out):
 
 def train(chain, offsets, density, zt10):
     """Each part gets its own offset, measures its baseline over a quiet
-    lead, and sets its threshold THRESHOLD above it, referred to the input
-    by the 10 MHz transimpedance."""
+    stretch before the first shot, and sets its threshold THRESHOLD above
+    it, referred to the input by the 10 MHz transimpedance."""
     rng = np.random.default_rng(TRAIN_SEED)
     f_noise, s_noise = density
     found = total = false_alarms = returns = 0
@@ -165,14 +165,14 @@ def train(chain, offsets, density, zt10):
         starts, amplitudes = return_train(rng, SHOTS_PER_PART, SHOT_PERIOD, SMALL,
                                           (2 * SMALL, LARGE), SPACING,
                                           (SMALL_PER_SHOT, LARGE_PER_SHOT))
-        starts = starts + LEAD
-        t = np.arange(0, LEAD + SHOTS_PER_PART * SHOT_PERIOD, TRAIN_STEP)
+        starts = starts + QUIET
+        t = np.arange(0, QUIET + SHOTS_PER_PART * SHOT_PERIOD, TRAIN_STEP)
         out = chain.output(returns_current(t, starts, amplitudes), TRAIN_STEP)
         hiss = noise(rng, len(t), TRAIN_STEP, f_noise, s_noise)
         spread.append(np.std(hiss))
         out += offset + hiss
 
-        base = measure.baseline(t, out, 0.1 * LEAD, 0.9 * LEAD)
+        base = measure.baseline(t, out, 0.1 * QUIET, 0.9 * QUIET)
         hit, small, false = detections(t, out, base + THRESHOLD * zt10, starts,
                                        amplitudes, SMALL, MATCH_WINDOW)
         found += hit

@@ -147,11 +147,11 @@ the ten mismatch parts. Each shot carries two 1.4 uApp returns and zero to
 two larger ones, log-uniform from 2.8 to 70 uApp, at random ranges no
 closer than 20 ns to each other or to the shot's ends. Noise is Gaussian,
 shaped by the .noise density from 100 kHz to 1 GHz, from a fixed seed.
-Each part measures its baseline over a quiet 2 us lead and sets its
-threshold 0.7 uA above it, referred to the input by the model's 10 MHz
-transimpedance. A return is detected when the output crosses the threshold
-upwards within 15 ns of its start, and a crossing that matches no return is
-a false alarm.
+Each part measures its baseline over 2 us of quiet output before its first
+shot and sets its threshold 0.7 uA above it, referred to the input by the
+model's 10 MHz transimpedance. A return is detected when the output
+crosses the threshold upwards within 15 ns of its start, and a crossing
+that matches no return is a false alarm.
 
 ## 3. Measurement code
 
