@@ -102,14 +102,18 @@ are listed below.
 The drawn core (`signoff run signoff/core.toml`, kind analog) passes DRC
 with no error in the kit's KLayout deck and in Magic, matches its schematic
 in LVS (51 devices and 10 ports), and covers 81,287 um2. Its picture is
-doc/core_layout.png. Both planted faults are caught: the filter capacitors
-returned to VSS by the supply rejection row, and a feedback unit wired to
-the wrong node by LVS.
+doc/core_layout.png. Three planted faults are caught. The filter
+capacitors returned to VSS fail supply_rejection_1mhz. The filter's input
+strapped to the second unit from REF, which leaves REF's time constant eight
+times short, fails the model's two-pulse ratio (model_recovery), which fell
+to 0.65 to 0.83 over the corners in `signoff run signoff/gretil.toml --only
+faults` at commit 407b58e. A feedback unit wired to the wrong node fails LVS.
 
-The last line of `signoff run signoff/gretil.toml` reads SIGNOFF OPEN. The
-model row stands in `signoff/pending`, with every part of the specification
-that is not built yet (the model, the measurement code, the model's planted
-fault and the datasheet) and the low-range stretch figure at one crossing.
+Release status: `signoff run --release` at commit eb142be ends in SIGNOFF
+PASS for each configuration (signoff/core.toml, signoff/crossings.toml and
+signoff/gretil.toml). The one item in `signoff/pending` is the low-range
+bandwidth at the crossing ff_hot_rchigh, 290.3 MHz against its 300 MHz
+stretch target, which gates nothing.
 
 ## 2. Model
 
