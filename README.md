@@ -133,7 +133,8 @@ sign-off's header and netlist at each corner: the AC runs in both ranges
 with .noise in the high range, the 70 uApp return, the transistors'
 two-pulse run, and ten fixed seeds of the offset deck with the kit's
 mismatch models (`mc_source` after `setseed` 1 to 10). It then prints the
-figures below, about 50 to 60 s of CPU a corner.
+figures below. One corner took 77 to 93 s of CPU in the whole run at
+f743707, against its budget of two minutes.
 
 | Figure | Meaning |
 |---|---|
@@ -202,7 +203,8 @@ build/venv by `make check`), with KLayout's Python module under
 `$PYTHON_EXE` for the layout picture. Only a run whose last line reads SIGNOFF PASS is signed
 off. Open items stand in `signoff/pending`, which CI prints. CI (`.ci/run`)
 runs the tests, draws the core and runs every configuration in signoff/. On a
-clean clone at commit 3d29290 it took 680 s on 8 cores.
+clean clone at commit a440411 it took 968 s on 8 cores, with every
+configuration ending in SIGNOFF PASS.
 
 ## 5. Files
 
