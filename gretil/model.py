@@ -66,14 +66,6 @@ class Rational:
             y += signal.lfilter(b, a, mean)
         return y
 
-    def mode_share(self, p):
-        """Share of the step response's final value carried by pole p."""
-        k = int(np.argmin(np.abs(self.poles - p)))
-        r, q = self.residues[k], self.poles[k]
-        share = (-r / q) * (2 if q.imag != 0 else 1)
-        return share.real / self.dc
-
-
 def _basis(s, poles):
     columns = []
     for p in poles:
@@ -189,21 +181,33 @@ class Chain:
         return tia_out, ref, linear, limited, out
 
     def tail(self, excess, dt):
-        z = np.exp(-dt / self.tail_tau)
-        return self.tail_gain * signal.lfilter([1 - z], [1, -z], excess)
+        return self.tail_gain * decay(excess, dt, self.tail_tau)
 
     def output(self, current, dt):
         *_, linear, limited, out = self.nodes(current, dt)
         return out + self.tail(linear - limited, dt)
 
 
-def fit_gain(f, tia, ref, out, band):
-    """Gain stages from the AC run: out / (TIA_OUT - REF), unit DC gain
-    and g0 apart."""
-    k = (f >= band[0]) & (f <= band[1])
+def decay(u, dt, tau):
+    """First-order low-pass of unit DC gain."""
+    z = np.exp(-dt / tau)
+    return signal.lfilter([1 - z], [1, -z], u)
+
+
+def fit_chain(f, tia, ref, out, bands):
+    """T, F and G from one AC run: TIA_OUT over the input, REF over
+    TIA_OUT, and out over (TIA_OUT - REF) with g0 split off."""
+    def inside(name):
+        return (f >= bands[name][0]) & (f <= bands[name][1])
+
+    k = inside("tia")
+    tia_fit = vector_fit(f[k], tia[k], pairs=2, real=2)
+    k = inside("filter")
+    filter_fit = vector_fit(f[k], ref[k] / tia[k], pairs=0, real=1)
+    k = inside("gain")
     gain = vector_fit(f[k], out[k] / (tia[k] - ref[k]), pairs=1, real=2)
     g0 = gain.dc
-    return gain.scaled(1 / g0), g0
+    return Chain(tia_fit, filter_fit, gain.scaled(1 / g0), g0, clip=1.0)
 
 
 def fit_overload(chain, t, current, out, during, after, taus):
@@ -229,8 +233,7 @@ def fit_overload(chain, t, current, out, during, after, taus):
     residue = out[window] - model[window]
     best = None
     for tau in taus:
-        z = np.exp(-dt / tau)
-        shape = signal.lfilter([1 - z], [1, -z], excess)[window]
+        shape = decay(excess, dt, tau)[window]
         gain = float(np.dot(shape, residue) / np.dot(shape, shape))
         error = float(np.sum((residue - gain * shape) ** 2))
         if best is None or error < best[0]:

@@ -12,9 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from gretil import measure, raw
-from gretil.model import (Chain, ModelError, detections, fit_error_db, fit_gain,
-                          fit_overload, noise, return_train, returns_current, settling_pct,
-                          vector_fit)
+from gretil.model import (ModelError, detections, fit_chain, fit_error_db, fit_overload,
+                          noise, return_train, returns_current, settling_pct)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
@@ -36,9 +35,7 @@ MATCH_WINDOW   = 15e-9
 TRAIN_SEED     = 7
 
 # Fit bands and steps
-TIA_BAND    = (1e5, 5e9)
-FILTER_BAND = (1e3, 1e7)
-GAIN_BAND   = (1e6, 5e9)
+BANDS       = {"tia": (1e5, 5e9), "filter": (1e3, 1e7), "gain": (1e6, 5e9)}
 CHECK_BAND  = (1e5, 3e9)
 TAILS       = np.geomspace(0.5e-9, 50e-9, 41)
 STEP        = 10e-12
@@ -108,14 +105,9 @@ def ac_nodes(path):
     return f, plot["v(xdut.tia_out)"], plot["v(xdut.ref)"], out
 
 
-def fit_chain(folder, ac_file):
-    f, tia, ref, out = ac_nodes(folder / ac_file)
-    band = (f >= TIA_BAND[0]) & (f <= TIA_BAND[1])
-    tia_fit = vector_fit(f[band], tia[band], pairs=2, real=2)
-    band = (f >= FILTER_BAND[0]) & (f <= FILTER_BAND[1])
-    filter_fit = vector_fit(f[band], ref[band] / tia[band], pairs=0, real=1)
-    gain_fit, g0 = fit_gain(f, tia, ref, out, GAIN_BAND)
-    chain = Chain(tia_fit, filter_fit, gain_fit, g0, clip=1.0)
+def chain_from(path):
+    f, tia, ref, out = ac_nodes(path)
+    chain = fit_chain(f, tia, ref, out, BANDS)
     check = (f >= CHECK_BAND[0]) & (f <= CHECK_BAND[1])
     return chain, fit_error_db(chain.zt, f[check], out[check])
 
@@ -196,8 +188,8 @@ def run():
     figures = {}
 
     # Poles, filter and gain from the small-signal runs
-    chain, error_high = fit_chain(folder, "model_ac_high.raw")
-    chain_low, error_low = fit_chain(folder, "model_ac_low.raw")
+    chain, error_high = chain_from(folder / "model_ac_high.raw")
+    chain_low, error_low = chain_from(folder / "model_ac_low.raw")
     zt10 = abs(chain.zt(10e6))
     figures["zt_high_dbohm"] = 20 * np.log10(zt10)
     figures["zt_low_dbohm"] = 20 * np.log10(abs(chain_low.zt(10e6)))
