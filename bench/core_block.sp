@@ -31,7 +31,7 @@ cbias_g VB_GAIN 0 10p
 * Device under test and its loads
 * ---------------------------------------------------------------------------
 
-xcore   IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD 0 core
+xcore   IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD 0 0 core
 
 * Photodiode and its current
 xpd     IN QUIET photodiode

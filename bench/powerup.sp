@@ -17,7 +17,7 @@ ibias  VDD   IBIAS pwl(0 {50u*(1-ramp)} 1u 50u)
 vrange RANGE 0 0
 
 xpd   IN VPD photodiode
-xdut  IN OUTP OUTN RANGE IBIAS VDD 0 gretil
+xdut  IN OUTP OUTN RANGE IBIAS VDD 0 0 gretil
 xload OUTP OUTN VCMP 0 comparator_load
 
 .control

@@ -10,7 +10,11 @@
 .param vstep  = 0
 
 * Supplies
+* Node 0 is the board's ground. The chip's VDD and VSS are apart from it so
+* that ripple can be put on either rail. The photodiode cathode and the
+* comparator return to the board. The reference is an ideal current.
 vdd    VDD   0 pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+vstep})
+vss    VSS   0 0
 vpd    VPD   0 {vdd}
 vcmp   VCMP  0 {vdd}
 ibias  VDD   IBIAS 50u
@@ -18,5 +22,5 @@ vrange RANGE 0 {vdd*rsel}
 
 * Photodiode and chain
 xpd   IN VPD photodiode
-xdut  IN OUTP OUTN RANGE IBIAS VDD 0 gretil
+xdut  IN OUTP OUTN RANGE IBIAS VDD VSS 0 gretil
 xload OUTP OUTN VCMP 0 comparator_load

@@ -33,7 +33,7 @@ cbias  VB_TIA 0 10p
 * ---------------------------------------------------------------------------
 
 xinv    IN TIA_OUT VB_TIA VDD 0 tia_inverter
-xfb     IN TIA_OUT RANGE VDD 0 tia_feedback
+xfb     IN TIA_OUT RANGE VDD 0 0 tia_feedback
 xfilter TIA_OUT REF VDD 0 s2d_filter
 
 * Photodiode and its current, 70 uA return and a small step

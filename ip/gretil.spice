@@ -7,13 +7,13 @@
 .include gain2.spice
 .include output_buffer.spice
 
-.subckt gretil IN OUTP OUTN RANGE IBIAS VDD VSS
+.subckt gretil IN OUTP OUTN RANGE IBIAS VDD VSS VSSQ
 
 * Bias
 xbias   IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS bias
 
 * Drawn core: TIA, feedback bank, filter and gain1
-xcore   IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS core
+xcore   IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS VSSQ core
 
 * Gain and output
 xgain2  G1P G1N G2P G2N VB_GAIN VDD VSS gain2

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * Fingered devices follow the shared-diffusion rule of the inverter.
 
-.subckt tia_feedback IN OUT RANGE VDD VSS
+.subckt tia_feedback IN OUT RANGE VDD VSS VSSQ
 
 * ---------------------------------------------------------------------------
 * Matched units
@@ -43,7 +43,7 @@ xswp  NP2 SEL_N IN  VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 a
 * Replica switch, always on, a quarter of the range switch, so the range
 * ratio does not depend on the switch resistance
 xrepn NF4 VDD   IN  VSS sky130_fd_pr__nfet_01v8_lvt w=5   l=0.15 nf=2  ad=1.45 as=1.45 pd=6.16   ps=11.16
-xrepp NF4 VSS   IN  VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 as=11.6 pd=42.32  ps=62.32
+xrepp NF4 VSSQ  IN  VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 as=11.6 pd=42.32  ps=62.32
 
 * ---------------------------------------------------------------------------
 * Feedback capacitance

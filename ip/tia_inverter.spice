@@ -20,7 +20,7 @@ xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24  ad=
 * gate-drain overlap is the high-range feedback capacitance, so it is kept
 * narrow: 102 um instead of 120 um buys 3.5 % of bw_high at ff_hot_rchigh
 * for 9 mV of tail headroom at ss_cold.
-xmn   OUT  IN     TAIL VSS  sky130_fd_pr__nfet_01v8_lvt w=102  l=0.2  nf=12  ad=29.58  as=29.58  pd=108.96 ps=125.96
+xmn   OUT  IN     TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=102  l=0.2  nf=12  ad=29.58  as=29.58  pd=108.96 ps=125.96
 
 * ---------------------------------------------------------------------------
 * Tail

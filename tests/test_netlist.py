@@ -15,15 +15,16 @@ CASES = ROOT / "tests" / "cases"
 PORTS = {
     "bias":          "IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS",
     "tia_inverter":  "IN OUT VB_TIA VDD VSS",
-    "tia_feedback":  "IN OUT RANGE VDD VSS",
+    "tia_feedback":  "IN OUT RANGE VDD VSS VSSQ",
+    "tia_rail":      "VDD VDD_TIA VSS VSSQ",
     "s2d_filter":    "IN REF VDD VSS",
     "gain1":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
     "gain2":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
     "output_buffer": "INP INN OUTP OUTN VB_BUF VB_P VDD VSS",
 }
-CORE_PORTS = "IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS"
-TOP_PORTS = "IN OUTP OUTN RANGE IBIAS VDD VSS"
-CORE_LEAVES = ["gain1", "s2d_filter", "tia_feedback", "tia_inverter"]
+CORE_PORTS = "IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS VSSQ"
+TOP_PORTS = "IN OUTP OUTN RANGE IBIAS VDD VSS VSSQ"
+CORE_LEAVES = ["gain1", "s2d_filter", "tia_feedback", "tia_inverter", "tia_rail"]
 
 
 def leaf(name):
