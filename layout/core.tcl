@@ -35,17 +35,22 @@ set size(xrs)     {res_high_po_5p73   5.73    0.7    1}
 set size(xrc)     {res_high_po_2p85   2.85    20     8}
 set size(filter)  {res_high_po_0p69   0.69    65     8}
 set size(loads)   {res_high_po_2p85   2.85    9.28   8}
+set size(feed)    {res_high_po_5p73   5.73    2      10}
 
 # MIM capacitors
 #                   w       l
 set size(xcp)     {9       9}
 set size(xcc)     {12      12}
 set size(xc)      {50      50}
+set size(xdec)    {50      50}
 
-# Rails
-set vdd_rail      {16.0   18.0}
+# Decoupling array of the TIA's rail: columns, rows
+set decap_grid    {10     7}
+
+# Rails: the TIA's own rail (VDD_TIA) and VSS
+set tia_rail      {16.0   18.0}
 set vss_rail      {-29.0  -27.0}
-set vdd_span      {-135.0 128.0}
+set tia_span      {-135.0 128.0}
 set vss_span      {-15.5  134.5}
 
 # Straps
@@ -189,20 +194,6 @@ proc join_rows {name x} {
     rect m1 [expr {$x - 0.3}] [expr {[bar_y $name s] - 0.115}] [expr {$x + 0.3}] [expr {[bar_y $name n] + 0.115}]
 }
 
-# Via from a gate row up to metal 2, widened away from the fingers
-proc gate_via {name side x} {
-    set dy [expr {[geo $name w] / 2.0 + [geo $name pad]}]
-    if {$side eq "n"} {
-        set y0 [expr {[geo $name y] + $dy - 0.115}]
-        set y1 [expr {$y0 + 0.32}]
-    } else {
-        set y1 [expr {[geo $name y] - $dy + 0.115}]
-        set y0 [expr {$y1 - 0.32}]
-    }
-    rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-    rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-}
-
 # Metal 2 strap across the strips at offset dy from the centre, with vias on
 # the strips of one parity (even, odd or all). With body set, the strap runs
 # on to the guard ring's right side and ties it in. A height replaces the
@@ -234,6 +225,19 @@ proc strap {name dy parity {body 0} {height ""}} {
         rect via1 [expr {$xr - 0.13}] $y0 [expr {$xr + 0.13}] $y1
     }
     return [list $y0 $y1]
+}
+
+# Via4 in a 1.2 um box, which holds one cut, with metal 5 to its width rule
+proc via4 {x y} {
+    paint_box via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    paint_box m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# Stack from metal 2 to metal 5 at one point
+proc up_to_m5 {x y} {
+    rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via4 $x $y
 }
 
 # Resistor row from one generator call, placed with its centre at x y
@@ -323,16 +327,6 @@ proc stack {from to x0 y0 x1 y1} {
     }
 }
 
-# Ring side of a MOS as a box, for the side that the generator metallised
-proc ring_box {name side y0 y1} {
-    if {$side eq "r"} {
-        set x [ring_x $name]
-        return [list [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1]
-    }
-    set y [ring_y $name [expr {$side eq "t" ? "n" : "s"}]]
-    return [list $y0 [expr {$y - 0.13}] $y1 [expr {$y + 0.13}]]
-}
-
 # ---------------------------------------------------------------------------
 # TIA inverter
 # ---------------------------------------------------------------------------
@@ -360,7 +354,7 @@ proc tia_inverter {x0 y0} {
     set p_vdd  [strap xmp [expr {$wp / 4.0}] even 1]
     set p_out  [strap xmp [expr {-$wp / 4.0}] odd]
     set n_out  [strap xmn [expr {$wn / 4.0}] odd]
-    set n_tail [strap xmn [expr {-$wn / 4.0}] even]
+    set n_tail [strap xmn [expr {-$wn / 4.0}] even 1]
     set t_tail [strap xmt [expr {$wt / 4.0}] odd]
     set t_vss  [strap xmt [expr {-$wt / 4.0}] even 1]
     foreach row {0 1 2} {
@@ -409,15 +403,15 @@ proc tia_inverter {x0 y0} {
     rect m1 [expr {$x0 - 0.25}] [expr {$yt - 2.0}] [expr {$x0 + 0.25}] $yt
     set pin_at(VB_TIA) [list m1 $x0 [expr {$yt - 1.8}]]
 
-    # VDD: metal 3 rail above the PMOS, fed from the PMOS and bypass straps
-    global vdd_rail
-    set rail_y [lindex $vdd_rail 0]
+    # VDD_TIA: metal 3 rail above the PMOS, fed from the PMOS and bypass straps
+    global tia_rail
+    set rail_y [lindex $tia_rail 0]
     # The bypass feed is metal 4 so that the VSS rail can cross it
     set xc [expr {[ring_x xmc0] + 2.0}]
     rect m3 [expr {$x0 - 1.0}] [lindex $p_vdd 0] [expr {$x0 + 1.0}] $rail_y
     rect via2 [expr {$x0 - 1.0}] [lindex $p_vdd 0] [expr {$x0 + 1.0}] [lindex $p_vdd 1]
-    rect m4 [expr {$xc - 1.0}] [lindex $c_vdd(2) 0] [expr {$xc + 1.0}] [lindex $vdd_rail 1]
-    rect via3 [expr {$xc - 1.0}] $rail_y [expr {$xc + 1.0}] [lindex $vdd_rail 1]
+    rect m4 [expr {$xc - 1.0}] [lindex $c_vdd(2) 0] [expr {$xc + 1.0}] [lindex $tia_rail 1]
+    rect via3 [expr {$xc - 1.0}] $rail_y [expr {$xc + 1.0}] [lindex $tia_rail 1]
     foreach row {0 1 2} {
         lassign $c_vdd($row) ya yb
         rect m2 [ring_x xmc0] $ya [expr {$xc + 1.0}] $yb
@@ -429,13 +423,21 @@ proc tia_inverter {x0 y0} {
     rect m3 [expr {$x0 - 9.0}] [expr {$rail_v - 2.0}] [expr {$x0 + 8.0}] $rail_v
     rect m3 [expr {$x0 - 1.0}] $rail_v [expr {$x0 + 1.0}] [lindex $t_vss 1]
     rect via2 [expr {$x0 - 1.0}] [lindex $t_vss 0] [expr {$x0 + 1.0}] [lindex $t_vss 1]
-    set xr [ring_x xmn]
-    set yr [geo xmn y]
-    rect m1 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.13}] [expr {$yr + 0.5}]
-    rect via1 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.13}] [expr {$yr + 0.5}]
-    rect m2 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 2.0}] [expr {$yr + 0.5}]
-    rect via2 [expr {$xr + 1.0}] [expr {$yr - 0.5}] [expr {$xr + 2.0}] [expr {$yr + 0.5}]
-    rect m3 [expr {$xr + 1.0}] $rail_v [expr {$xr + 2.0}] [expr {$yr + 0.5}]
+
+    # The NMOS sits in its own p-well on TAIL, so VSS ripple does not reach
+    # TIA_OUT through its body. The deep n-well holds the PMOS as well,
+    # because a separate one would have to keep 4.5 um from the PMOS's well.
+    set top [expr {[ring_y xmp n] + 1.5}]
+    set bottom [expr {[ring_y xmn s] - 2.3}]
+    set side [expr {[ring_x xmp] + 1.5}]
+    box values [grid [expr {$x0 - $side}]]um [grid $bottom]um [grid [expr {$x0 + $side}]]um [grid $top]um
+    sky130::deep_nwell_draw
+    rect nwell [expr {$x0 - $side}] [expr {[ring_y xmp s] - 0.6}] [expr {$x0 + $side}] $top
+
+    # Tail sources up to the VSS rail
+    global vss_rail
+    set xr [expr {[ring_x xmn] + 1.0}]
+    rect m3 $xr $rail_v [expr {$xr + 1.0}] [lindex $vss_rail 1]
 }
 
 # ---------------------------------------------------------------------------
@@ -446,7 +448,7 @@ proc tia_inverter {x0 y0} {
 # columns to the right, PMOS over NMOS, with IN between the rows.
 
 proc tia_feedback {bx by} {
-    global pin_at vdd_rail vss_rail
+    global pin_at tia_rail vss_rail
 
     res bank $bx $by
     set yx [expr {$by - [geo bank l] / 2.0 - 3.455 - [lindex $::size(xrs) 2] / 2.0 - 2.855}]
@@ -563,7 +565,7 @@ proc tia_feedback {bx by} {
         set yr [expr {$yp_d + 1.0}]
         rect m1 [expr {$xr - 0.13}] [expr {$yr - 0.3}] [expr {$xr + 0.13}] [expr {$yr + 0.3}]
         stack 1 3 [expr {$xr - 0.13}] [expr {$yr - 0.3}] [expr {$xr + 0.13}] [expr {$yr + 0.3}]
-        rect m3 [expr {$xr - 0.3}] [expr {$yr - 0.3}] [expr {$xr + 0.3}] [lindex $vdd_rail 1]
+        rect m3 [expr {$xr - 0.3}] [expr {$yr - 0.3}] [expr {$xr + 0.3}] [lindex $tia_rail 1]
         set xr [ring_x $n]
         set yr [expr {$yn_d - 0.8}]
         rect via1 [expr {$xr - 0.13}] [expr {$yr - 0.3}] [expr {$xr + 0.13}] [expr {$yr + 0.3}]
@@ -622,21 +624,22 @@ proc tia_feedback {bx by} {
     rect via2 [expr {$xa - 0.3}] [expr {$in_y - 0.5}] [expr {$xa + 0.3}] [expr {$in_y + 0.5}]
     rect via2 [expr {$xb - 1.0}] [expr {$in_y - 0.5}] [expr {$xb + 1.0}] [expr {$in_y + 0.5}]
 
-    # Replica gates: PMOS to VSS, NMOS to VDD
+    # Replica gates: PMOS to VSSQ in metal 5, NMOS to the rail. On VSS the
+    # PMOS's channel would couple IN to the substrate.
     set y [bar_y xrepp s]
     set xv [expr {[ring_x xrepp] + 1.2}]
     rect m1 [gate xrepp [expr {[geo xrepp nf] - 1}]] [expr {$y - 0.115}] [expr {$xv + 0.6}] [expr {$y + 0.115}]
     rect m1 $xv [expr {$y - 0.25}] [expr {$xv + 0.6}] [expr {$y + 0.25}]
     rect via1 $xv [expr {$y - 0.25}] [expr {$xv + 0.6}] [expr {$y + 0.25}]
-    rect m2 $xv [lindex $vss_rail 0] [expr {$xv + 0.6}] [expr {$y + 0.25}]
-    rect via2 $xv [lindex $vss_rail 0] [expr {$xv + 0.6}] [lindex $vss_rail 1]
+    up_to_m5 [expr {$xv + 0.3}] $y
+    set pin_at(vssq_gate) [list [expr {$xv + 0.3}] $y]
     set y [bar_y xrepn n]
     set xd [expr {$xv + 1.4}]
     join_rows xrepn [expr {$xd + 0.3}]
     rect m1 $xd [expr {$y - 0.25}] [expr {$xd + 0.6}] [expr {$y + 0.25}]
     rect via1 $xd [expr {$y - 0.25}] [expr {$xd + 0.6}] [expr {$y + 0.25}]
-    rect m2 $xd [expr {$y - 0.25}] [expr {$xd + 0.6}] [lindex $vdd_rail 1]
-    rect via2 $xd [lindex $vdd_rail 0] [expr {$xd + 0.6}] [lindex $vdd_rail 1]
+    rect m2 $xd [expr {$y - 0.25}] [expr {$xd + 0.6}] [lindex $tia_rail 1]
+    rect via2 $xd [lindex $tia_rail 0] [expr {$xd + 0.6}] [lindex $tia_rail 1]
 
     # Switch bodies
     foreach name {xswp xrepp} {
@@ -644,7 +647,7 @@ proc tia_feedback {bx by} {
         set y [ring_y $name n]
         rect m1 [expr {$x - 1.0}] [expr {$y - 0.115}] [expr {$x + 1.0}] [expr {$y + 0.4}]
         stack 1 3 [expr {$x - 1.0}] [expr {$y + 0.0}] [expr {$x + 1.0}] [expr {$y + 0.4}]
-        rect m3 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [lindex $vdd_rail 1]
+        rect m3 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [lindex $tia_rail 1]
     }
     # NMOS body taps at the foot of the ring, below the lower strap, which
     # covers the middle of the narrow replica
@@ -702,7 +705,7 @@ proc tia_feedback {bx by} {
 # plates, and their top plates meet in metal 4 above the upper row.
 
 proc s2d_filter {fx fy cx cy} {
-    global pin_at vdd_rail vss_rail
+    global pin_at tia_rail vss_rail
 
     res filter $fx $fy
     set last [expr {[geo filter nf] - 1}]
@@ -716,7 +719,7 @@ proc s2d_filter {fx fy cx cy} {
     # Capacitors
     set pitch_x [expr {[lindex $::size(xc) 0] + 4.0}]
     set half_y [expr {[lindex $::size(xc) 1] / 2.0 + 0.2}]
-    set rows [list [expr {[lindex $vdd_rail 0] - $half_y}] [expr {[lindex $vdd_rail 1] + $half_y}]]
+    set rows [list [expr {[lindex $tia_rail 0] - $half_y}] [expr {[lindex $tia_rail 1] + $half_y}]]
     set plates {}
     foreach column {0 1} {
         foreach row {0 1} {
@@ -763,7 +766,7 @@ proc s2d_filter {fx fy cx cy} {
 # above the well, the tail rows to the right.
 
 proc gain1 {gx gy} {
-    global size pin_at vdd_rail vss_rail
+    global size pin_at tia_rail vss_rail
     lassign $size(pair) kind wf l k
     set row_nf [expr {4 * $k + 4}]
     set size(pair_row) [list $kind $wf $l $row_nf]
@@ -919,8 +922,8 @@ proc gain1 {gx gy} {
     lassign [head loads 6 n upper] x0 y0 x1 y1
     stack 1 4 $x0 $y0 $x1 $y1
     rect m4 $x0 $y0 [expr {$x_vdd + 0.5}] $y1
-    rect m4 [expr {$x_vdd - 0.5}] [lindex $vdd_rail 0] [expr {$x_vdd + 0.5}] $y1
-    rect via3 [expr {$x_vdd - 0.5}] [lindex $vdd_rail 0] [expr {$x_vdd + 0.5}] [lindex $vdd_rail 1]
+    rect m4 [expr {$x_vdd - 0.5}] [expr {$yt - 0.145}] [expr {$x_vdd + 0.5}] $y1
+    set pin_at(vdd_column) [list $x_vdd [expr {$yt - 0.145}] $y1]
     stack 1 4 [expr {$x_vdd - 0.5}] [expr {$yt - 0.145}] [expr {$x_vdd + 0.5}] [expr {$yt + 0.145}]
     rect m1 [expr {$dx1 - 1.0}] [expr {$yt - 0.145}] [expr {$x_vdd + 0.5}] [expr {$yt + 0.145}]
 
@@ -966,11 +969,95 @@ proc gain1 {gx gy} {
 }
 
 # ---------------------------------------------------------------------------
+# TIA rail
+# ---------------------------------------------------------------------------
+# Feed row right of gain1's tail, its units in parallel from VDD above to the
+# rail below, then the decoupling array. The array's top plates meet in
+# metal 4 round its columns and reach the rail's end through via3. Its
+# bottom plates are one metal 3 sheet on VSSQ. VDD and VSSQ run in metal 5.
+
+proc tia_rail {fx fy ax} {
+    global size pin_at tia_rail vss_rail decap_grid
+
+    # Feed units, rail heads below and VDD heads above
+    res feed $fx $fy
+    set last [expr {[geo feed nf] - 1}]
+    set left [lindex [head feed 0 s upper] 0]
+    set right [lindex [head feed $last s upper] 2]
+    lassign [head feed 0 s upper] - ys0 - ys1
+    rect m3 $left [lindex $tia_rail 0] $right $ys1
+    lassign [head feed 0 n upper] - yn0 - yn1
+    set vdd_y [expr {($yn0 + $yn1) / 2.0}]
+    rect m4 $left [expr {$vdd_y - 0.6}] $right [expr {$vdd_y + 0.6}]
+    for {set i 0} {$i <= $last} {incr i} {
+        stack 1 3 {*}[head feed $i s upper]
+        stack 1 4 {*}[head feed $i n upper]
+        via4 [unit feed $i] $vdd_y
+    }
+
+    # VDD to gain1's load column
+    lassign $pin_at(vdd_column) x_vdd
+    paint_box m4 [expr {$x_vdd - 0.6}] [expr {$vdd_y - 0.6}] [expr {$x_vdd + 0.6}] [expr {$vdd_y + 0.6}]
+    via4 $x_vdd $vdd_y
+    rect m5 [expr {$x_vdd - 0.8}] [expr {$vdd_y - 0.8}] [expr {[unit feed $last] + 0.8}] [expr {$vdd_y + 0.8}]
+    set pin_at(VDD) [list m5 [expr {$x_vdd + 20.0}] $vdd_y]
+
+    # Ring down to VSS in metal 2, under the rail
+    set xr [res_ring_x feed e]
+    set yr [expr {$fy - [geo feed l] / 2.0 - 1.0}]
+    rect via1 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.13}] [expr {$yr + 0.5}]
+    rect m2 [expr {$xr - 0.13}] [lindex $vss_rail 0] [expr {$xr + 0.6}] [expr {$yr + 0.5}]
+    rect via2 [expr {$xr - 0.13}] [lindex $vss_rail 0] [expr {$xr + 0.6}] [lindex $vss_rail 1]
+    rect m3 [lindex $::vss_span 1] [lindex $vss_rail 0] [expr {$xr + 0.6}] [lindex $vss_rail 1]
+
+    # Decoupling array centred on the rail
+    lassign $decap_grid columns rows
+    lassign $size(xdec) w l
+    set pitch_x [expr {$w + 4.0}]
+    set pitch_y [expr {$l + 2.0}]
+    set rail_y [expr {([lindex $tia_rail 0] + [lindex $tia_rail 1]) / 2.0}]
+    set x0 [expr {$ax + $w / 2.0 + 6.0}]
+    set y0 [expr {$rail_y - ($rows - 1) / 2.0 * $pitch_y}]
+    for {set c 0} {$c < $columns} {incr c} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set plate($c,$r) [mim xdec [expr {$x0 + $c * $pitch_x}] [expr {$y0 + $r * $pitch_y}]]
+        }
+    }
+
+    # Top plates: up each column, then round the array in metal 4
+    set bus_top [expr {[lindex $plate(0,[expr {$rows - 1}]) 3] + 1.5}]
+    set bus_bottom [expr {[lindex $plate(0,0) 1] - 1.5}]
+    for {set c 0} {$c < $columns} {incr c} {
+        lassign $plate($c,0) px0 - px1 -
+        set xm [expr {($px0 + $px1) / 2.0}]
+        rect m4 [expr {$xm - 5.0}] [expr {$bus_bottom - 1.0}] [expr {$xm + 5.0}] [expr {$bus_top + 1.0}]
+    }
+    set bus_right [expr {($px0 + $px1) / 2.0 + 5.0}]
+    rect m4 $ax [expr {$bus_top - 0.5}] $bus_right [expr {$bus_top + 1.5}]
+    rect m4 $ax [expr {$bus_bottom - 1.5}] $bus_right [expr {$bus_bottom + 0.5}]
+    rect m4 $ax [expr {$bus_bottom - 1.5}] [expr {$ax + 4.0}] [expr {$bus_top + 1.5}]
+    rect m3 [lindex $::tia_span 1] [lindex $tia_rail 0] [expr {$ax + 2.0}] [lindex $tia_rail 1]
+    rect via3 $ax [lindex $tia_rail 0] [expr {$ax + 2.0}] [lindex $tia_rail 1]
+
+    # Bottom plates as one sheet, tied to metal 5 right of the last tabs
+    set sheet_left [expr {[lindex $plate(0,0) 0] - 0.4}]
+    set sheet_right [expr {$x0 + ($columns - 1) * $pitch_x + $w / 2.0 + 6.0}]
+    rect m3 $sheet_left [expr {[lindex $plate(0,0) 1] - 0.4}] $sheet_right \
+        [expr {[lindex $plate(0,[expr {$rows - 1}]) 3] + 0.4}]
+    lassign $pin_at(vssq_gate) xq yq
+    set xs [expr {$sheet_right - 1.5}]
+    rect via3 [expr {$xs - 0.3}] [expr {$yq - 0.3}] [expr {$xs + 0.3}] [expr {$yq + 0.3}]
+    via4 $xs $yq
+    rect m5 [expr {$xq - 0.8}] [expr {$yq - 0.8}] [expr {$xs + 0.8}] [expr {$yq + 0.8}]
+    set pin_at(VSSQ) [list m5 [expr {$xq + 20.0}] $yq]
+}
+
+# ---------------------------------------------------------------------------
 # Core
 # ---------------------------------------------------------------------------
 
 proc core {} {
-    global pin_at vdd_rail vss_rail
+    global pin_at tia_rail vss_rail
 
     tia_inverter 0 0
     tia_feedback 35.0 -2.0
@@ -1001,6 +1088,7 @@ proc core {} {
 
     # gain1 over the VDD rail, INN from the trunk, INP from the capacitors
     gain1 30.0 66.0
+    tia_rail 175.0 24.0 214.0
     lassign $pin_at(g1_inn) x_b - - yb1
     rect m4 8.0 $t0 9.0 [expr {$yb1 + 0.25}]
     rect m4 8.0 [expr {$yb1 - 0.25}] [expr {$x_b + 0.3}] [expr {$yb1 + 0.25}]
@@ -1019,7 +1107,7 @@ proc core {} {
     # VSS of the filter ring
     rect m3 -15.5 [lindex $vss_rail 0] -14.5 [lindex $vss_rail 1]
     set pin_at(VSS) [list m3 0.0 [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]]
-    set pin_at(VDD) [list m3 0.0 [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]]
+    set pin_at(VDD_TIA) [list m3 0.0 [expr {([lindex $tia_rail 0] + [lindex $tia_rail 1]) / 2.0}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -1027,8 +1115,8 @@ proc core {} {
 # ---------------------------------------------------------------------------
 
 proc rails {} {
-    global vdd_rail vss_rail vdd_span vss_span
-    rect m3 [lindex $vdd_span 0] [lindex $vdd_rail 0] [lindex $vdd_span 1] [lindex $vdd_rail 1]
+    global tia_rail vss_rail tia_span vss_span
+    rect m3 [lindex $tia_span 0] [lindex $tia_rail 0] [lindex $tia_span 1] [lindex $tia_rail 1]
     rect m3 [lindex $vss_span 0] [lindex $vss_rail 0] [lindex $vss_span 1] [lindex $vss_rail 1]
 }
 
@@ -1041,7 +1129,7 @@ load $top_cell -silent
 snap internal
 
 core
-foreach port {IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS} {
+foreach port {IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS VSSQ VDD_TIA} {
     lassign $pin_at($port) layer x y
     pin $port $layer $x $y
 }
