@@ -43,9 +43,10 @@ set size(xcp)     {9       9}
 set size(xcc)     {12      12}
 set size(xc)      {50      50}
 set size(xdec)    {50      50}
+set size(xdeq)    {48      50}
 
 # Decoupling array of the TIA's rail: columns, rows
-set decap_grid    {10     7}
+set decap_grid    {6      6}
 
 # Rails: the TIA's own rail (VDD_TIA) and VSS
 set tia_rail      {16.0   18.0}
@@ -972,9 +973,10 @@ proc gain1 {gx gy} {
 # TIA rail
 # ---------------------------------------------------------------------------
 # Feed row right of gain1's tail, its units in parallel from VDD above to the
-# rail below, then the decoupling array. The array's top plates meet in
-# metal 4 round its columns and reach the rail's end through via3. Its
-# bottom plates are one metal 3 sheet on VSSQ. VDD and VSSQ run in metal 5.
+# rail below, then the decoupling array of stacked MIM pairs. The middle
+# plates (metal 4, VDD_TIA) meet round the array's columns and reach the
+# rail's end through via3. The outer plates (metal 3 sheet and metal 5) are
+# on VSSQ. VDD and VSSQ run in metal 5.
 
 proc tia_rail {fx fy ax} {
     global size pin_at tia_rail vss_rail decap_grid
@@ -1012,44 +1014,77 @@ proc tia_rail {fx fy ax} {
 
     # Decoupling array centred on the rail
     lassign $decap_grid columns rows
-    lassign $size(xdec) w l
-    set pitch_x [expr {$w + 4.0}]
-    set pitch_y [expr {$l + 2.0}]
+    set pitch_x 58.0
+    set pitch_y 52.0
     set rail_y [expr {([lindex $tia_rail 0] + [lindex $tia_rail 1]) / 2.0}]
-    set x0 [expr {$ax + $w / 2.0 + 6.0}]
+    set x0 [expr {$ax + 38.0}]
     set y0 [expr {$rail_y - ($rows - 1) / 2.0 * $pitch_y}]
     for {set c 0} {$c < $columns} {incr c} {
         for {set r 0} {$r < $rows} {incr r} {
-            set plate($c,$r) [mim xdec [expr {$x0 + $c * $pitch_x}] [expr {$y0 + $r * $pitch_y}]]
+            decap_site [expr {$x0 + $c * $pitch_x}] [expr {$y0 + $r * $pitch_y}]
         }
     }
+    set x_last [expr {$x0 + ($columns - 1) * $pitch_x}]
+    set y_last [expr {$y0 + ($rows - 1) * $pitch_y}]
 
-    # Top plates: up each column, then round the array in metal 4
-    set bus_top [expr {[lindex $plate(0,[expr {$rows - 1}]) 3] + 1.5}]
-    set bus_bottom [expr {[lindex $plate(0,0) 1] - 1.5}]
+    # Middle plates (VDD_TIA): up each column, then round the array
+    set bus_top [expr {$y_last + 28.5}]
+    set bus_bottom [expr {$y0 - 28.5}]
     for {set c 0} {$c < $columns} {incr c} {
-        lassign $plate($c,0) px0 - px1 -
-        set xm [expr {($px0 + $px1) / 2.0}]
-        rect m4 [expr {$xm - 5.0}] [expr {$bus_bottom - 1.0}] [expr {$xm + 5.0}] [expr {$bus_top + 1.0}]
+        set xc [expr {$x0 + $c * $pitch_x}]
+        rect m4 [expr {$xc - 15.0}] [expr {$bus_bottom - 1.0}] [expr {$xc - 5.0}] [expr {$bus_top + 1.0}]
+
+        # The upper capacitors' bottom-plate columns in metal 5 run through,
+        # because the 1.2 um between rows is under the metal 5 spacing
+        rect m5 [expr {$xc - 28.4}] [expr {$y0 - 25.4}] [expr {$xc - 26.4}] [expr {$y_last + 25.4}]
     }
-    set bus_right [expr {($px0 + $px1) / 2.0 + 5.0}]
-    rect m4 $ax [expr {$bus_top - 0.5}] $bus_right [expr {$bus_top + 1.5}]
-    rect m4 $ax [expr {$bus_bottom - 1.5}] $bus_right [expr {$bus_bottom + 0.5}]
-    rect m4 $ax [expr {$bus_bottom - 1.5}] [expr {$ax + 4.0}] [expr {$bus_top + 1.5}]
+    set bus_right [expr {$x_last - 5.0}]
+    rect m4 $ax [expr {$bus_top - 1.0}] $bus_right [expr {$bus_top + 1.0}]
+    rect m4 $ax [expr {$bus_bottom - 1.0}] $bus_right [expr {$bus_bottom + 1.0}]
+    rect m4 $ax [expr {$bus_bottom - 1.0}] [expr {$ax + 4.0}] [expr {$bus_top + 1.0}]
     rect m3 [lindex $::tia_span 1] [lindex $tia_rail 0] [expr {$ax + 2.0}] [lindex $tia_rail 1]
     rect via3 $ax [lindex $tia_rail 0] [expr {$ax + 2.0}] [lindex $tia_rail 1]
 
-    # Bottom plates as one sheet, tied to metal 5 right of the last tabs
-    set sheet_left [expr {[lindex $plate(0,0) 0] - 0.4}]
-    set sheet_right [expr {$x0 + ($columns - 1) * $pitch_x + $w / 2.0 + 6.0}]
-    rect m3 $sheet_left [expr {[lindex $plate(0,0) 1] - 0.4}] $sheet_right \
-        [expr {[lindex $plate(0,[expr {$rows - 1}]) 3] + 0.4}]
+    # Lower plates as one sheet, tied to metal 5 at its left margin
+    set sheet_left [expr {$ax + 6.0}]
+    rect m3 $sheet_left [expr {$y0 - 25.6}] [expr {$x_last + 28.5}] [expr {$y_last + 25.6}]
     lassign $pin_at(vssq_gate) xq yq
-    set xs [expr {$sheet_right - 1.5}]
+    set xs [expr {$ax + 7.0}]
     rect via3 [expr {$xs - 0.3}] [expr {$yq - 0.3}] [expr {$xs + 0.3}] [expr {$yq + 0.3}]
     via4 $xs $yq
     rect m5 [expr {$xq - 0.8}] [expr {$yq - 0.8}] [expr {$xs + 0.8}] [expr {$yq + 0.8}]
     set pin_at(VSSQ) [list m5 [expr {$xq + 20.0}] $yq]
+}
+
+# One stacked site with its plates centred at x y. The lower capacitor has
+# its contacts on the left, the upper one, mirrored, on the right, because
+# their contacts may not overlap. The lower one's bottom-plate column is
+# widened on the right and tied to the upper top plate through via4.
+proc decap_site {x y} {
+    global size top_cell
+    foreach name {xdec xdeq} kind {m3_1 m3_2} {
+        if {[lsearch [cellname list allcells] dev_$name] < 0} {
+            lassign $size($name) w l
+            load dev_$name -silent
+            sky130::sky130_fd_pr__cap_mim_${kind}_draw [dict merge [sky130::sky130_fd_pr__cap_mim_${kind}_defaults] \
+                [dict create w $w l $l ccov +45]]
+            load $top_cell -silent
+        }
+    }
+
+    # The generators centre each cell, not its plate
+    box values 0 0 0 0
+    getcell dev_xdec child 0 0 parent [grid [expr {$x + 0.73}]]um [grid $y]um
+    box values 0 0 0 0
+    getcell dev_xdeq h child 0 0 parent [grid [expr {$x - 2.345}]]um [grid $y]um
+
+    # Upper top plate to the lower bottom plate
+    set half [expr {[lindex $size(xdec) 1] / 2.0 - 0.5}]
+    paint_box m4 [expr {$x + 26.16}] [expr {$y - $half}] [expr {$x + 27.9}] [expr {$y + $half}]
+    paint_box m5 [expr {$x + 22.5}] [expr {$y - $half}] [expr {$x + 27.9}] [expr {$y + $half}]
+    for {set k -3} {$k <= 3} {incr k} {
+        via4 [expr {$x + 27.1}] [expr {$y + 7.5 * $k}]
+    }
 }
 
 # ---------------------------------------------------------------------------
