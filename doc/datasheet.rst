@@ -37,18 +37,28 @@ OUTN.
 
 ::
 
-             RANGE                                                       VCM = 0.583 VDD
-               |                                                              |
+             RANGE
+               |
       +--[tia_feedback]--+
-      |                  |                +-------+     +-------+     +---------------+
- IN --+--[tia_inverter]--+----TIA_OUT-----| INN   |     |       |     |               |-- OUTP
-                         |                | gain1 |=====| gain2 |=====| output_buffer |
-                         +--[s2d_filter]--| INP   |     |       |     |   + CM loop   |-- OUTN
-                                REF       +-------+     +-------+     +---------------+
+      |                  |                +-------+     +-------+     +-----------------+
+ IN --+--[tia_inverter]--+----TIA_OUT-----| INN   |     |       |     |  output_buffer  |-- OUTP
+                         |                | gain1 |=====| gain2 |=====|  VCM = 0.583 VDD|
+                         +--[s2d_filter]--| INP   |     |       |     |  + CM loop      |-- OUTN
+                                REF       +-------+     +-------+     +-----------------+
+      tia_inverter, tia_feedback and s2d_filter run on VDD_TIA
+ VDD --[tia_rail]-- VDD_TIA, decoupled to VSSQ
 
- IBIAS --[bias]-- VB_TIA (own low-pass), VB_GAIN (dVGS/R), VB_BUF, VB_P
+ IBIAS --[bias]-- VB_TIA (own low-pass), VB_GAIN (dVGS/R), VB_BUF
 
       |<-------------- drawn core --------------->|
+
+The TIA runs on its own rail, VDD_TIA, which tia_rail feeds from VDD through
+about 15 Ohm and decouples with 350 pF of MIM capacitance to the quiet
+return VSSQ. The rail's corner of about 30 MHz keeps supply ripple off IN
+and TIA_OUT within the channel's bandwidth, where the photodiode's
+capacitance returns to a quiet cathode. The inverter's NMOS sits in its own
+p-well on its source, so ripple on VSS does not reach TIA_OUT through its
+body. gain1, gain2, the buffers and the bias run on VDD.
 
 3. Pins
 -------
@@ -85,11 +95,17 @@ the five corners in parentheses.
    * - VDD
      - supply
      - 1.71 to 1.89 V
-     - Supply of every block.
+     - Supply of every block. The TIA's rail is fed from it on chip.
    * - VSS
      - ground
      - 0 V
-     - Ground and substrate.
+     - Ground and substrate. It carries the channel's supply current.
+   * - VSSQ
+     - ground
+     - 0 V
+     - Quiet return of the TIA rail's decoupling and of the replica
+       switch's gate. It taps no substrate and carries no DC current. Tie
+       it to the board's ground where the photodiode cathode returns.
 
 4. Operating conditions
 -----------------------
@@ -560,15 +576,19 @@ lays the small return after the large one over the isolated small return.
    Figure 4. Two-pulse recovery, 1.4, 70 and 1.4 uApp returns, high range
    (run C, tt).
 
-Figure 5 shows the supply rejection against the ripple frequency. At low
-frequencies the filter capacitor, returned to VDD, keeps REF moving with
-TIA_OUT. At high frequencies the ripple also reaches IN through the
-photodiode capacitance, whose cathode stays quiet.
+Figure 5 shows the supply rejection against the ripple frequency, with
+ripple on VDD alone and on VSS alone against the board's ground. At low
+frequencies the filter capacitor, returned to the TIA's rail, keeps REF
+moving with TIA_OUT. Above a few MHz the ripple moves IN against the
+photodiode's quiet cathode, and the rail's low-pass, about 30 MHz, holds it
+down. Ripple on VSS enters mainly through the substrate under the feedback
+bank and the switches, and peaks near 350 MHz. The grey line is the 200 uA/V
+limit of the project rows.
 
 .. figure:: supply_rejection.png
 
-   Figure 5. Supply rejection referred to the input, high range (run C,
-   tt).
+   Figure 5. Supply rejection referred to the input, high range, on VDD
+   (upper) and VSS (lower) at the five corners (run C).
 
 Figure 6 shows the gain of a 3 ns return against its amplitude, relative to
 a small return, at tt and at the corners of the lowest and highest 1 dB
@@ -602,8 +622,19 @@ bank, the filter and gain1. They are placed and routed together, so that IN
 and TIA_OUT stay short and their wiring is extracted with the devices. The
 five feedback units lie in one row in one orientation with dummies at both
 ends. gain1's pair is common-centroid with dummies, in its own deep n-well
-tied to the tail, and its loads are interdigitated. Each MIM has its top
-plate on REF. The core's figures are listed below.
+tied to the tail, and its loads are interdigitated. Each filter MIM has its
+top plate on REF. The inverter's NMOS and PMOS share one deep n-well, so the
+NMOS has its own p-well on TAIL.
+
+The TIA's rail is fed by ten res_high_po units of 5.73 um by 2 um in
+parallel (about 15 Ohm) to the right of gain1's tail. Its decoupling, to
+the right again, is an array of 36 stacked MIM pairs, each a
+cap_mim_m3_1 of 50 um by 50 um under a cap_mim_m3_2 of 48 um by 50 um, so
+about 350 pF. The middle plates (metal 4) form VDD_TIA, and the metal 3
+bottom plates and metal 5 top plates form VSSQ. The bottom plates on VSSQ
+shield the rail from the substrate. The array takes about 140,000 um², some 60 % of the
+core. VDD and VSSQ reach the core in metal 5. The core's figures are listed
+below.
 
 .. list-table::
    :header-rows: 1

@@ -429,3 +429,74 @@ runs named, on the extracted core.
      - The slip moved to the filter's input tap, a change of one head in
        the script and of three nodes in the schematic, which extracts and
        matches in LVS.
+
+6. Failures of the supply rejection work
+----------------------------------------
+
+The failures below were met while the TIA got its own rail. Figures come
+from ``signoff sim signoff/gretil.toml supply_rejection`` at the five
+corners, which ripples VDD alone and VSS alone against the board's ground,
+on the extracted core unless they say schematic. The sweeps of the
+decoupling were scratch runs of the same bench on the schematic, with a
+feed of twelve units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - tia_inverter
+     - With the core of commit 96386fc, ripple on VDD read 802 to
+       1030 uA/V from 10 MHz to 1 GHz (899 uA/V near 300 MHz at tt). IN
+       follows the inverter's trip point, about 0.95 V per volt of VDD, and
+       the photodiode's capacitance to its quiet cathode turns that into
+       input current within the channel's bandwidth.
+     - The inverter, the feedback bank's switch wells and driver, the tail
+       bypass and the filter capacitor moved onto VDD_TIA, fed from VDD
+       through about 15 Ohm and decoupled with about 350 pF to VSSQ. The
+       rail's corner is about 30 MHz. VDD now reads 71 to 118 uA/V.
+   * - tia_inverter, tia_feedback
+     - Ripple on VSS read 326 to 405 uA/V with the same core. The
+       inverter's NMOS had its body on the substrate and so moved TIA_OUT,
+       and the replica PMOS's gate on VSS coupled IN to VSS through its
+       channel.
+     - The NMOS sits in a deep n-well with its p-well on TAIL, and the
+       replica gate is on VSSQ. VSS now reads 83 to 107 uA/V.
+   * - tia_rail
+     - A MOS decoupling capacitor (a PMOS of 240 fingers, 25 um by 6 um,
+       about 295 pF) met both rows on the schematic (VDD 130 to 168, VSS 77
+       to 117 uA/V), but one recovery run of the extracted chain went from
+       10 s to 67 s, because Magic extracts each finger as a device.
+     - MIM capacitors, which extract as a few linear elements. On the
+       schematic, 24 of 5 pF gave VDD 188 to 300 uA/V, 40 gave 117 to 191
+       and 60 gave 79 to 131.
+   * - tia_rail
+     - Twelve feed units kept the drop at 22 mV at ss_cold but put the
+       corner near 42 MHz with 300 pF. Nine units drew 29.2 mV at ss_cold
+       and 31.4 mV at tt, at the edge of the 30 mV budget.
+     - Ten units, with 350 pF for a corner of 30 MHz. The drop is 26.2 mV
+       at ss_cold, 28.3 mV at tt and 31.0 mV at ss_hot, where the
+       resistor's temperature coefficient raises it.
+   * - Drawn core
+     - A deep n-well round the NMOS alone had to keep 4.5 um from the
+       PMOS's well above it. Drawn round both, its well ring left a gap
+       under 1.27 um to the PMOS's well (nwell.2a, hvi.5).
+     - The n-well is painted over the PMOS up to the ring, so the two
+       merge.
+   * - Drawn core
+     - LVS found the tail's sources on VSS only through the substrate. The
+       NMOS's ring tie to VSS, removed for the p-well, had also been the
+       metal 3 link from the tail's strap to the VSS rail.
+     - The link is drawn on its own.
+   * - Drawn core
+     - The decoupling as 70 single MIM capacitors took 245,000 um² and the
+       core 330,260 um², and the KLayout DRC of the core went from about
+       12 s to about 100 s.
+     - Stacked pairs, cap_mim_m3_2 over cap_mim_m3_1, in 36 sites. Their
+       contacts may not overlap (cap2m.8), so the lower capacitor's
+       contacts are on the left half and the mirrored upper one's on the
+       right. The upper plate is 2 um narrower to keep 1.34 um from the
+       lower one's contact column (cap2m.11). The core is 233,640 um² and
+       its DRC takes about 30 s.

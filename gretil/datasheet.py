@@ -30,7 +30,7 @@ BENCHES = {
     "ds_noise":       [TYPICAL],
     "ds_step":        [TYPICAL],
     "ds_recovery":    [TYPICAL],
-    "ds_supply":      [TYPICAL],
+    "ds_supply":      CORNERS,
     "ds_compression": CORNERS,
     "ds_overload":    CORNERS,
     "ds_ambient":     CORNERS,
@@ -256,24 +256,35 @@ def recovery(figures):
 # ---------------------------------------------------------------------------
 
 def supply(figures):
-    plot = plot_of("ds_supply", TYPICAL, "supply.raw")
-    frequency = plot.scale
-    rejection = real(plot, "psrr_uav")
-    figures.add("supply_rejection_1mhz", TYPICAL,
-                abs(measure.gain_at(frequency, rejection, 1e6)), "uA/V")
-    _, below = measure.window(frequency, rejection, 1e5, 1e7)
-    figures.add("supply_rejection_max_10mhz", TYPICAL, float(np.max(below)), "uA/V")
-    index = int(np.argmax(rejection))
-    figures.add("supply_rejection_peak", TYPICAL, float(rejection[index]), "uA/V")
-    figures.add("supply_rejection_peak_frequency", TYPICAL, frequency[index] / 1e6, "MHz")
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH, HEIGHT), dpi=DPI)
+    worst = {"vdd": {}, "vss": {}}
+    for corner in BENCHES["ds_supply"]:
+        plot = plot_of("ds_supply", corner, "supply.raw")
+        frequency = plot.scale
+        for rail, axes in (("vdd", upper), ("vss", lower)):
+            rejection = real(plot, f"psrr_{rail}_uav")
+            _, high = measure.window(frequency, rejection, 1e7, 1e9)
+            worst[rail][corner] = float(np.max(high))
+            axes.loglog(frequency, rejection, color=COLOURS[corner], label=corner)
+            if rail == "vdd" and corner == TYPICAL:
+                figures.add("supply_rejection_1mhz", TYPICAL,
+                            abs(measure.gain_at(frequency, rejection, 1e6)), "uA/V")
+                _, below = measure.window(frequency, rejection, 1e5, 1e7)
+                figures.add("supply_rejection_max_10mhz", TYPICAL, float(np.max(below)), "uA/V")
+    for rail in ("vdd", "vss"):
+        for corner, value in worst[rail].items():
+            figures.add(f"psrr_{rail}_hf", corner, value, "uA/V")
+        corner, value = measure.worst(worst[rail], "max")
+        figures.add(f"psrr_{rail}_hf_worst", corner, value, "uA/V")
 
-    figure, axes = new_axes()
-    axes.loglog(frequency, rejection, color=COLOURS[TYPICAL], label="high range, tt")
-    axes.set_xlim(1e5, 1e9)
-    axes.set_xlabel("Ripple frequency (Hz)")
-    axes.set_ylabel("Output over 10 MHz transimpedance (uA/V)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    for axes, rail in ((upper, "VDD"), (lower, "VSS")):
+        axes.axhline(200.0, color="grey", linewidth=0.8)
+        axes.set_xlim(1e5, 1e9)
+        axes.set_ylim(1, 1000)
+        axes.set_ylabel(f"{rail} ripple (uA/V)", fontsize=8)
+        axes.grid(True, which="both", alpha=0.3)
+    lower.set_xlabel("Ripple frequency (Hz)")
+    upper.legend(fontsize=7, ncol=5, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
     save(figure, "supply_rejection.png")
 
 

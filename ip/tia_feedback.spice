@@ -29,19 +29,16 @@ xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
 * ---------------------------------------------------------------------------
 
 * Range switch
-* Both gates sit at the IN end of their branches, where the level stays at
-* the inverter's trip point under DC photocurrent. At the TIA_OUT end the
-* replica's resistance followed the level, which falls by the photocurrent
-* times Rf in the high range only, and the range ratio left its window at
-* ss_cold from about 30 uA. The strips couple IN to NP2 by about 0.15 fF per
-* um of width, and NP2 follows TIA_OUT through Rp in the high range, so the
-* switch is kept small. The PMOS carries most of the current at the 0.95 to
-* 1.45 V level of IN.
+* Both switches sit at the IN end of their branches, where the level stays
+* at the inverter's trip point under DC photocurrent. The strips couple IN
+* to NP2, which follows TIA_OUT through Rp in the high range, so the switch
+* is kept small. The PMOS carries most of the current at the level of IN.
 xswn  NP2 SEL   IN  VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16  ps=41.16
 xswp  NP2 SEL_N IN  VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.28 ps=189.28
 
 * Replica switch, always on, a quarter of the range switch, so the range
-* ratio does not depend on the switch resistance
+* ratio does not depend on the switch resistance. The PMOS gate returns to
+* VSSQ, because on VSS its channel couples IN to the substrate.
 xrepn NF4 VDD   IN  VSS sky130_fd_pr__nfet_01v8_lvt w=5   l=0.15 nf=2  ad=1.45 as=1.45 pd=6.16   ps=11.16
 xrepp NF4 VSSQ  IN  VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 as=11.6 pd=42.32  ps=62.32
 
@@ -49,22 +46,16 @@ xrepp NF4 VSSQ  IN  VDD sky130_fd_pr__pfet_01v8_lvt w=40  l=0.35 nf=4  ad=11.6 a
 * Feedback capacitance
 * ---------------------------------------------------------------------------
 
-* No Cf is placed across Rf. The inverter's NMOS overlap and the wiring
-* already damp the high range (overshoot 2.4 % at the worst crossing,
-* extracted),
-* and a MIM capacitor there only costs bandwidth.
+* No Cf across Rf. The inverter's NMOS overlap and the wiring damp the
+* high range.
 
-* Cp, about 160 fF, switched with Rp for low-range damping (overshoot 3.3 %
-* at the worst crossing, extracted)
+* Cp, about 160 fF, switched with Rp for low-range damping
 xcp   OUT NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * Doublet cancellation, about 19 kOhm in eight units and 290 fF in series,
-* switched with Rp.
-* The NMOS joins the loop through the tail bypass from about 25 MHz, which
-* lifts the low-range transimpedance by 5 % at tt and 10 % at ff_hot and
-* gives the step a tail of about 6 ns. This branch lowers the feedback
-* impedance by about 5 % over the same band. It is wide only to keep every
-* unit of the bank at the matched width.
+* switched with Rp. The NMOS joins the loop through the tail bypass from
+* about 25 MHz and lifts the low-range transimpedance there. This branch
+* lowers the feedback impedance over the same band.
 xrc1  OUT NC1  VSS sky130_fd_pr__res_high_po w=2.85 l=20
 xrc2  NC1 NC2  VSS sky130_fd_pr__res_high_po w=2.85 l=20
 xrc3  NC2 NC3  VSS sky130_fd_pr__res_high_po w=2.85 l=20

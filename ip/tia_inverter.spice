@@ -15,21 +15,18 @@
 * high enough for the tail at ss_cold, and more width costs bandwidth
 xmp   OUT  IN     VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=300  l=0.35 nf=24  ad=87     as=87     pd=313.9  ps=338.9
 
-* NMOS at L = 0.2, because at 0.15 its output conductance cut the loop gain
-* by about 40 % above 25 MHz, where the bypass puts it in the loop. Its
-* gate-drain overlap is the high-range feedback capacitance, so it is kept
-* narrow: 102 um instead of 120 um buys 3.5 % of bw_high at ff_hot_rchigh
-* for 9 mV of tail headroom at ss_cold.
+* NMOS at L = 0.2 for its output conductance above 25 MHz, where the
+* bypass puts it in the loop. Its gate-drain overlap is the high-range
+* feedback capacitance, so it is kept narrow. Body on its source in a deep
+* n-well, so VSS ripple does not reach OUT.
 xmn   OUT  IN     TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=102  l=0.2  nf=12  ad=29.58  as=29.58  pd=108.96 ps=125.96
 
 * ---------------------------------------------------------------------------
 * Tail
 * ---------------------------------------------------------------------------
 
-* 68 VB_TIA units wide, 1.79 mA at tt. That is 5 % above the unit ratio,
-* mostly because the 21.25 um fingers are wider than the unit's. More
-* current lowers the loop gain and the bandwidth, and costs tail headroom
-* at ss_cold.
+* 68 VB_TIA units wide. The 21.25 um fingers are wider than the unit's,
+* so the current is about 5 % above the unit ratio.
 xmt   TAIL VB_TIA VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=340  l=0.5  nf=16  ad=98.6   as=98.6   pd=349.28 ps=391.78
 
 * MOS bypass of about 52 pF to VDD, in inversion at every corner. The NMOS
