@@ -9,7 +9,7 @@ from pathlib import Path
 KIT_DEVICES = {
     "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
     "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__res_high_po",
-    "sky130_fd_pr__cap_mim_m3_1",
+    "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2",
 }
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
