@@ -352,6 +352,18 @@ listed is met.
      - 48.4 (ss_hot)
      - uA/V
      - extracted, A
+   * - Supply rejection on VDD, largest from 10 MHz to 1 GHz
+     - 200 max
+     - 90.5
+     - 117.8 (ff_cold)
+     - uA/V
+     - extracted, A
+   * - Supply rejection on VSS, largest from 10 MHz to 1 GHz
+     - 200 max
+     - 95.3
+     - 106.7 (ss_cold)
+     - uA/V
+     - extracted, A
    * - 1.4 uApp return with 30 uA DC photocurrent, over its value without
      - 0.9 to 1.1
      - 1.008
@@ -401,8 +413,14 @@ listed is met.
      - mV
      - extracted, A
 
-Supply rejection is the differential output per volt of ripple on VDD,
-divided by the transimpedance at 10 MHz, so it reads as an input current.
+Supply rejection is the differential output per volt of ripple on one
+rail against the board's ground, divided by the transimpedance at 10 MHz,
+so it reads as an input current. The rows below 10 MHz ripple VDD. The two
+rows to 1 GHz are also met at the six corner crossings of run F (at most
+117.6 uA/V on VDD and 125.3 uA/V on VSS, both at ss_cold_rclow). The drop
+across the rail's feed is 28.3 mV at tt and 26.2 mV at ss_cold, within its
+30 mV budget there. It is largest at the crossing ff_hot_rchigh, 36.4 mV,
+where the feed resistance is high and every row is still met.
 The gain rows come from a block testbench of gain1 and gain2, and the
 VB_GAIN ringing row from a block testbench of the bias, which always
 simulate the schematics.
