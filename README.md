@@ -10,39 +10,135 @@ REF, the slow average of the TIA's own output, which takes the place of an
 offset servo as the second input of the first gain stage. Two
 resistor-loaded NMOS stages and source-follower buffers with a common-mode
 loop drive the comparator. Every bias mirrors from a 50 uA reference, so no
-block needs start-up. The core (inverter, feedback bank, filter and gain1)
-is drawn in Magic from the kit's device generators, and every chain bench
-simulates its extraction. An error and noise model, fitted to block runs at
-each corner, runs the long return trains, and doc/datasheet.rst is the
-channel's datasheet. Gretil has no logic, so it has no logic bench and no
+block needs start-up. Gretil has no logic, so it has no logic bench and no
 OpenROAD flow.
 
-```
-            RANGE                                                       VCM = 0.583 VDD
-              |                                                              |
-     +--[tia_feedback]--+
-     |                  |                +-------+     +-------+     +---------------+
-IN --+--[tia_inverter]--+----TIA_OUT-----| INN   |     |       |     |               |-- OUTP
-                        |                | gain1 |=====| gain2 |=====| output_buffer |
-                        +--[s2d_filter]--| INP   |     |       |     |   + CM loop   |-- OUTN
-                               REF       +-------+     +-------+     +---------------+
+The core (inverter, feedback bank, filter and gain1) is drawn in Magic from
+the PDK's device generators, and every chain bench simulates its
+extraction. Inside the core the inverter, the feedback bank's switch wells
+and driver, the tail bypass and the filter capacitor run from a local rail,
+VDD_TIA. It is fed from VDD through a res_high_po resistor of about 17 Ohm
+and decoupled by about 300 pF of MIM capacitance to its own ground pin,
+VSSQ, which taps no substrate. The rail is there because IN follows the
+inverter's supply, and the photodiode capacitance turns ripple on IN into
+signal current. An error and noise model, fitted to block runs at each
+corner, runs the long return trains, and doc/datasheet.rst is the channel's
+datasheet.
 
-IBIAS --[bias]-- VB_TIA (own low-pass), VB_GAIN (dVGS/R), VB_BUF, VB_P
+The signal path is shown below.
+
+```
+                  RANGE
+                    |
+   +- drawn core ---|-------------------------------------------+
+   |                |                                           |
+   |      +--[tia_feedback]--+                                  |
+   |      |                  |                    +-------+     |     +-------+     +-----------------+
+IN -------+--[tia_inverter]--+------TIA_OUT-------| INN   |     |     |       |     |                 |-- OUTP
+   |                         |                    | gain1 |===========| gain2 |=====|  output_buffer  |
+   |                         +--[s2d_filter]------| INP   |     |     |       |     | VCM = 0.583 VDD |-- OUTN
+   |                                 REF          +-------+     |     +-------+     |  and CM loop    |
+   |                                                            |                   +-----------------+
+   |   VDD --[res_high_po, 17 Ohm]--+-- VDD_TIA                 |
+   |                                |                           |
+   |                          [MIM, 300 pF]                     |
+   |                                |                           |
+   +--------------------------------|---------------------------+
+                                   VSSQ
+
+IBIAS --[bias]-- VB_TIA (own low-pass) to tia_inverter, VB_GAIN (dVGS/R) to gain1 and gain2,
+                 VB_BUF to output_buffer
 ```
 
-## 1. Results
+## 1. Status
+
+The state of each block and view is listed below. Every view is SPICE or
+Magic Tcl written in the project, and the extraction is capacitance only.
+
+| Block | Schematic | Layout | Extraction | Model |
+|---|---|---|---|---|
+| bias | ip/bias.spice | not drawn | none, the schematic is simulated | not modelled on its own |
+| tia_inverter | ip/tia_inverter.spice | in the core | in the core's | TIA response T(s) |
+| tia_feedback | ip/tia_feedback.spice | in the core | in the core's | T(s) of both ranges |
+| s2d_filter | ip/s2d_filter.spice | in the core | in the core's | filter response F(s) |
+| gain1 | ip/gain1.spice | in the core | in the core's | gain, clip and poles G(s) |
+| gain2 | ip/gain2.spice | not drawn | none, the schematic is simulated | part of G(s) |
+| output_buffer | ip/output_buffer.spice | not drawn | none, the schematic is simulated | part of G(s) |
+| core | ip/core.spice | layout/core.tcl, with DRC and LVS in signoff/core.toml | simulated in every chain bench | as its blocks |
+| gretil (top level) | ip/gretil.spice | not drawn | the core's only | the whole chain, gretil/model.py |
+
+## 2. Pins
+
+The top cell is `gretil IN OUTP OUTN RANGE IBIAS VDD VSS VSSQ`. Its pins are
+listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| IN | input | Photodiode anode. Photocurrent flows into IN. |
+| OUTP, OUTN | output | Differential output to the comparator's input pair, with its common mode between 0.8 and 1.3 V. OUTP rises above OUTN on a return. |
+| RANGE | input | Static. VSS selects the high range (80 dBOhm) and VDD the low range (66 dBOhm). |
+| IBIAS | input | 50 uA reference current into the pin, fed from VDD. |
+| VDD | supply | 1.71 to 1.89 V. |
+| VSS | ground | Ground and substrate. |
+| VSSQ | ground | Quiet return of VDD_TIA's decoupling, which carries no DC current and taps no substrate. It must be bonded on its own and tied to the board's ground where the photodiode cathode returns. |
+
+## 3. Prerequisites
+
+The tools below must be on the machine.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command, which runs every bench and judges every row |
+| ngspice | every simulation |
+| Magic | the drawn core, build/gds/core.gds |
+| Python 3 with venv, make, patch | the tests, the model and the planted faults |
+| KLayout's Python module under `$PYTHON_EXE` (default /opt/eda/bin/python) | the layout picture only |
+
+The SKY130 PDK must be installed under `$PDK_ROOT` (default /opt/pdk), with
+sky130A/libs.tech/combined and the Magic rc file. The Python packages
+(numpy, scipy, matplotlib and pytest, from requirements.txt) are installed
+into build/venv by make. Only a `signoff` run whose last line reads
+SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, which CI
+prints.
+
+## 4. Use
+
+The tests and the main job each build what they need, in either order.
+
+```
+make check    # the tests
+make sim      # two-pulse recovery transient at the typical corner, with its figures
+```
+
+`make layout` draws the core into build/gds/core.gds, and redraws it only
+when layout/core.tcl or the Magic rc file has changed. `make signoff` runs
+the core's sign-off, the whole chain over every corner and mismatch sample,
+and the crossings configuration. `make crossings` runs the long transients
+once at the six crossings, outside CI, and `make layout-png` renders the
+layout picture. `make datasheet` runs the datasheet's own decks
+(bench/datasheet/, through `signoff sim bench/datasheet.toml`) and redraws
+the curves in doc/ from their raw files, which takes about half an hour on
+two cores. CI (`.ci/run`) runs the tests, draws the core and runs every
+configuration in signoff/. On a clean clone at commit a440411 it took
+968 s on 8 cores, with every configuration ending in SIGNOFF PASS.
+
+## 5. Results
+
+The figures in this section were made on the core as it stood before the
+local rail VDD_TIA and the VSSQ pin were added, by the runs named with each
+table, and they hold no row above 10 MHz.
 
 Every locked row with a bench is met at the five corners on the extracted
 core. The extracted column comes from `signoff run signoff/gretil.toml` at
-commit f2c138e, in which bias, gain2 and the output buffer are schematics and
-the core is its capacitance extraction (`make layout` first). The schematic
-column comes from `signoff sim signoff/gretil.toml ac noise offset step
-recovery supply_step ambient powerup gain_stages supply_rejection ambient_ac
-bias_step --schematic` at the same commit, with no wire estimate inside the
-core. The typical figure is tt (1.80 V, 27 C), and the worst is the worst of
-the five corners with its corner. The rows marked model come from the model
-bench (section 2) in `signoff run signoff/gretil.toml` at commit f743707,
-which fits the model to block runs of the extracted chain at each corner.
+commit f2c138e, in which bias, gain2 and the output buffer are schematics
+and the core is its capacitance extraction. The schematic column comes from
+`signoff sim signoff/gretil.toml ac noise offset step recovery supply_step
+ambient powerup gain_stages supply_rejection ambient_ac bias_step
+--schematic` at the same commit, with no wire estimate inside the core. The
+typical figure is tt (1.80 V, 27 C), and the worst is the worst of the five
+corners with its corner. The rows marked model come from the model bench
+(section 6) in `signoff run signoff/gretil.toml` at commit f743707, which
+fits the model to block runs of the extracted chain at each corner.
 That run gave every transistor figure of the table unchanged.
 
 | Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Unit |
@@ -115,7 +211,7 @@ signoff/gretil.toml). The one item in `signoff/pending` is the low-range
 bandwidth at the crossing ff_hot_rchigh, 290.3 MHz against its 300 MHz
 stretch target, which gates nothing.
 
-## 2. Model
+## 6. Model
 
 gretil/model.py describes the chain by its equations. The photocurrent i
 reaches TIA_OUT through T(s), and REF follows TIA_OUT through the filter's
@@ -158,7 +254,7 @@ model's 10 MHz transimpedance. A return is detected when the output
 crosses the threshold upwards within 15 ns of its start, and a crossing
 that matches no return is a false alarm.
 
-## 3. Measurement code
+## 7. Measurement code
 
 gretil/raw.py reads ngspice raw files, binary and ASCII, with every plot
 they hold, and fails with the file's name and the cause on anything short or
@@ -180,33 +276,7 @@ the same worst corner from both orders of unequal values, and fail on
 truncated and garbled files of both kinds. tests/test_model.py checks the
 model's equations against known responses.
 
-## 4. Use
-
-Three commands do all the set-up on a fresh machine:
-
-```
-make layout   # the drawn core, build/gds/core.gds, which every chain bench reads
-make sim      # two-pulse recovery transient at the typical corner, with its figures
-make check    # the tests
-```
-
-`make signoff` runs the core's sign-off, the whole chain over every corner
-and mismatch sample, and the crossings configuration. `make crossings` runs
-the long transients once at the six crossings, outside CI, and `make
-layout-png` renders the layout picture. `make datasheet` runs the
-datasheet's own decks (bench/datasheet/, through `signoff sim
-bench/datasheet.toml`) and redraws the curves in doc/ from their raw files,
-which takes about half an hour on two cores. The project needs `signoff`,
-the machine's sign-off command, besides ngspice, Magic, the SKY130 kit under
-`$PDK_ROOT` and Python 3 with numpy, scipy and matplotlib (installed into
-build/venv by `make check`), with KLayout's Python module under
-`$PYTHON_EXE` for the layout picture. Only a run whose last line reads SIGNOFF PASS is signed
-off. Open items stand in `signoff/pending`, which CI prints. CI (`.ci/run`)
-runs the tests, draws the core and runs every configuration in signoff/. On a
-clean clone at commit a440411 it took 968 s on 8 cores, with every
-configuration ending in SIGNOFF PASS.
-
-## 5. Files
+## 8. Files
 
 The files are arranged as shown below.
 
