@@ -48,21 +48,29 @@ crossings have run and the drawn core has been extracted.
        the switch resistance and unit matching.
      - serious
      - A resistor segment in series with Rp cancels 1/gm, a transmission
-       gate switches Rp, an always-on replica gate of a quarter of the width
-       sits in series with the four-unit string, and units are 2.85 um wide
-       with dummies.
-     - range_ratio at every corner and range_ratio_mismatch with 30 samples
-       (*corners*).
+       gate switches Rp, and an always-on replica gate of a quarter of the
+       width sits in series with the four-unit string. Both gates sit at
+       the IN end of their branches, where the level holds under DC
+       photocurrent (DR18). The units are 5.73 um wide with a dummy at each
+       end, because the segment could not be short enough on 2.85 um
+       units.
+     - range_ratio at every corner and crossing on the extracted core,
+       range_ratio_mismatch with 30 samples at tt, and the project rows
+       range_ratio_15ua and range_ratio_30ua from the ambient_ac bench at
+       every corner and crossing.
    * - DR5
      - Overshoot read 200 ns after the edge doubled a true 6 % overshoot
        because the filter droops the step.
      - serious
-     - Overshoot is taken against the mean output 20 to 40 ns after the
-       edge, and power is printed once from the quiet stretch before the
-       high-range step.
-     - step bench, overshoot_high and overshoot_low at ff_cold
-       (*corners*); the measurement pytest case with a known second-order
-       response is pending with the measurement code.
+     - The step bench takes each overshoot against the mean output 20 to
+       40 ns after the edge, and prints power once from the quiet stretch
+       before the high-range step. The rows use 1 uA (high range) and 5 uA
+       (low range) steps (DR11).
+     - overshoot_high and overshoot_low at every corner and crossing on the
+       extracted core. The planned pytest case, a known second-order
+       response behind a 4 us high-pass, was not written. The step rows are
+       measured inside the deck, and tests/test_measure.py checks the
+       overshoot measure on a series RLC response with no high-pass.
    * - DR6
      - The common-mode loop railed at ss_cold, and no bench showed it
        stable.
@@ -328,3 +336,137 @@ reference current's effect (0.11 dB for 20 %), the gain stages' recovery
 after the large return, and gain1's common-centroid pair in its own deep
 n-well. gain1's loads are interdigitated but their two sides' centroids lie
 one unit pitch (3.33 um) apart.
+
+5. Review of the drawn core and of the array plan
+-------------------------------------------------
+
+The signed-off channel was read at its extracted core and its model, and
+the plan's new parts (supply rejection up to 1 GHz, the model's fit and the
+four-channel array) were read against the specification alone. The reading
+worked cases by hand and in scratch runs, whose figures are quoted as such
+below. Each finding is listed with the fix taken
+into the plan and the row, bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - Supply ripple above 10 MHz reaches the output almost unattenuated,
+       and no row looked there. The datasheet's supply curve peaks at
+       899 uA/V near 299 MHz referred to the input (run C of the
+       datasheet's section 10, tt, extracted), so 1 mV of ripple there
+       gives about 0.9 uA at the input, above the 0.7 uA threshold. IN
+       follows VDD at about 0.95 V/V
+       and the 0.5 pF photodiode turns that into signal current. With the
+       cathode moved onto the ripple, the reading's scratch runs still gave
+       190 uA/V at 100 MHz and 360 uA/V at 316 MHz from the chain's own
+       paths.
+     - serious
+     - The inverter, the feedback bank's switch wells and driver, the tail
+       bypass and the filter capacitor move to a local rail, VDD_TIA, fed
+       from VDD through about 17 Ohm of res_high_po and decoupled by about
+       300 pF of MIM to the quiet pin VSSQ (DR26). Ripple on VDD and on VSS
+       is judged separately against the board's ground from 10 MHz to
+       1 GHz. The rows at 1 MHz and up to 10 MHz stay.
+     - Project rows psrr_vdd_hf and psrr_vss_hf on psrr_vdd_hf_uav and
+       psrr_vss_hf_uav, 200 uA/V or less from 10 MHz to 1 GHz at every
+       corner, from the supply_rejection bench. They sit in
+       signoff/parts/chain.toml, so the crossings configuration judges
+       them too.
+   * - DR25
+     - The model's agreement row compared the transistors with a fit to
+       themselves. The overload tail was fitted to the 70 uApp return from
+       13.5 to 45 ns after it, and the two-pulse row reads the small return
+       20 to 35 ns after the same return. The fit window had been moved to
+       cut the compared error from 0.81 % to 0.17 % (Gretil design
+       failures, section 5).
+     - serious
+     - The clip level and the tail are fitted to stimuli or windows that
+       the two-pulse case does not read, so the small return 20 ns after
+       70 uApp is predicted. A case where a linear model fails holds the
+       model to the transistors (DR30).
+     - The project row on the model bench's overload_error_pct, 10 % or
+       less at every corner, with the printed controls linear_error_pct and
+       linear_overload_error_pct beside it, and model_agreement on the new
+       fit.
+   * - DR26
+     - A local rail decoupled to VSS moves the input's sensitivity from VDD
+       to VSS. With about 17 Ohm and 300 pF to VSS (30 MHz) the rail
+       follows VSS at 0.955 V/V at 100 MHz, IN follows the rail, and 1 mV
+       of ground bounce at 300 MHz gives about 0.9 uA at the input. A bench
+       that ripples only VDD would pass it. In a scratch run of the
+       schematic at tt, with the chip's rails apart from the board's
+       ground, ripple on VDD read 1154 uA/V and ripple on VSS 430 uA/V at
+       their largest from 10 MHz to 1 GHz, the VSS part entering through
+       TIA_OUT. The PMOS switch wells on VDD add about 80 fF from IN to the
+       unfiltered supply.
+     - serious
+     - The supply_rejection bench ripples VDD and VSS separately against
+       the board's ground. The rail's decoupling returns to VSSQ, which
+       taps no substrate and is tied on the board where the photodiode
+       cathode returns. The switch wells and the switch driver move to the
+       rail. The devices whose body or junctions tie TIA_OUT or IN to the
+       substrate, the inverter's NMOS first, get their own well where the
+       VSS row needs it.
+     - The rows of DR24, at every corner and crossing.
+   * - DR27
+     - The planned crosstalk figure of the four-channel array measured the
+       victims' own returns, since 1.4 uApp returns on channels 1 and 3 ran
+       together with 70 uApp on channel 2 and read about 1.4 uA against the
+       0.35 uA limit.
+     - serious
+     - An aggressor-only run for the crosstalk figure with every victim
+       idle, and a separate run of the small returns with and without the
+       aggressor. The 70 and 700 uApp events lie more than 100 ns apart.
+     - Not yet built. The four-channel array is the next piece of work,
+       and its benches array_xtalk and array_victim will cover this case.
+   * - DR28
+     - No planned array row could fail for a slip in the bias
+       distribution. The array's on-chip VSS was one ideal node, so four
+       channels fed from one shared VB_GAIN line gave the same figures as
+       distributed currents.
+     - serious
+     - The array carries the estimated rail resistance between neighbouring
+       channels, its AC bench prints the spread of the four 10 MHz
+       transimpedances against a 0.1 dB row, and a planted fault feeds
+       every tail from one VB_GAIN line.
+     - Not yet built. The four-channel array work will add the row
+       array_zt_spread and the planted fault.
+   * - DR29
+     - The array's transients would break the CI budget. One extracted
+       single-channel recovery run of 360 ns takes about 120 s at tt, and
+       four channels in one run would take 400 to 700 s at every corner.
+     - serious
+     - One array run is timed first, the transients are split into short
+       benches at a 20 ps step, and the array simulates the extracted core
+       only where its configuration stays within 6 minutes, and the core's
+       schematic otherwise, stated in the configuration.
+     - Not yet built. The four-channel array work will be covered by the CI
+       run time that .ci/run prints.
+   * - DR30
+     - Neither model row could fail for a linear model. The transistors'
+       small return 20 ns after 70 uApp keeps 0.963 to 0.979 of its
+       amplitude, so a model with no clip and no tail errs by at most about
+       3.7 % and its own ratio stays inside 0.8 to 1.2. A 700 uApp return
+       would swing a linear TIA_OUT by 3.5 V, where the transistors stop
+       after about 0.8 V.
+     - serious
+     - The model bench prints a linear control beside every comparison, a
+       project row holds the model within 10 % of the transistors for the
+       small return 10 to 20 ns after a 700 uApp return, where the baseline
+       shift alone is 20 to 28 % of its amplitude, and the model clips the
+       TIA before 700 uApp returns enter the return train.
+     - The project row on overload_error_pct (10 % or less at every corner)
+       and the printed controls linear_error_pct and
+       linear_overload_error_pct.
+
+The reading also found two minor points. The rail dips by about 0.7 mV
+during a 70 uApp return, not less than 1 uV as first planned. RANGE stays
+static, and REF needs 20 to 30 us after a range change under ambient light,
+which the datasheet does not state yet.
