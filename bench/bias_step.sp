@@ -28,8 +28,8 @@ cp_gate   vb_p   vdd 0.1p
 set num_threads=1
 save vb_gain
 
-* The loop crosses unity near 130 kHz and VB_GAIN's own low-pass is about
-* 2 us, so the run lasts 45 us and the final value is read over its last 5 us.
+* VB_GAIN's own low-pass is about 2 us, so the run lasts 45 us and the
+* final value is read over its last 5 us.
 tran 1n 45u
 let vb = v(vb_gain)
 meas tran vb_final avg vb from=40u to=45u

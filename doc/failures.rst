@@ -429,3 +429,80 @@ runs named, on the extracted core.
      - The slip moved to the filter's input tap, a change of one head in
        the script and of three nodes in the schematic, which extracts and
        matches in LVS.
+
+6. Sizing notes
+---------------
+
+The reasons behind some sizes of the block netlists are listed below, with
+the figures that the netlists' comments carried. Those figures were written
+with the schematics, and the runs that made them were not recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Cause
+     - Choice
+   * - bias
+     - The generator's current is dVGS/R, so it rests on the density ratio
+       of M1 and M2.
+     - M1 and M2 take 75 uA and 2.2 uA from the reference, a ratio of
+       about 68, and the resistor carries about 26 uA at tt. M1 sits near
+       0.19 uA per square, at L = 2 (1600 and 3200 um2 for M1 and M2).
+   * - bias
+     - xm_pg2, the small device of the density feed, sets how well that
+       ratio matches.
+     - An own PMOS diode at L = 14, which matches xm_pg2 to about 0.3 %.
+   * - bias
+     - The generator's resistor must match the gain stages' loads at every
+       corner and match well itself.
+     - Twenty load units in two strings of ten (6.0 kOhm), matched to
+       about 0.12 %.
+   * - bias
+     - M2's drain junction moved the loop node under a supply step
+       (section 1).
+     - The cascode holds M2's drain at 0.16 to 0.19 V over the corners.
+   * - bias
+     - The feed needs headroom on GEN_D at ss_cold and a low gm/Id for
+       matching.
+     - Low-threshold PMOS at W/L = 3 and L = 20, gm/Id about 4, 0.6 V on
+       GEN_D at ss_cold.
+   * - bias
+     - M2's own share of the resistor current moves with the resistor and
+       with temperature (section 2).
+     - xm_pout alone feeds the VB_GAIN diode at four times xm_pfeed (95 uA
+       at tt) and leaves M2's share, about 8.5 %, out. The diode is
+       nfet_01v8 at L = 8 with 2300 um2 for matching.
+   * - gain1
+     - The low-threshold tail at L = 4 moved its current by 4.4 % over the
+       0.3 to 0.9 V swing of the tail node between ss_cold and ff_hot.
+     - nfet_01v8 tail at L = 8, which moves 2.8 % over the same swing.
+   * - gain2
+     - gain2's input sets gain1's pole.
+     - The pair is held at 192 um (about 0.2 uA per square and gm/Id 22.0
+       at tt). gain1's pole is then 540 MHz at tt and 460 MHz at ff_hot
+       with high resistors.
+   * - gain2
+     - The chain's transimpedance at tt is trimmed on one width.
+     - gain2's tail (about 300 uA at tt), with the VB_GAIN diode, trims the
+       chain to 80.1 dBOhm at tt.
+   * - output_buffer
+     - The followers' VGS sets the open-loop output level at ss_cold.
+     - 240 um in 10 um fingers, with VGS near 0.51 V on the 30 uA floor at
+       ss_cold.
+   * - output_buffer
+     - The loop sinks carry up to 540 uA each at ff_hot and add to the
+       offset.
+     - 40/2 devices with 500 Ohm degeneration, which keep 0.4 V to spare
+       at ff_hot and lift VLOOP clear of the error amplifier's tail.
+   * - output_buffer
+     - The error amplifier's tail needs headroom at ss_cold, and its
+       offset moves the output common mode.
+     - Low-threshold pair and mirror, with the tail above 0.28 V at
+       ss_cold, sized for about 2 mV of common-mode offset sigma.
+   * - output_buffer
+     - The sense resistors load the outputs differentially, and the loop
+       must stay far below the output poles.
+     - 19.3 kOhm sense resistors, which set the buffer's gain at 0.96, and
+       2 pF on VLOOP for about 1.5 MHz of unity gain.

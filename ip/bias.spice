@@ -4,21 +4,18 @@
 
 .subckt bias IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS
 
-* Reference diode
-* Two VB_TIA units at 50 uA, the current density of the TIA line.
+* Reference diode, two VB_TIA units
 xm_ref   IBIAS    IBIAS    VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
 
-* VB_P line
-* 10 uA, a fifth of the reference.
+* VB_P line, 10 uA
 xm_psink VB_P     IBIAS    VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
 xm_pdio  VB_P     VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=4   l=1   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 xc_p     VB_P     VDD      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* VB_TIA line
-* 25 uA at the VB_P density, in 5 um fingers.
+* VB_TIA line, 25 uA
 xm_ptia  TIA_DIO  VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=10  l=1   nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
 xm_tdio  TIA_DIO  TIA_DIO  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=5   l=0.5 nf=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
-* 200 kOhm and 10 pF (2 us) keep the large return off the TIA tail gate.
+* Low-pass of about 2 us, which keeps the large return off the TIA tail gate
 xr_tia   TIA_DIO  VB_TIA   VSS      sky130_fd_pr__res_high_po w=0.35 l=214
 xc_tia   VB_TIA   VSS      sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
@@ -31,37 +28,33 @@ xc_buf   VB_BUF   VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * dVGS/R generator
 * ---------------------------------------------------------------------------
 
-* M1 (xm_g1) and M2 (xm_g2) take 75 uA and 2.2 uA from the reference, a
-* density ratio of about 68, and M2 is its own error amplifier: its drain
-* (GEN_D) drives xm_pfeed until M2 carries exactly the current of xm_pg2, so
-* the resistor carries dVGS/R, about 26 uA at tt. M2's body is tied to its
-* source (deep n-well), so dVGS is n*UT*ln(N) with the slope factor of the
-* gain pairs.
+* M2 (xm_g2) is its own error amplifier. Its drain (GEN_D) drives xm_pfeed
+* until M2 carries the current of xm_pg2, so the resistor carries dVGS/R.
+* M2's body is on its source (deep n-well), so dVGS has the slope factor of
+* the gain pairs.
 
 * Density feed
-* Own PMOS diode at L = 14 so that xm_pg2, the small device, matches to 0.3 %.
+* Own PMOS diode at L = 14 for the matching of xm_pg2, the small device
 xm_gsink GEN_P    IBIAS    VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16    as=2.32    pd=8.58     ps=17.16
 xm_pgdio GEN_P    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=224   l=14   nf=8  ad=32.48   as=40.6    pd=226.32   ps=282.9
 xm_pg1   GEN_A    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=448   l=14   nf=16 ad=64.96   as=73.08   pd=452.64   ps=509.22
 xm_pg2   GEN_D    GEN_P    VDD      VDD      sky130_fd_pr__pfet_01v8     w=13    l=14   nf=1  ad=3.77    as=3.77    pd=26.58    ps=26.58
 
 * Density pair
-* L = 2 for matching (1600 and 3200 um2). M1 sits near 0.19 uA per square, at
-* the edge of moderate inversion, so that its extra VGS at cold makes up for
-* the pairs' gm/Id loss there.
+* M1 sits at the edge of moderate inversion on purpose. Its extra VGS at
+* cold makes up for the pairs' loss of gm/Id there.
 xm_g1    GEN_A    GEN_A    VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=800   l=2    nf=16 ad=116     as=130.5   pd=804.64   ps=905.22
 xm_g2    GEN_C    GEN_A    GEN_B    GEN_B    sky130_fd_pr__nfet_01v8_lvt w=1600  l=2    nf=16 ad=232     as=261     pd=1604.64  ps=1805.22
-* Holds the M2 gate while GEN_B moves under a supply step.
+* Holds the M2 gate while GEN_B moves under a supply step
 xc_gen   GEN_A    VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * M2 cascode
-* Keeps M2's drain at 0.16 to 0.19 V over the corners and its junction off
-* GEN_D.
+* Keeps M2's drain junction off the loop node GEN_D
 xm_gcas  GEN_D    VB_BUF   GEN_C    VSS      sky130_fd_pr__nfet_01v8_lvt w=80    l=0.5  nf=16 ad=11.6    as=13.05   pd=84.64    ps=95.22
 
 * Resistor
-* Twenty load units, two strings of ten (6.0 kOhm), so that the load to
-* resistor ratio holds at every corner and the resistor matches to 0.12 %.
+* Twenty units of the gain stages' loads, so that gm times RL is a
+* resistor ratio
 xr_g1_1   GEN_B    GEN_S1_1 VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 xr_g1_2   GEN_S1_1 GEN_S1_2 VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 xr_g1_3   GEN_S1_2 GEN_S1_3 VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
@@ -84,22 +77,19 @@ xr_g2_9   GEN_S2_8 GEN_S2_9 VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 xr_g2_10  GEN_S2_9 VSS      VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 
 * Feed and compensation
-* Low-threshold PMOS at W/L = 3 and L = 20, for 0.6 V on GEN_D at ss_cold
-* and a low gm/Id (4) for matching. xc_comp to VDD with the PMOS gates sets
-* the dominant pole.
+* Low-threshold feed for headroom on GEN_D at ss_cold. xc_comp to VDD, with
+* the PMOS gates, sets the dominant pole.
 xm_pfeed GEN_B    GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=60    l=20   nf=2  ad=8.7     as=17.4    pd=60.58    ps=121.16
 xc_comp  GEN_D    VDD      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * VB_GAIN output
-* xm_pout alone feeds the diode, four times xm_pfeed (95 uA at tt). M2's own
-* current in the resistor, about 8.5 %, is left out of the copy on purpose.
-* That share grows with the resistor and falls with temperature, which
-* cancels the pairs' remaining dependence on the resistor corner.
-* The diode is the tails' nfet_01v8 at L = 8, 2300 um2 for matching.
+* M2's own current in the resistor is left out of the copy on purpose. Its
+* share grows with the resistor and falls with temperature, which cancels
+* the pairs' remaining dependence on the resistor corner.
 xm_pout  GAIN_DIO GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=240   l=20   nf=8  ad=34.8    as=43.5    pd=242.32   ps=302.9
 xm_gdio  GAIN_DIO GAIN_DIO VSS      VSS      sky130_fd_pr__nfet_01v8     w=286   l=8    nf=8  ad=41.47   as=51.84   pd=288.32   ps=360.4
-* 20 kOhm into 10 pF and the tail gates (about 86 pF), about 2 us, so that
-* the large return cannot move the line within 20 ns.
+* Low-pass of about 2 us with the tail gates, so that the large return
+* cannot move the line
 xr_gain  GAIN_DIO VB_GAIN  VSS      sky130_fd_pr__res_high_po w=0.35 l=20.5
 xc_gain  VB_GAIN  VSS      sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 

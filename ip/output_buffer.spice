@@ -11,22 +11,19 @@
 * ---------------------------------------------------------------------------
 * Followers
 * ---------------------------------------------------------------------------
-* The body is tied to the source, so the schematic shows a four-terminal
-* device with its body on SP or SN. The layout must give each follower its
-* own p-well inside deep n-well, with the deep n-well on VDD. That well
-* junction is not in the model and adds capacitance from SP and SN to VDD.
+* Body on the source. A layout must give each follower its own p-well in
+* deep n-well on VDD, whose junction adds capacitance from SP and SN to VDD
+* that the schematic lacks.
 
-* 240 um in 10 um fingers holds VGS near 0.51 V on the 30 uA floor at ss_cold
 xm_fp    VDD   INP    SP     SP   sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 xm_fn    VDD   INN    SN     SN   sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 
-* Level shift, 350 Ohm for 1.2 GHz into the comparator load, 12 um wide for matching
+* Level shift
 xr_lp    SP    OUTP   VSS  sky130_fd_pr__res_high_po w=12 l=11.63
 xr_ln    SN    OUTN   VSS  sky130_fd_pr__res_high_po w=12 l=11.63
 
 * Fixed sinks, the floor that sets the open-loop level
-* L = 4 for matching. The longer channel carries about 30 uA, not the 40 uA
-* that the width ratio gives.
+* At L = 4 each carries about 30 uA, not the 40 uA of the width ratio.
 xm_sp    OUTP  VB_BUF VSS    VSS  sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm_sn    OUTN  VB_BUF VSS    VSS  sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
@@ -35,17 +32,13 @@ xm_sn    OUTN  VB_BUF VSS    VSS  sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 
 * ---------------------------------------------------------------------------
 
 * Loop sinks
-* 500 Ohm degeneration lifts VLOOP clear of the OTA tail at ff_hot and
-* cuts the sinks' share of the offset. 40/2 keeps 0.4 V to spare at
-* ff_hot, where each sink carries 540 uA.
+* Degeneration lifts VLOOP clear of the OTA tail at ff_hot.
 xm_lp    OUTP  VLOOP  DP     VSS  sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xm_ln    OUTN  VLOOP  DN     VSS  sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xr_dp    DP    VSS    VSS  sky130_fd_pr__res_high_po w=8 l=11.03
 xr_dn    DN    VSS    VSS  sky130_fd_pr__res_high_po w=8 l=11.03
 
 * Sense resistors
-* 19.3 kOhm each. Their differential load sets the gain at 0.96, and the
-* loss is a resistor ratio except for the followers' 1/gm.
 xr_cp    OUTP  CMS    VSS  sky130_fd_pr__res_high_po w=1 l=58.22
 xr_cn    OUTN  CMS    VSS  sky130_fd_pr__res_high_po w=1 l=58.22
 
@@ -65,8 +58,7 @@ xr_v12   DV11  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=58.22
 
 * Error amplifier
 * CMS drives the diode side, so VLOOP rises when the output common mode is
-* high. Low-threshold pair and mirror keep the tail above 0.28 V at ss_cold,
-* and their areas hold the common-mode offset near 2 mV sigma.
+* high. Low-threshold pair and mirror, for tail headroom at ss_cold.
 xm_ia    OA    CMS    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_ib    VLOOP VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_pa    OA    OA     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -75,7 +67,6 @@ xm_pb    VLOOP OA     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2
 xm_tail  TAIL  VB_BUF VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Dominant pole
-* 2 pF holds the loop near 1.5 MHz unity gain, far below the output poles.
 xc_loop  VLOOP VSS    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 .ends output_buffer
