@@ -370,8 +370,8 @@ into the plan and the row, bench or run that covers it.
      - serious
      - The inverter, the feedback bank's switch wells and driver, the tail
        bypass and the filter capacitor move to a local rail, VDD_TIA, fed
-       from VDD through about 17 Ohm of res_high_po and decoupled by about
-       300 pF of MIM to the quiet pin VSSQ (DR26). Ripple on VDD and on VSS
+       from VDD through about 15 Ohm of res_high_po and decoupled by about
+       350 pF of stacked MIM to the quiet pin VSSQ (DR26). Ripple on VDD and on VSS
        is judged separately against the board's ground from 10 MHz to
        1 GHz. The rows at 1 MHz and up to 10 MHz stay.
      - Project rows psrr_vdd_hf and psrr_vss_hf on psrr_vdd_hf_uav and

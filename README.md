@@ -17,8 +17,8 @@ The core (inverter, feedback bank, filter and gain1) is drawn in Magic from
 the PDK's device generators, and every chain bench simulates its
 extraction. Inside the core the inverter, the feedback bank's switch wells
 and driver, the tail bypass and the filter capacitor run from a local rail,
-VDD_TIA. It is fed from VDD through a res_high_po resistor of about 17 Ohm
-and decoupled by about 300 pF of MIM capacitance to its own ground pin,
+VDD_TIA. It is fed from VDD through a res_high_po resistor of about 15 Ohm
+and decoupled by about 350 pF of stacked MIM capacitance to its own ground pin,
 VSSQ, which taps no substrate. The rail is there because IN follows the
 inverter's supply, and the photodiode capacitance turns ripple on IN into
 signal current. An error and noise model, fitted to block runs at each
@@ -39,9 +39,9 @@ IN -------+--[tia_inverter]--+------TIA_OUT-------| INN   |     |     |       | 
    |                         +--[s2d_filter]------| INP   |     |     |       |     | VCM = 0.583 VDD |-- OUTN
    |                                 REF          +-------+     |     +-------+     |  and CM loop    |
    |                                                            |                   +-----------------+
-   |   VDD --[res_high_po, 17 Ohm]--+-- VDD_TIA                 |
+   |   VDD --[res_high_po, 15 Ohm]--+-- VDD_TIA                 |
    |                                |                           |
-   |                          [MIM, 300 pF]                     |
+   |                          [MIM, 350 pF]                     |
    |                                |                           |
    +--------------------------------|---------------------------+
                                    VSSQ
@@ -61,6 +61,7 @@ Magic Tcl written in the project, and the extraction is capacitance only.
 | tia_inverter | ip/tia_inverter.spice | in the core | in the core's | TIA response T(s) |
 | tia_feedback | ip/tia_feedback.spice | in the core | in the core's | T(s) of both ranges |
 | s2d_filter | ip/s2d_filter.spice | in the core | in the core's | filter response F(s) |
+| tia_rail | ip/tia_rail.spice | in the core | in the core's | not modelled, the model has no supply input |
 | gain1 | ip/gain1.spice | in the core | in the core's | gain, clip and poles G(s) |
 | gain2 | ip/gain2.spice | not drawn | none, the schematic is simulated | part of G(s) |
 | output_buffer | ip/output_buffer.spice | not drawn | none, the schematic is simulated | part of G(s) |
