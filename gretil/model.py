@@ -2,7 +2,7 @@
 # model.py    Error and noise model of the receive chain
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import fft, optimize, signal
@@ -155,43 +155,80 @@ def fit_error_db(model, f, h):
 class Chain:
     """Photocurrent to differential output.
 
-    TIA_OUT = T(s) i, REF = F(s) TIA_OUT, and the gain stages see
-    u = g0 (TIA_OUT - REF). They limit it as clip tanh(u / clip), and their
-    poles follow as G(s) with unit DC gain. An overload leaves a tail of
-    gain tail_gain and time constant tail_tau, driven by the part of u
-    that the limiter cut off."""
+    The TIA's feedback carries the photocurrent i up to tia_limit. The
+    excess charges the input node, up to tia_store beyond which the
+    input's junctions take it, and the feedback carries tia_limit until
+    that charge q has drained. Meanwhile the inverter's tail node sinks by
+    the integral of q over the time that the input stays below its clamp,
+    and when the TIA leaves its limit TIA_OUT carries tia_tail_gain times
+    that integral, decaying with tia_tail_tau as the tail node recovers.
+
+    TIA_OUT = T(s) i_feedback + tail, REF = F(s) TIA_OUT, and the gain
+    stages see u = g0 (TIA_OUT - REF). They limit it as clip tanh(u / clip),
+    and their poles follow as G(s) with unit DC gain. An infinite limit
+    or clip leaves that stage linear."""
 
     tia: Rational
     filter: Rational
     gain: Rational
     g0: float
-    clip: float
-    tail_gain: float = 0.0
-    tail_tau: float = 1e-9
+    clip: float = np.inf
+    tia_limit: float = np.inf
+    tia_store: float = 0.0
+    tia_tail_gain: float = 0.0
+    tia_tail_tau: float = 1e-9
 
     def zt(self, f):
         return self.tia(f) * (1 - self.filter(f)) * self.g0 * self.gain(f)
 
+    def linear(self):
+        """The same chain with no limit, clip or tail."""
+        return replace(self, clip=np.inf, tia_limit=np.inf, tia_store=0.0, tia_tail_gain=0.0)
+
+    def tia_out(self, current, dt):
+        feedback, sunk = held_feedback(current, dt, self.tia_limit, self.tia_store)
+        return (self.tia.filter(feedback, dt)
+                + self.tia_tail_gain * released(sunk, dt, self.tia_tail_tau))
+
     def nodes(self, current, dt):
-        tia_out = self.tia.filter(current, dt)
+        tia_out = self.tia_out(current, dt)
         ref = self.filter.filter(tia_out, dt)
         linear = self.g0 * (tia_out - ref)
-        limited = self.clip * np.tanh(linear / self.clip)
+        limited = linear if np.isinf(self.clip) else self.clip * np.tanh(linear / self.clip)
         out = self.gain.filter(limited, dt)
-        return tia_out, ref, linear, limited, out
-
-    def tail(self, excess, dt):
-        return self.tail_gain * decay(excess, dt, self.tail_tau)
+        return tia_out, ref, out
 
     def output(self, current, dt):
-        *_, linear, limited, out = self.nodes(current, dt)
-        return out + self.tail(linear - limited, dt)
+        return self.nodes(current, dt)[-1]
 
 
-def decay(u, dt, tau):
-    """First-order low-pass of unit DC gain."""
-    z = np.exp(-dt / tau)
-    return signal.lfilter([1 - z], [1, -z], u)
+def held_feedback(current, dt, limit, store):
+    """Feedback current of a TIA that carries at most limit, and the
+    integral of the stored charge over the time that it stays below
+    store, placed at the sample where the TIA leaves its limit."""
+    feedback = np.minimum(current, limit)
+    sunk = np.zeros_like(feedback)
+    end = len(current)
+    k = 0
+    for first in np.flatnonzero(current > limit):
+        if first < k:
+            continue
+        k, charge, integral = first, 0.0, 0.0
+        while k < end:
+            charge = min(charge + (current[k] - limit) * dt, store)
+            if charge <= 0:
+                break
+            if charge < store:
+                integral += charge * dt
+            feedback[k] = limit
+            k += 1
+        sunk[min(k, end - 1)] += integral
+    return feedback, sunk
+
+
+def released(impulses, dt, tau):
+    """Impulses, each decaying with tau from its sample on."""
+    return signal.lfilter([1], [1, -np.exp(-dt / tau)], impulses)
 
 
 def fit_chain(f, tia, ref, out, bands):
@@ -207,38 +244,74 @@ def fit_chain(f, tia, ref, out, bands):
     k = inside("gain")
     gain = vector_fit(f[k], out[k] / (tia[k] - ref[k]), pairs=1, real=2)
     g0 = gain.dc
-    return Chain(tia_fit, filter_fit, gain.scaled(1 / g0), g0, clip=1.0)
+    return Chain(tia_fit, filter_fit, gain.scaled(1 / g0), g0)
 
 
-def fit_overload(chain, t, current, out, during, after, taus):
-    """Clip level and overload tail from a large return alone. The clip
-    level fits the output during the return, and the tail fits the residue
-    after it as a first-order decay of the limiter's cut-off part."""
-    dt = t[1] - t[0]
-    inside = (t >= during[0]) & (t <= during[1])
-    window = t >= after
-    if inside.sum() < 10 or window.sum() < 10:
-        raise ModelError("overload fit: a window holds fewer than 10 points")
+def fit_clip(chain, runs, during):
+    """Gain-stage clip level from returns that overload the gain stages
+    but not the TIA. Each run is (t, current, out), with out from its
+    quiet baseline, and is compared over the window during."""
+    windows = [(t >= during[0]) & (t <= during[1]) for t, _, _ in runs]
+    if min(w.sum() for w in windows) < 10:
+        raise ModelError("clip fit: a window holds fewer than 10 points")
 
     def misfit(clip):
         chain.clip = clip
-        return float(np.sum((chain.nodes(current, dt)[-1] - out)[inside] ** 2))
+        return sum(float(np.sum((chain.output(current, t[1] - t[0]) - out)[w] ** 2))
+                   for (t, current, out), w in zip(runs, windows))
 
-    peak = float(np.max(np.abs(out[inside])))
+    peak = max(float(np.max(np.abs(out[w]))) for (_, _, out), w in zip(runs, windows))
     best = optimize.minimize_scalar(misfit, bounds=(0.5 * peak, 2 * peak), method="bounded")
     chain.clip = float(best.x)
+    return chain
 
-    *_, linear, limited, model = chain.nodes(current, dt)
-    excess = linear - limited
-    residue = out[window] - model[window]
+
+def fit_tia_limit(chain, runs, taus):
+    """TIA limit, store and tail from returns that overload the TIA. Each
+    run is (t, current, tia_out), with tia_out from its quiet baseline.
+    The limit and the store fit TIA_OUT while the TIA is held, up to its
+    return through half its lowest level, and the tail fits TIA_OUT from
+    its return through its baseline over the next 30 ns."""
+    held, after = [], []
+    for t, current, tia_out in runs:
+        low = np.flatnonzero(tia_out < 0.5 * tia_out.min())
+        back = np.flatnonzero((np.arange(len(t)) > low[-1]) & (tia_out > 0))
+        if len(back) == 0:
+            raise ModelError("TIA limit fit: TIA_OUT does not come back through its baseline")
+        start = t[np.flatnonzero(current > 0)[0]]
+        held.append((t >= start) & (t <= t[low[-1]]))
+        after.append((t >= t[back[0]]) & (t <= t[back[0]] + 30e-9))
+
+    # Limit and store, with no tail
+    def misfit(x):
+        if min(x) <= 0:
+            return np.inf
+        chain.tia_limit, chain.tia_store = x[0] * 1e-6, x[1] * 1e-12
+        return sum(float(np.sum((chain.tia_out(current, t[1] - t[0]) - v)[w] ** 2))
+                   for (t, current, v), w in zip(runs, held))
+
+    floor = max(float(np.median(v[w])) for (_, _, v), w in zip(runs, held))
+    limit = floor / chain.tia.dc
+    chain.tia_tail_gain = 0.0
+    best = optimize.minimize(misfit, [limit * 1e6, limit * 5e-9 * 1e12], method="Nelder-Mead",
+                             options={"xatol": 1e-3, "fatol": 1e-12})
+    chain.tia_limit, chain.tia_store = best.x[0] * 1e-6, best.x[1] * 1e-12
+
+    # Tail, linear in its gain for each time constant
+    residue, sunk = [], []
+    for (t, current, v), w in zip(runs, after):
+        residue.append((v - chain.tia_out(current, t[1] - t[0]))[w])
+        sunk.append(held_feedback(current, t[1] - t[0], chain.tia_limit, chain.tia_store)[1])
+    residue = np.concatenate(residue)
     best = None
     for tau in taus:
-        shape = decay(excess, dt, tau)[window]
+        shape = np.concatenate([released(impulses, t[1] - t[0], tau)[w]
+                                for (t, _, _), impulses, w in zip(runs, sunk, after)])
         gain = float(np.dot(shape, residue) / np.dot(shape, shape))
         error = float(np.sum((residue - gain * shape) ** 2))
         if best is None or error < best[0]:
             best = (error, gain, tau)
-    chain.tail_gain, chain.tail_tau = best[1], best[2]
+    chain.tia_tail_gain, chain.tia_tail_tau = best[1], best[2]
     return chain
 
 
@@ -305,19 +378,28 @@ def crossings(out, threshold):
     return np.flatnonzero(above[1:] & ~above[:-1]) + 1
 
 
-def detections(t, out, threshold, starts, amplitudes, small, window):
+def detected(t, out, threshold, starts, window):
     """Rising threshold crossings matched to returns. A return is detected
-    when a crossing falls within window after its start; a crossing that
-    matches no return is a false alarm."""
+    when a crossing falls within window after its start, and a crossing
+    that matches no return is a false alarm. Returns a flag for each
+    start, in the order given, and the false-alarm count."""
     edges = t[crossings(out, threshold)]
     order = np.argsort(starts)
-    starts, amplitudes = np.asarray(starts)[order], np.asarray(amplitudes)[order]
-    owner = np.searchsorted(starts, edges, side="right") - 1
-    matched = (owner >= 0) & (edges - starts[np.maximum(owner, 0)] <= window)
-    hit = np.zeros(len(starts), dtype=bool)
+    ordered = np.asarray(starts)[order]
+    owner = np.searchsorted(ordered, edges, side="right") - 1
+    matched = (owner >= 0) & (edges - ordered[np.maximum(owner, 0)] <= window)
+    hit = np.zeros(len(ordered), dtype=bool)
     hit[owner[matched]] = True
+    flags = np.empty_like(hit)
+    flags[order] = hit
+    return flags, int((~matched).sum())
+
+
+def detections(t, out, threshold, starts, amplitudes, small, window):
+    """Detected small returns, small returns and false alarms."""
+    hit, false_alarms = detected(t, out, threshold, starts, window)
     is_small = np.isclose(amplitudes, small)
-    return int(hit[is_small].sum()), int(is_small.sum()), int((~matched).sum())
+    return int(hit[is_small].sum()), int(is_small.sum()), false_alarms
 
 
 def settling_pct(chain, after, span, dt=10e-12):

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from gretil import measure, raw
-from gretil.model import (ModelError, detections, fit_chain, fit_error_db, fit_overload,
-                          noise, return_train, returns_current, settling_pct)
+from gretil.model import (ModelError, detected, fit_chain, fit_clip, fit_error_db,
+                          fit_tia_limit, noise, return_train, returns_current, settling_pct)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
@@ -21,6 +21,7 @@ DECKS = ROOT / "bench" / "model"
 # Returns and threshold
 SMALL     = 1.4e-6
 LARGE     = 70e-6
+OVERLOAD  = 700e-6
 THRESHOLD = 0.7e-6
 
 # Return train: per part, shots of two small returns and up to two larger
@@ -33,12 +34,34 @@ QUIET          = 2e-6
 TRAIN_STEP     = 100e-12
 MATCH_WINDOW   = 15e-9
 TRAIN_SEED     = 7
+OVERLOAD_SHARE = 0.01
+OVERLOAD_WAKE  = 1e-6
 
 # Fit bands and steps
-BANDS       = {"tia": (1e5, 5e9), "filter": (1e3, 1e7), "gain": (1e6, 5e9)}
-CHECK_BAND  = (1e5, 3e9)
-TAILS       = np.geomspace(0.5e-9, 50e-9, 41)
-STEP        = 10e-12
+BANDS          = {"tia": (1e5, 5e9), "filter": (1e3, 1e7), "gain": (1e6, 5e9)}
+CHECK_BAND     = (1e5, 3e9)
+TAILS          = np.geomspace(0.5e-9, 50e-9, 41)
+STEP           = 10e-12
+PARALLEL_DECKS = 3
+
+# Fit stimuli, single returns at FIT_START: two that overload the gain
+# stages alone and two that overload the TIA, none of them a judged case
+CLIP_RETURNS = {"20u": 20e-6, "35u": 35e-6}
+TIA_RETURNS  = {"300u": 300e-6, "1400u": 1400e-6}
+FIT_START    = 5e-9
+CLIP_WINDOW  = (5e-9, 15e-9)
+
+# Judged cases: the isolated return, the small return 20 and 8 ns after
+# the large one, and 10, 15 and 20 ns after the end of a 700 uApp return
+QUIET_BASE     = (1e-9, 4.5e-9)
+ISOLATED       = 5e-9
+LARGE_START    = 25e-9
+TWO_PULSE      = {"": 45e-9, "_8ns": 33e-9}
+OVERLOAD_START = 5e-9
+RETURN_LENGTH  = 3.5e-9
+OVERLOAD_GAPS  = {"10ns": 10e-9, "15ns": 15e-9, "20ns": 20e-9}
+READ_WINDOW    = 15e-9
+PEAK_WINDOW    = (2e-9, 8e-9)
 
 
 class BenchError(Exception):
@@ -75,21 +98,22 @@ def chain_netlist(header, cells, mismatch=False):
 
 
 def simulate(folder, decks):
-    """Runs the decks side by side, one ngspice thread each."""
-    running = []
-    for deck in decks:
-        log = open(folder / f"{deck}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", str(DECKS / f"{deck}.sp")],
-                                   cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        running.append((deck, process, log))
+    """Runs the decks a few at a time, one ngspice thread each."""
     failed = []
-    for deck, process, log in running:
-        process.wait()
-        log.close()
-        text = (folder / f"{deck}.log").read_text(errors="replace")
-        errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
-        if process.returncode != 0 or errors:
-            failed.append(f"{deck}: exit {process.returncode}; {errors[:3]}")
+    for first in range(0, len(decks), PARALLEL_DECKS):
+        running = []
+        for deck in decks[first:first + PARALLEL_DECKS]:
+            log = open(folder / f"{deck}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", str(DECKS / f"{deck}.sp")],
+                                       cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            running.append((deck, process, log))
+        for deck, process, log in running:
+            process.wait()
+            log.close()
+            text = (folder / f"{deck}.log").read_text(errors="replace")
+            errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
+            if process.returncode != 0 or errors:
+                failed.append(f"{deck}: exit {process.returncode}; {errors[:3]}")
     if failed:
         raise BenchError("simulation failed: " + "; ".join(failed))
 
@@ -124,20 +148,86 @@ def differential(path):
     return plot.scale.real, (plot["v(outp)"] - plot["v(outn)"]).real
 
 
+def single_return(path, names, amplitude):
+    """A single-return run on the model's grid, each node from its quiet
+    baseline, with the return's current."""
+    t, values = uniform(raw.read_plot(path, "Transient"), names, STEP)
+    values = [v - measure.baseline(t, v, *QUIET_BASE) for v in values]
+    return t, returns_current(t, np.array([FIT_START]), np.array([amplitude])), values
+
+
 # ---------------------------------------------------------------------------
-# Two-pulse run
+# Judged cases
 # ---------------------------------------------------------------------------
 
-TWO_PULSE = [(5e-9, SMALL), (25e-9, LARGE), (45e-9, SMALL)]
+def recovered(t, out, start, window=(0.0, READ_WINDOW)):
+    """Peak of a return over the quiet baseline, which a large return's
+    wake may take below zero."""
+    peak = measure.peak(t, out, start + window[0], start + window[1])[1]
+    return peak - measure.baseline(t, out, *QUIET_BASE)
 
 
-def two_pulse_amplitudes(t, out):
-    """The isolated return must be a valid pulse. The recovered one is its
-    peak over the quiet baseline, which a large wake may take below zero."""
-    base = (1e-9, 4.5e-9)
-    first = measure.pulse_amplitude(t, out, base, (5e-9, 20e-9))
-    second = measure.peak(t, out, 45e-9, 60e-9)[1] - measure.baseline(t, out, *base)
-    return first, second
+def isolated(t, out):
+    """The isolated return must be a valid pulse."""
+    return measure.pulse_amplitude(t, out, QUIET_BASE, (ISOLATED, ISOLATED + READ_WINDOW))
+
+
+def replay(chain, returns, span):
+    t = np.arange(0, span, STEP)
+    starts, amplitudes = (np.array(values) for values in zip(*returns))
+    return t, chain.output(returns_current(t, starts, amplitudes), STEP)
+
+
+def two_pulse(chain, start):
+    return replay(chain, [(ISOLATED, SMALL), (LARGE_START, LARGE), (start, SMALL)],
+                  start + READ_WINDOW)
+
+
+def after_overload(chain, start):
+    return replay(chain, [(OVERLOAD_START, OVERLOAD), (start, SMALL)], start + PEAK_WINDOW[1])
+
+
+def judged(folder, chain, linear):
+    """Model and linear control against the transistors. The two-pulse
+    errors are over the transistors' recovered amplitude. After overload
+    the recovered amplitude passes through zero, so those errors are over
+    the transistors' isolated amplitude, the largest gap's error counting,
+    and the peak is read where an isolated return peaks, because at the
+    slow corners the large return's own falling edge reaches into the
+    first 2 ns after a 10 ns gap."""
+    figures = {}
+    t, out = differential(folder / "model_two_pulse.raw")
+    first = isolated(t, out)
+    figures["isolated_spice_mv"] = first * 1e3
+    figures["isolated_model_mv"] = isolated(*two_pulse(chain, TWO_PULSE[""])) * 1e3
+
+    for suffix, start in TWO_PULSE.items():
+        t, out = differential(folder / f"model_two_pulse{suffix}.raw")
+        spice = recovered(t, out, start)
+        model = recovered(*two_pulse(chain, start), start)
+        control = recovered(*two_pulse(linear, start), start)
+        figures[f"recovered{suffix}_spice_mv"] = spice * 1e3
+        figures[f"recovered{suffix}_model_mv"] = model * 1e3
+        figures[f"recovery{suffix}_error_pct"] = 100 * abs(model - spice) / spice
+        figures[f"linear{suffix}_error_pct"] = 100 * abs(control - spice) / spice
+    t, out = two_pulse(chain, TWO_PULSE[""])
+    figures["recovery_ratio"] = recovered(t, out, TWO_PULSE[""]) / isolated(t, out)
+
+    errors, controls = [], []
+    for name, gap in OVERLOAD_GAPS.items():
+        start = OVERLOAD_START + RETURN_LENGTH + gap
+        t, out = differential(folder / f"model_after_{name}.raw")
+        spice = recovered(t, out, start, PEAK_WINDOW)
+        model = recovered(*after_overload(chain, start), start, PEAK_WINDOW)
+        control = recovered(*after_overload(linear, start), start, PEAK_WINDOW)
+        figures[f"after_{name}_spice_mv"] = spice * 1e3
+        figures[f"after_{name}_model_mv"] = model * 1e3
+        figures[f"after_{name}_linear_mv"] = control * 1e3
+        errors.append(100 * abs(model - spice) / first)
+        controls.append(100 * abs(control - spice) / first)
+    figures["overload_error_pct"] = max(errors)
+    figures["linear_overload_error_pct"] = max(controls)
+    return figures
 
 
 # ---------------------------------------------------------------------------
@@ -147,16 +237,22 @@ def two_pulse_amplitudes(t, out):
 def train(chain, offsets, density, zt10):
     """Each part gets its own offset, measures its baseline over a quiet
     stretch before the first shot, and sets its threshold THRESHOLD above
-    it, referred to the input by the 10 MHz transimpedance."""
+    it, referred to the input by the 10 MHz transimpedance. A share of the
+    larger returns are raised to OVERLOAD, and the small returns that
+    follow one within OVERLOAD_WAKE are counted apart."""
     rng = np.random.default_rng(TRAIN_SEED)
     f_noise, s_noise = density
-    found = total = false_alarms = returns = 0
+    counts = dict.fromkeys(["found", "small", "found_after", "small_after", "overloads",
+                            "false_alarms", "returns"], 0)
     duration = 0.0
     spread = []
     for offset in offsets:
         starts, amplitudes = return_train(rng, SHOTS_PER_PART, SHOT_PERIOD, SMALL,
                                           (2 * SMALL, LARGE), SPACING,
                                           (SMALL_PER_SHOT, LARGE_PER_SHOT))
+        larger = np.flatnonzero(amplitudes != SMALL)
+        chosen = rng.choice(larger, int(round(OVERLOAD_SHARE * len(amplitudes))), replace=False)
+        amplitudes[chosen] = OVERLOAD
         starts = starts + QUIET
         t = np.arange(0, QUIET + SHOTS_PER_PART * SHOT_PERIOD, TRAIN_STEP)
         out = chain.output(returns_current(t, starts, amplitudes), TRAIN_STEP)
@@ -165,14 +261,21 @@ def train(chain, offsets, density, zt10):
         out += offset + hiss
 
         base = measure.baseline(t, out, 0.1 * QUIET, 0.9 * QUIET)
-        hit, small, false = detections(t, out, base + THRESHOLD * zt10, starts,
-                                       amplitudes, SMALL, MATCH_WINDOW)
-        found += hit
-        total += small
-        false_alarms += false
-        returns += len(starts)
+        hit, false_alarms = detected(t, out, base + THRESHOLD * zt10, starts, MATCH_WINDOW)
+        small = amplitudes == SMALL
+        overloads = np.sort(starts[amplitudes == OVERLOAD])
+        latest = np.searchsorted(overloads, starts, side="left") - 1
+        since = starts - overloads[np.maximum(latest, 0)]
+        after = small & (latest >= 0) & (since <= OVERLOAD_WAKE)
+        counts["found"] += int(hit[small].sum())
+        counts["small"] += int(small.sum())
+        counts["found_after"] += int(hit[after].sum())
+        counts["small_after"] += int(after.sum())
+        counts["overloads"] += len(overloads)
+        counts["false_alarms"] += false_alarms
+        counts["returns"] += len(starts)
         duration += t[-1]
-    return found, total, false_alarms, returns, duration, float(np.mean(spread))
+    return counts, duration, float(np.mean(spread))
 
 
 # ---------------------------------------------------------------------------
@@ -184,7 +287,7 @@ def run():
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (folder / "chain.spice").write_text(chain_netlist(header, cells))
     (folder / "chain_mismatch.spice").write_text(chain_netlist(header, cells, mismatch=True))
-    simulate(folder, ["linear", "offset", "overload", "two_pulse"])
+    simulate(folder, ["two_pulse", "after_overload", "linear", "offset", "tia_limit", "gain_clip"])
     figures = {}
 
     # Poles, filter and gain from the small-signal runs
@@ -202,30 +305,28 @@ def run():
     figures["low_settling_pct"] = settling_pct(chain_low, 20e-9, 300e-9)
     figures["high_settling_pct"] = settling_pct(chain, 20e-9, 300e-9)
 
-    # Clip level and overload tail from the largest return alone
-    plot = raw.read_plot(folder / "model_overload.raw", "Transient")
-    t, (outp, outn) = uniform(plot, ["v(outp)", "v(outn)"], STEP)
-    out = outp - outn
-    out -= measure.baseline(t, out, 1e-9, 4.5e-9)
-    current = returns_current(t, np.array([5e-9]), np.array([LARGE]))
-    fit_overload(chain, t, current, out, during=(5e-9, 15e-9), after=18.5e-9, taus=TAILS)
+    # TIA limit and tail from returns that overload the TIA, then the
+    # gain stages' clip from returns that overload them alone
+    runs = []
+    for name, amplitude in TIA_RETURNS.items():
+        t, current, (tia_out,) = single_return(folder / f"model_tia_{name}.raw",
+                                               ["v(xdut.tia_out)"], amplitude)
+        runs.append((t, current, tia_out))
+    fit_tia_limit(chain, runs, TAILS)
+    runs = []
+    for name, amplitude in CLIP_RETURNS.items():
+        t, current, (outp, outn) = single_return(folder / f"model_clip_{name}.raw",
+                                                 ["v(outp)", "v(outn)"], amplitude)
+        runs.append((t, current, outp - outn))
+    fit_clip(chain, runs, CLIP_WINDOW)
+    figures["tia_limit_ua"] = chain.tia_limit * 1e6
+    figures["tia_store_pc"] = chain.tia_store * 1e12
+    figures["tia_tail_mv_per_pc_ns"] = chain.tia_tail_gain * 1e-18
+    figures["tia_tail_ns"] = chain.tia_tail_tau * 1e9
     figures["clip_mv"] = chain.clip * 1e3
-    figures["tail_ns"] = chain.tail_tau * 1e9
-    figures["tail_gain"] = chain.tail_gain
 
-    # Two-pulse: model against the transistors' own run
-    t_spice, out_spice = differential(folder / "model_two_pulse.raw")
-    first_spice, second_spice = two_pulse_amplitudes(t_spice, out_spice)
-    t = np.arange(0, 60e-9, STEP)
-    starts, amplitudes = zip(*TWO_PULSE)
-    out_model = chain.output(returns_current(t, np.array(starts), np.array(amplitudes)), STEP)
-    first_model, second_model = two_pulse_amplitudes(t, out_model)
-    figures["isolated_spice_mv"] = first_spice * 1e3
-    figures["isolated_model_mv"] = first_model * 1e3
-    figures["recovered_spice_mv"] = second_spice * 1e3
-    figures["recovered_model_mv"] = second_model * 1e3
-    figures["recovery_error_pct"] = 100 * abs(second_model - second_spice) / second_spice
-    figures["recovery_ratio"] = second_model / first_model
+    # Model and linear control against the transistors' judged runs
+    figures.update(judged(folder, chain, chain.linear()))
 
     # Noise density and offset
     plot = raw.read_plot(folder / "model_noise.raw", "Noise")
@@ -238,14 +339,18 @@ def run():
     figures["offset_sigma_ua"] = np.std(offsets / plot["zt"].real, ddof=1) * 1e6
 
     # Long return train over the ten mismatch parts
-    found, total, false_alarms, returns, duration, spread = train(chain, offsets,
-                                                                  (f_noise, s_noise), zt10)
+    counts, duration, spread = train(chain, offsets, (f_noise, s_noise), zt10)
+    if counts["small_after"] == 0:
+        raise BenchError("return train: no small return follows an overload")
     figures["train_noise_in_na"] = spread / zt10 * 1e9
-    figures["detect_pct"] = 100 * found / total
-    figures["false_alarms_per_ns"] = false_alarms / (duration * 1e9)
-    figures["false_alarms"] = false_alarms
-    figures["small_returns"] = total
-    figures["returns"] = returns
+    figures["detect_pct"] = 100 * counts["found"] / counts["small"]
+    figures["detect_overload_pct"] = 100 * counts["found_after"] / counts["small_after"]
+    figures["detect_overload_count"] = counts["small_after"]
+    figures["false_alarms_per_ns"] = counts["false_alarms"] / (duration * 1e9)
+    figures["false_alarms"] = counts["false_alarms"]
+    figures["small_returns"] = counts["small"]
+    figures["overload_returns"] = counts["overloads"]
+    figures["returns"] = counts["returns"]
     figures["train_ns"] = duration * 1e9
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

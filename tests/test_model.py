@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from gretil.model import (Chain, ModelError, Rational, detections, noise, return_train,
-                          returns_current, settling_pct, vector_fit)
+from gretil.model import (Chain, ModelError, Rational, detected, detections, held_feedback,
+                          noise, return_train, returns_current, settling_pct, vector_fit)
 
 # A TIA-like response: 5 kOhm, a 200 MHz pair at Q = 0.7 and a 1 GHz pole
 R0 = 5e3
@@ -98,6 +98,49 @@ def test_chain_small_and_clipped():
     assert large.max() == pytest.approx(0.11, rel=0.02)
 
 
+def test_held_feedback_drains_stored_charge():
+    # 500 uA for 3 ns against a 100 uA limit stores 1.2 pC, which drains
+    # at the limit for 12 ns after the return
+    dt = 1e-12
+    t = np.arange(0, 40e-9, dt)
+    current = np.where((t >= 5e-9) & (t < 8e-9), 500e-6, 0.0)
+    feedback, sunk = held_feedback(current, dt, 100e-6, 10e-12)
+    assert np.sum(feedback) * dt == pytest.approx(np.sum(current) * dt, rel=1e-3)
+    held = t[feedback == 100e-6]
+    assert held[-1] - held[0] == pytest.approx(15e-9, abs=2 * dt)
+
+    # The charge rises over 3 ns and falls over 12 ns: its integral is
+    # half its peak over the whole hold
+    assert np.count_nonzero(sunk) == 1
+    assert sunk.sum() == pytest.approx(0.5 * 1.2e-12 * 15e-9, rel=1e-3)
+
+
+def test_store_clamps_the_input():
+    # With 0.3 pC of store the rest of the return is lost to the clamp,
+    # and the charge integral stops while the store is full
+    dt = 1e-12
+    t = np.arange(0, 40e-9, dt)
+    current = np.where((t >= 5e-9) & (t < 8e-9), 500e-6, 0.0)
+    feedback, sunk = held_feedback(current, dt, 100e-6, 0.3e-12)
+    assert np.sum(feedback) * dt == pytest.approx(100e-6 * 3e-9 + 0.3e-12, rel=1e-3)
+    rise, fall = 0.3e-12 / 400e-6, 0.3e-12 / 100e-6
+    assert sunk.sum() == pytest.approx(0.5 * 0.3e-12 * (rise + fall), rel=1e-2)
+
+
+def test_linear_control_scales():
+    chain = Chain(one_pole(1e-9, -5e3), one_pole(5e-6), one_pole(0.2e-9), g0=-2.0, clip=0.11,
+                  tia_limit=150e-6, tia_store=1e-12, tia_tail_gain=1e19, tia_tail_tau=5e-9)
+    dt = 10e-12
+    t = np.arange(0, 60e-9, dt)
+    large = returns_current(t, np.array([5e-9]), np.array([700e-6]))
+    linear = chain.linear()
+    assert np.allclose(linear.output(2 * large, dt), 2 * linear.output(large, dt), atol=1e-9)
+
+    # The limited TIA stops near limit times its gain, the linear one does not
+    assert chain.tia_out(large, dt).min() == pytest.approx(-5e3 * 150e-6, rel=0.02)
+    assert linear.tia_out(large, dt).min() < -2.5
+
+
 def test_returns_shape():
     dt = 10e-12
     t = np.arange(0, 20e-9, dt)
@@ -157,3 +200,12 @@ def test_swapped_return_is_no_detection():
     found, small, false = detections(t, out, 0.5, np.array([100e-9]), np.array([1.4e-6]),
                                      1.4e-6, 15e-9)
     assert (found, small, false) == (0, 1, 0)
+
+
+def test_detected_flags_follow_the_given_order():
+    dt = 100e-12
+    t = np.arange(0, 1e-6, dt)
+    out = np.zeros_like(t)
+    out[(t >= 502e-9) & (t < 505e-9)] = 1.0
+    hit, false = detected(t, out, 0.5, np.array([500e-9, 100e-9, 300e-9]), 15e-9)
+    assert hit.tolist() == [True, False, False] and false == 0

@@ -1,0 +1,22 @@
+* Gretil model: single returns that overload the TIA
+* ---------------------------------------------------------------------------
+* tia_limit.sp    300 uApp and 1.4 mApp returns, for the TIA's limit and tail
+* ---------------------------------------------------------------------------
+
+.include chain.spice
+
+.param large = 300u
+ilarge VPD IN pulse(0 {large} 5n 0.5n 0.5n 2.5n 1)
+
+.control
+set num_threads=1
+tran 20p 50n
+write model_tia_300u.raw v(xdut.tia_out)
+
+alterparam large = 1400u
+reset
+tran 20p 50n
+write model_tia_1400u.raw v(xdut.tia_out)
+.endc
+
+.end
