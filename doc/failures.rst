@@ -377,6 +377,10 @@ The failures below were met while the error and noise model and its
 planted fault were built. Figures come from ``signoff sim
 signoff/gretil.toml model`` at the corner named, or from the transistor
 runs named, on the extracted core.
+The rows from the replayed wake on come from ``signoff sim
+signoff/gretil.toml model -j 1`` at the five corners at commit c0f8f6c,
+and from single-return transistor runs at tt, ss_cold and ss_hot made for
+the analysis alone.
 
 .. list-table::
    :header-rows: 1
@@ -429,3 +433,134 @@ runs named, on the extracted core.
      - The slip moved to the filter's input tap, a change of one head in
        the script and of three nodes in the schematic, which extracts and
        matches in LVS.
+   * - Model fit, replayed wake
+     - The clip level and the overload tail were fitted to the 70 uApp
+       return from 13.5 to 45 ns after it, the window in which the
+       two-pulse comparison reads the small return 20 ns after the same
+       return, so model_agreement compared the transistors with a fit to
+       themselves (0.16 % at tt). A linear model with no clip and no tail
+       lands within 0.16 to 0.56 % there over the corners.
+     - The gain stages' clip is fitted to single returns of 20 and 35 uApp,
+       and the TIA's limit, stored charge and tail to single returns of
+       300 uApp and 1.4 mApp. The 20 ns case is predicted, at 0.41 to
+       1.09 % over the corners, and printed beside the linear control.
+   * - Gain-stage tail
+     - Driven by the transistors' own TIA_OUT - REF after a 700 uApp
+       return, the model's gain stages reproduce the transistors' output
+       within 1 mV from 2 ns after TIA_OUT has come back through its quiet
+       level, against a wake of 20 to 50 mV, at tt, ss_hot and ss_cold.
+       The tail fitted to the gain stages was carrying the TIA's wake and
+       the error of T(s).
+     - The gain stages keep their clip and lose the tail. The tail belongs
+       to the TIA, whose inverter tail node sinks while the TIA is held at
+       its limit and recovers with about 6.2 ns at tt. TIA_OUT follows
+       about 0.2 of that node for every return from 300 uApp to 1.4 mApp.
+   * - Read window after overload
+     - At ss_hot the small return 10 ns after the end of a 700 uApp return
+       was read as the large return's own falling edge (8.3 mV from the
+       quiet baseline, in a run of the same bench before the change),
+       because the output leaves its clip about 1 ns later than at tt.
+     - After overload the peak is read 2 to 8 ns after the small return's
+       start, where an isolated return peaks, which reads -11.8 mV there.
+   * - 8 ns spacing
+     - After a return that stays within the TIA's limit, T(s) undershoots
+       by about 0.3 % of the return 7 to 10 ns after its start, where the
+       transistors undershoot by 0.15 %, even at 1.4 uApp. More poles in
+       the vector fit (up to three pairs and four real poles) moved the
+       error about without removing it. The error at 8 ns is 3.0 to 7.4 %
+       over the corners and that of the linear control 2.8 to 8.1 %.
+     - Printed without a row. T(s) is kept as the AC fit gives it.
+
+6. Attempts on the overload row
+-------------------------------
+
+The project row model_overload holds the model within 10 % of the
+transistors for a 1.4 uApp return 10, 15 and 20 ns after the end of a
+700 uApp return, read from the quiet baseline over the transistors'
+isolated amplitude. The linear control misses it by 14 to 157 % over the
+corners. The model misses it at ss_cold and ss_hot after the attempts
+below, so it stands in signoff/pending.
+
+Each attempt was fitted by the bench's own fit to the 300 uApp and
+1.4 mApp runs alone, and then judged by the bench's own measures on the
+transistors' runs, all read from the raw files of ``signoff sim
+signoff/gretil.toml model`` at the five corners with the decks of commit
+4fea9d0. The forms were chosen with the judged runs in view, so the
+figures show how far each form carries and are no held-out test of the
+choice. The last row is the model of commit c0f8f6c, whose bench figures
+are in the datasheet (section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Form of the TIA's limit and tail
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Limit and hard store, tail set by the time held, entering through
+       T(s)
+     - 29.8
+     -
+     -
+     -
+     -
+   * - The same, tail of two exponentials
+     - 23.8
+     -
+     -
+     -
+     -
+   * - Soft store, the input's share of the excess rising as (q / store)
+       to the power 1, 2 or 4, tail on the charge integral with or without
+       the same share taken off
+     - 9.0 to 58.7
+     - 23.7 to 82.8
+     - 28.1 to 93.6
+     - 7.5 to 38.6
+     - 3.6 to 13.8
+   * - Hard store with the stored charge also draining through Rf
+     - 10.4
+     - 44.8
+     - 19.7
+     - 7.5
+     - 9.2
+   * - Hard store fitted to a third return of 2.8 mApp, tail on the charge
+       integral
+     - 21.4
+     - 14.3
+     - 41.3
+     - 22.0
+     - 13.5
+   * - Tail on the time that the input spends above a fitted charge and
+       below its clamp
+     - 9.3
+     - 30.9
+     - 35.1
+     - 8.9
+     - 8.0
+   * - Limit and hard store, tail on the integral of the stored charge
+       below the clamp, added to TIA_OUT at the TIA's return (bench)
+     - 9.6
+     - 40.5
+     - 23.7
+     - 7.5
+     - 9.9
+
+All figures are in percent. The first two rows were judged at tt alone,
+with the small return read from its start. Scratch single-return runs at
+ss_cold and ss_hot (300, 500, 700 and 1400 uApp, used for this analysis and
+in no fit) show why the slow corners miss. At ss_cold the input's clamp is
+soft. IN rises by 0.67, 1.02 and 1.40 V for 500 uApp, 700 uApp and
+1.4 mApp, and the 700 uApp return leaves the TIA's limit 0.8 ns before the
+1.4 mApp one, where a hard store holds both alike. The fitted tail, which
+takes the 300 uApp return's too small and the 1.4 mApp return's 16 % too
+large, then leaves the 700 uApp wake 3 to 7 mV too deep. At ss_hot the
+transistors' TIA_OUT comes back more slowly than T(s) answers the end of
+the limit (103 mV against 29 mV below its quiet level 12 ns after the
+return's start), so the model's output leaves its clip earlier and its
+wake 10 ns after the end of the return is 3.9 mV high. A store whose
+knee softens at the cold corners needs a third overloading return near
+the knee to be fitted, which is the judged case's own neighbourhood.
