@@ -295,8 +295,9 @@ high range unless the row says otherwise. Every row listed is met.
      - extracted, A
 
 The rows judged on the error and noise model (its two-pulse agreement with
-the transistors, and the stretch rows on detection and false alarms) are
-given in section 9. At the corner crossings of run F, the low-range
+the transistors, the project rows on its own two-pulse ratio and on its
+agreement after a 700 uApp return, and the stretch rows on detection and
+false alarms) are given in section 9. At the corner crossings of run F, the low-range
 bandwidth is 290.3 MHz at ff_hot_rchigh (fast devices with high passives at
 85 C), below its stretch target of 300 MHz, and every other row of that
 configuration is met.
@@ -636,109 +637,284 @@ not marked, nor the antenna rules.
 ------------------------
 
 The model describes the chain by its equations. The photocurrent reaches
-TIA_OUT through T(s), and REF follows TIA_OUT through the filter's low-pass
-F(s). The gain stages see u = g0 (TIA_OUT - REF), limit it as
-clip tanh(u / clip) and add their own poles G(s). A large return leaves an
-overload tail, a first-order decay driven by the part of u that the limiter
-cut off. At each corner the model bench fits T, F and G as pole-residue
-functions to AC runs of the extracted chain in both ranges, takes the clip
-level and the tail from a 70 uApp return alone, the noise density from
-.noise and the offset sigma from ten fixed mismatch seeds. It then repeats
-the transistors' two-pulse run and runs a long return train.
+TIA_OUT through T(s), and REF follows TIA_OUT through the filter's
+low-pass F(s). The gain stages see u = g0 (TIA_OUT - REF), limit it as
+clip tanh(u / clip) and add their own poles G(s). The TIA's feedback
+carries at most a limit current. The excess charges the input node up to
+a stored charge, past which the input's junctions take it, and the
+feedback carries the limit until that charge has drained. A 700 uApp
+return therefore holds TIA_OUT about 0.8 V below its quiet level for
+about 9 ns at tt, where a linear TIA_OUT would swing by 3.5 V for 3 ns.
+While the input holds charge below its clamp, the inverter's tail node
+sinks. When the TIA leaves its limit, TIA_OUT carries a tail in
+proportion to the time integral of that charge, which decays as the tail
+node recovers.
+
+At each corner the model bench fits T, F and G as pole-residue functions
+to AC runs of the extracted chain in both ranges. The gain stages' clip
+level is fitted to single returns of 20 and 35 uApp, which compress the
+gain stages and leave the TIA linear. The TIA's limit, stored charge and
+tail are fitted to single returns of 300 uApp and 1.4 mApp, one on each
+side of the input's clamp. The noise density comes from .noise and the
+offset sigma from ten fixed mismatch seeds. No case that the bench judges
+is a fit stimulus. The clip level and a tail of the gain stages were
+formerly fitted to the 70 uApp return in the window where the two-pulse
+comparison reads the small return, so that the comparison replayed the
+transistors' own wake. Given the transistors' TIA_OUT - REF, the gain
+stages show no tail of their own, so the tail is now the TIA's.
+
+The bench then repeats the transistors' judged runs with the model and
+with a linear control, the same chain with no limit, clip or tail. The
+cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 56 18
+
+   * - Figure
+     - Case
+     - Row
+   * - recovery_error_pct
+     - 1.4 uApp return 20 ns after the start of a 70 uApp return, peak
+       over the quiet baseline, error over the transistors' value
+     - model_agreement
+   * - recovery_8ns_error_pct
+     - the same, 8 ns after
+     - none
+   * - overload_error_pct
+     - 1.4 uApp return 10, 15 and 20 ns after the end of a 700 uApp
+       return, peak 2 to 8 ns after its start over the quiet baseline,
+       largest error over the transistors' isolated amplitude
+     - model_overload (project)
+   * - linear_error_pct, linear_8ns_error_pct, linear_overload_error_pct
+     - the same three errors of the linear control
+     - none
+   * - recovery_ratio
+     - the model's own ratio of the 20 ns case to its isolated return
+     - model_recovery (project)
+
+After a 700 uApp return the recovered amplitude passes through zero (it
+is -3.3 mV at tt 10 ns after the return's end), so its error is taken
+over the isolated amplitude. The peak is read from 2 ns after the small
+return's start, because at the slow corners the large return's own
+falling edge still reaches into the first nanoseconds after a 10 ns gap.
 
 The return train holds 5,000 laser shots at a 1 us period, 500 for each of
 ten parts, which carry the offsets of the ten mismatch seeds. Each shot
 holds two 1.4 uApp returns and up to two larger ones, log-uniform from 2.8
 to 70 uApp, no closer than 20 ns to each other, with noise shaped by the
-.noise density. Each part sets its threshold 0.7 uA above its baseline,
-measured over 2 us of quiet output before the first shot. A return is
-detected when the output crosses the threshold upwards within 15 ns of its
-start, and any other upward crossing is a false alarm. Each corner runs
-10,000 returns of 1.4 uApp among 14,948 returns in 5.02 ms.
+.noise density. One percent of all returns, drawn from the larger ones,
+are raised to 700 uApp, ten times the largest of the specification. Each
+part sets its threshold 0.7 uA above its baseline, measured over 2 us of
+quiet output before the first shot. A return is detected when the output
+crosses the threshold upwards within 15 ns of its start, and any other
+upward crossing is a false alarm. Each corner runs 10,000 returns of
+1.4 uApp among 14,938 returns in 5.02 ms, with 150 returns of 700 uApp
+and 294 small returns that follow one within 1 us.
 
-The model's figures are listed below, at tt with the worst corner beside
-each, all from run G.
+The model's figures at each corner are listed below, all from run G.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 10 24 8 6
+   :widths: 34 10 9 9 9 9 9 8
 
    * - Parameter
      - Limit
      - tt
-     - Worst (corner)
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
      - Unit
-     - Source
-   * - Two-pulse recovered amplitude, model against transistors
+   * - Small return after 700 uApp, model against transistors
+       (model_overload)
      - 10 max
-     - 0.16
-     - 0.39 (ff_cold)
+     - 9.6
+     - 40.5
+     - 23.7
+     - 7.5
+     - 9.9
      - %
-     - model, G
-   * - Two-pulse ratio of the model, 1.4 uApp 20 ns after 70 uApp
-     - 0.8 to 1.2
-     - 0.978
-     - 0.966 (ff_cold)
+   * - The same, linear control
      -
-     - model, G
+     - 100.5
+     - 156.9
+     - 154.7
+     - 54.1
+     - 13.8
+     - %
+   * - Two-pulse recovered amplitude, 20 ns, model against transistors
+       (model_agreement)
+     - 10 max
+     - 0.83
+     - 0.61
+     - 1.09
+     - 0.77
+     - 0.41
+     - %
+   * - The same, linear control
+     -
+     - 0.32
+     - 0.43
+     - 0.56
+     - 0.28
+     - 0.16
+     - %
+   * - Two-pulse recovered amplitude, 8 ns, model against transistors
+     -
+     - 5.3
+     - 3.4
+     - 7.4
+     - 3.9
+     - 3.0
+     - %
+   * - The same, linear control
+     -
+     - 6.0
+     - 4.7
+     - 8.1
+     - 3.4
+     - 2.8
+     - %
+   * - Two-pulse ratio of the model, 1.4 uApp 20 ns after 70 uApp
+       (model_recovery)
+     - 0.8 to 1.2
+     - 0.971
+     - 0.977
+     - 0.978
+     - 0.962
+     - 0.964
+     -
    * - Detection of 1.4 uApp returns (stretch)
      - 99 min
-     - 100
-     - 100 (every corner)
+     - 99.94
+     - 99.97
+     - 99.97
+     - 99.85
+     - 99.95
      - %
-     - model, G
+   * - Detection of the 294 that follow a 700 uApp return within 1 us
+     -
+     - 97.96
+     - 98.98
+     - 98.98
+     - 96.26
+     - 98.98
+     - %
    * - False alarms (stretch), none counted in 5.02 ms
      - 1e-4 max
      - 0
-     - 0 (every corner)
+     - 0
+     - 0
+     - 0
+     - 0
      - 1/ns
-     - model, G
+   * - TIA limit
+     -
+     - 162
+     - 144
+     - 139
+     - 196
+     - 182
+     - uA
+   * - Stored input charge
+     -
+     - 0.89
+     - 1.07
+     - 0.92
+     - 0.88
+     - 0.66
+     - pC
+   * - TIA tail time constant
+     -
+     - 5.6
+     - 5.6
+     - 6.3
+     - 3.5
+     - 8.9
+     - ns
+   * - Clip level of the gain stages, differential
+     -
+     - 110
+     - 91
+     - 127
+     - 94
+     - 130
+     - mV
    * - Transimpedance, high range, 10 MHz
      -
      - 80.17
-     - 78.67 (ff_hot), 81.56 (ss_hot)
+     - 81.45
+     - 81.56
+     - 78.75
+     - 78.67
      - dBOhm
-     - model, G
    * - Largest fit error against the AC run, 100 kHz to 3 GHz
      -
      - 0.11
-     - 0.16 (ff_cold)
+     - 0.11
+     - 0.09
+     - 0.16
+     - 0.12
      - dB
-     - model, G
    * - Low-range step, largest departure from its final value after 20 ns
      -
      - 0.14
-     - 0.66 (ff_hot)
+     - 0.34
+     - 0.37
+     - 0.19
+     - 0.66
      - %
-     - model, G
-   * - Clip level of the gain stages, differential
-     -
-     - 112
-     - 92 (ss_cold), 131 (ff_hot)
-     - mV
-     - model, G
    * - Input-referred noise of the train, 100 kHz to 1 GHz
      -
      - 55.2
-     - 67.9 (ff_hot)
+     - 42.3
+     - 53.2
+     - 54.6
+     - 67.9
      - nA rms
-     - model, G
    * - Offset sigma, ten seeds
      -
      - 0.22
-     - 0.27 (ff_hot)
+     - 0.19
+     - 0.19
+     - 0.26
+     - 0.27
      - uA
-     - model, G
+   * - CPU time of the model bench
+     -
+     - 55
+     - 60
+     - 58
+     - 59
+     - 57
+     - s
+
+The project row model_overload is met at tt, ff_cold and ff_hot and
+missed at ss_cold and ss_hot, where it stands on the open items list. At
+ss_cold the input's clamp is soft, so a 700 uApp return leaves the TIA's
+limit 0.8 ns before a 1.4 mApp one, while the model's stored charge holds
+both alike, and the model's wake comes out 3 to 7 mV too deep. At ss_hot
+the transistors' TIA_OUT comes back from its limit more slowly than T(s)
+answers, and the model's wake 10 ns after the return is 3.9 mV high. The
+linear control misses the row at every corner. At the two-pulse cases it
+lands as close as the model does, so those figures alone cannot tell the
+two apart. The 8 ns error comes from T(s), which undershoots by about
+0.3 % of a return 7 to 10 ns after its start where the transistors
+undershoot by 0.15 %. Design failures, sections 5 and 6, record the
+attempts.
 
 The low-range figure carries the doublet of the tail bypass and its
 cancelling branch, which the specification's overshoot rows read in their
 settled window. The threshold sits about ten times the rms noise above
-the baseline, so the detection and false-alarm figures are set by the wake
-of the larger returns. 20 ns after a 70 uApp return a 1.4 uApp return is
-0.30 mV short of its isolated 13.99 mV at tt, on the transistors of the
+the baseline, so the detection and false-alarm figures are set by the
+wake of the larger returns. 20 ns after a 70 uApp return a 1.4 uApp return
+is 0.30 mV short of its isolated 13.99 mV at tt, on the transistors of the
 model bench's two-pulse run, against 6.85 mV between the return's peak and
-the threshold. A 700 uApp return, ten times the largest, shifts the
-baseline by 0.28 uA at tt (section 5.4), and the train holds none.
+the threshold. After a 700 uApp return the wake is far deeper, and at tt
+six of the 294 small returns that follow one within 1 us are missed,
+three of them within 30 ns of it. The baseline shift that the return
+leaves (0.28 uA at tt, section 5.4) stays inside the margin.
 
 10. Runs
 --------
@@ -785,6 +961,6 @@ the core's capacitance extraction.
      - f2c138e
      - six crossings
    * - G
-     - ``signoff run signoff/gretil.toml``, the model bench
-     - f743707
+     - ``signoff sim signoff/gretil.toml model -j 1``
+     - c0f8f6c
      - five
