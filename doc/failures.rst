@@ -535,6 +535,13 @@ are in the datasheet (section 9).
      - 41.3
      - 22.0
      - 13.5
+   * - Hard store whose charge, once small, drains as q over a fitted
+       time constant (0.4 to 1.2 ns), tail on the charge integral
+     - 15.8
+     - 515
+     - 259
+     - 13.9
+     - 9.4
    * - Tail on the time that the input spends above a fitted charge and
        below its clamp
      - 9.3
