@@ -479,17 +479,17 @@ transistors for a 1.4 uApp return 10, 15 and 20 ns after the end of a
 700 uApp return, read from the quiet baseline over the transistors'
 isolated amplitude. The linear control misses it by 14 to 157 % over the
 corners. The model misses it at ss_cold and ss_hot after the attempts
-below, so it stands in signoff/pending.
+below, so it stands on the open items list.
 
 Each attempt was fitted by the bench's own fit to the 300 uApp and
 1.4 mApp runs, with a 2.8 mApp run where its row says so, and then judged
 by the bench's own measures on the transistors' runs. The runs are the
 raw files of ``signoff sim signoff/gretil.toml model`` at the five corners
 with the decks of commit 4fea9d0, and the 2.8 mApp run is the same TIA
-deck at that amplitude. The forms were chosen with the judged runs in view, so the
-figures show how far each form carries and are no held-out test of the
-choice. The last row is the model of commit c0f8f6c, whose bench figures
-are in the datasheet (section 9).
+deck at that amplitude. The forms were chosen with the judged runs in
+view, so the figures show how far each form carries and are no held-out
+test of the choice. The last row is the model of commit c0f8f6c, whose
+bench figures are in the datasheet, section 9.
 
 .. list-table::
    :header-rows: 1
