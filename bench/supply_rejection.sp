@@ -33,7 +33,7 @@ let psrr_uav = mag(v(outp) - v(outn)) / $zt10_ohm * 1e6
 meas ac psrr_1mhz_uav find psrr_uav at=1meg
 meas ac psrr_max_uav max psrr_uav from=100k to=10meg
 meas ac psrr_vdd_hf_uav max psrr_uav from=10meg to=1g
-meas ac psrr_vdd_hf_mhz max_at psrr_uav from=10meg to=1g
+meas ac psrr_vdd_hf_hz max_at psrr_uav from=10meg to=1g
 print psrr_1mhz_uav
 print psrr_max_uav
 print psrr_vdd_hf_uav
@@ -44,7 +44,7 @@ alter @vss[acmag] = 1
 ac dec 40 100k 1g
 let psrr_vss_uav = mag(v(outp) - v(outn)) / $zt10_ohm * 1e6
 meas ac psrr_vss_hf_uav max psrr_vss_uav from=10meg to=1g
-meas ac psrr_vss_hf_mhz max_at psrr_vss_uav from=10meg to=1g
+meas ac psrr_vss_hf_hz max_at psrr_vss_uav from=10meg to=1g
 print psrr_vss_hf_uav
 .endc
 
