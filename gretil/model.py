@@ -156,12 +156,12 @@ class Chain:
     """Photocurrent to differential output.
 
     The TIA's feedback carries the photocurrent i up to tia_limit. The
-    excess charges the input node, up to tia_store beyond which the
-    input's junctions take it, and the feedback carries tia_limit until
-    that charge q has drained. Meanwhile the inverter's tail node sinks by
-    the integral of q over the time that the input stays below its clamp,
-    and when the TIA leaves its limit TIA_OUT carries tia_tail_gain times
-    that integral, decaying with tia_tail_tau as the tail node recovers.
+    excess Q charges the input node, which keeps q = tia_store tanh(Q /
+    tia_store) of it as its junctions turn on, and the feedback carries
+    tia_limit until q has drained. Meanwhile the inverter's tail node
+    sinks by the integral of q over the time held, and when the TIA
+    leaves its limit TIA_OUT carries tia_tail_gain times that integral,
+    decaying with tia_tail_tau as the tail node recovers.
 
     TIA_OUT = T(s) i_feedback + tail, REF = F(s) TIA_OUT, and the gain
     stages see u = g0 (TIA_OUT - REF). They limit it as clip tanh(u / clip),
@@ -204,8 +204,10 @@ class Chain:
 
 def held_feedback(current, dt, limit, store):
     """Feedback current of a TIA that carries at most limit, and the
-    integral of the stored charge over the time that it stays below
-    store, placed at the sample where the TIA leaves its limit."""
+    integral of the stored charge over the time held, placed at the
+    sample where the TIA leaves its limit. The input keeps a share
+    1 - (q / store)^2 of the excess while it charges, which is
+    store tanh(Q / store) of an excess charge Q."""
     feedback = np.minimum(current, limit)
     sunk = np.zeros_like(feedback)
     end = len(current)
@@ -215,11 +217,13 @@ def held_feedback(current, dt, limit, store):
             continue
         k, charge, integral = first, 0.0, 0.0
         while k < end:
-            charge = min(charge + (current[k] - limit) * dt, store)
+            excess = (current[k] - limit) * dt
+            if excess > 0:
+                excess *= max(1 - (charge / store) ** 2, 0.0)
+            charge += excess
             if charge <= 0:
                 break
-            if charge < store:
-                integral += charge * dt
+            integral += charge * dt
             feedback[k] = limit
             k += 1
         sunk[min(k, end - 1)] += integral

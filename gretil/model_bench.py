@@ -45,9 +45,10 @@ STEP           = 10e-12
 PARALLEL_DECKS = 3
 
 # Fit stimuli, single returns at FIT_START: two that overload the gain
-# stages alone and two that overload the TIA, none of them a judged case
+# stages alone and four that overload the TIA, two each side of the judged
+# 700 uApp return, none of them a judged case
 CLIP_RETURNS = {"20u": 20e-6, "35u": 35e-6}
-TIA_RETURNS  = {"300u": 300e-6, "1400u": 1400e-6}
+TIA_RETURNS  = {"300u": 300e-6, "500u": 500e-6, "1000u": 1000e-6, "1400u": 1400e-6}
 FIT_START    = 5e-9
 CLIP_WINDOW  = (5e-9, 15e-9)
 

@@ -104,7 +104,7 @@ def test_held_feedback_drains_stored_charge():
     dt = 1e-12
     t = np.arange(0, 40e-9, dt)
     current = np.where((t >= 5e-9) & (t < 8e-9), 500e-6, 0.0)
-    feedback, sunk = held_feedback(current, dt, 100e-6, 10e-12)
+    feedback, sunk = held_feedback(current, dt, 100e-6, 100e-12)
     assert np.sum(feedback) * dt == pytest.approx(np.sum(current) * dt, rel=1e-3)
     held = t[feedback == 100e-6]
     assert held[-1] - held[0] == pytest.approx(15e-9, abs=2 * dt)
@@ -115,16 +115,18 @@ def test_held_feedback_drains_stored_charge():
     assert sunk.sum() == pytest.approx(0.5 * 1.2e-12 * 15e-9, rel=1e-3)
 
 
-def test_store_clamps_the_input():
-    # With 0.3 pC of store the rest of the return is lost to the clamp,
-    # and the charge integral stops while the store is full
+def test_store_saturates_in_the_charge():
+    # 1.2 pC of excess against 0.3 pC of store keeps 0.3 tanh(4) pC, and
+    # the rest is lost to the input's junctions
     dt = 1e-12
     t = np.arange(0, 40e-9, dt)
     current = np.where((t >= 5e-9) & (t < 8e-9), 500e-6, 0.0)
     feedback, sunk = held_feedback(current, dt, 100e-6, 0.3e-12)
-    assert np.sum(feedback) * dt == pytest.approx(100e-6 * 3e-9 + 0.3e-12, rel=1e-3)
-    rise, fall = 0.3e-12 / 400e-6, 0.3e-12 / 100e-6
-    assert sunk.sum() == pytest.approx(0.5 * 0.3e-12 * (rise + fall), rel=1e-2)
+    kept = 0.3e-12 * np.tanh(1.2e-12 / 0.3e-12)
+    assert np.sum(feedback) * dt == pytest.approx(100e-6 * 3e-9 + kept, rel=1e-3)
+    held = t[feedback == 100e-6]
+    assert held[-1] - held[0] == pytest.approx(3e-9 + kept / 100e-6, abs=5 * dt)
+    assert np.count_nonzero(sunk) == 1
 
 
 def test_linear_control_scales():

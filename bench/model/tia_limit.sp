@@ -1,10 +1,11 @@
 * Gretil model: single returns that overload the TIA
 * ---------------------------------------------------------------------------
-* tia_limit.sp    300 uApp and 1.4 mApp returns, for the TIA's limit and tail
+* tia_limit.sp    300 uApp to 1.4 mApp returns, for the TIA's limit and tail
 * ---------------------------------------------------------------------------
 
 .include chain.spice
 
+* Two returns each side of the judged 700 uApp, none of them that one
 .param large = 300u
 ilarge VPD IN pulse(0 {large} 5n 0.5n 0.5n 2.5n 1)
 
@@ -12,6 +13,16 @@ ilarge VPD IN pulse(0 {large} 5n 0.5n 0.5n 2.5n 1)
 set num_threads=1
 tran 20p 50n
 write model_tia_300u.raw v(xdut.tia_out)
+
+alterparam large = 500u
+reset
+tran 20p 50n
+write model_tia_500u.raw v(xdut.tia_out)
+
+alterparam large = 1000u
+reset
+tran 20p 50n
+write model_tia_1000u.raw v(xdut.tia_out)
 
 alterparam large = 1400u
 reset
