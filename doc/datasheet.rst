@@ -689,12 +689,13 @@ The model describes the chain by its equations. The photocurrent reaches
 TIA_OUT through T(s), and REF follows TIA_OUT through the filter's
 low-pass F(s). The gain stages see u = g0 (TIA_OUT - REF), limit it as
 clip tanh(u / clip) and add their own poles G(s). The TIA's feedback
-carries at most a limit current. The excess charges the input node up to
-a stored charge, past which the input's junctions take it, and the
-feedback carries the limit until that charge has drained. A 700 uApp
+carries at most a limit current. The excess charges the input node,
+which keeps less of it as its junctions turn on, so the stored charge
+saturates as store tanh(Q / store) in the excess charge Q. The feedback
+carries the limit until that charge has drained. A 700 uApp
 return therefore holds TIA_OUT about 0.8 V below its quiet level for
 about 9 ns at tt, where a linear TIA_OUT would swing by 3.5 V for 3 ns.
-While the input holds charge below its clamp, the inverter's tail node
+While the input holds charge, the inverter's tail node
 sinks. When the TIA leaves its limit, TIA_OUT carries a tail in
 proportion to the time integral of that charge, which decays as the tail
 node recovers.
@@ -703,8 +704,8 @@ At each corner the model bench fits T, F and G as pole-residue functions
 to AC runs of the extracted chain in both ranges. The gain stages' clip
 level is fitted to single returns of 20 and 35 uApp, which compress the
 gain stages and leave the TIA linear. The TIA's limit, stored charge and
-tail are fitted to single returns of 300 uApp and 1.4 mApp, one on each
-side of the input's clamp. The noise density comes from .noise and the
+tail are fitted to single returns of 300 uApp, 500 uApp, 1 mApp and
+1.4 mApp, two on each side of the judged 700 uApp return. The noise density comes from .noise and the
 offset sigma from ten fixed mismatch seeds. No case that the bench judges
 is a fit stimulus. The clip level and a tail of the gain stages were
 formerly fitted to the 70 uApp return in the window where the two-pulse

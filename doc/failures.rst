@@ -720,3 +720,94 @@ return's start), so the model's output leaves its clip earlier and its
 wake 10 ns after the end of the return is 3.9 mV high. A store whose
 knee softens at the cold corners needs a third overloading return near
 the knee to be fitted, which is the judged case's own neighbourhood.
+
+The rows below are on the core with the local rail, where the TIA's
+inverter runs from VDD_TIA and its NMOS has its body on its source in a
+deep n-well. The bench rows come from ``signoff sim signoff/gretil.toml
+model`` at the five corners at the commit named. The other rows refit
+the model, by the bench's own fits and judged by its own measures, to the
+raw files of the bench at commit c75cde5, whose TIA deck also wrote REF
+for these rows alone. The fit returns are those named in the row, never
+700 uApp. Scratch single returns of 300 uApp to 1.4 mApp at every corner,
+with REF and VDD_TIA at ss_cold, were run for this analysis and are in no
+fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Form of the TIA's limit and tail, fit returns
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Limit and hard store, tail on the charge integral below the clamp,
+       300 uApp and 1.4 mApp (bench, commit a342986)
+     - 10.3
+     - 60.7
+     - 21.2
+     - 10.06
+     - 2.1
+   * - The same, fitted to 300 uApp, 500 uApp, 1 mApp and 1.4 mApp
+     - 1.4
+     - 101.2
+     - 9.8
+     -
+     -
+   * - Store that saturates as store tanh(Q / store) in the excess charge
+       Q, tail on the charge integral over the time held, 300 uApp,
+       500 uApp, 1 mApp and 1.4 mApp (bench, commit c75cde5)
+     - 6.4
+     - 19.1
+     - 5.9
+     - 2.9
+     - 2.2
+   * - The same, the feedback falling as q over a fitted time constant
+       once the charge is small
+     - 1.8
+     - 18.9
+     - 10.5
+     - 4.7
+     - 5.1
+   * - The same store, tail on the time held
+     - 6.1
+     - 21.6
+     - 6.9
+     - 3.3
+     - 2.1
+   * - The same store, with REF shifted by a fitted step while held
+       through a fitted lag, fitted from the return's start
+     - 6.9
+     - 16.8
+     - 5.8
+     - 2.9
+     - 2.2
+   * - The same shift, fitted from the end of the hold
+     - 8.8
+     - 11.0
+     - 11.6
+     -
+     -
+   * - The same shift, fitted from TIA_OUT's return through its quiet
+       level
+     - 22.5
+     - 7.5
+     - 19.8
+     -
+     -
+
+All figures are in percent, and a blank was not evaluated. The saturating
+store brings the time held in line with the transistors at every
+amplitude, where a hard store holds 500 uApp to 1.4 mApp alike. At
+ss_cold the model's TIA_OUT then lies within 0.2 mV of the transistors'
+from 4 ns after its return, and what remains is REF. Driven by the
+transistors' own TIA_OUT and REF after a 1 mApp return, the model's gain
+stages give the transistors' output within 0.1 mV, but with F(s) of the
+transistors' TIA_OUT the output lies 3 to 5 mV low for 15 ns. While the
+TIA is held, REF rises by about 3.5 mV and VDD_TIA by about 5 mV, where
+F(s) takes REF 10 mV down through its direct coupling. After the hold
+that shift decays with about 10 ns. One lag cannot follow both the fast
+rise while held and the slow decay after it, so each window of the shift
+fit mends one corner and breaks another. A rail model that separates the
+two is the next step.
