@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* bias.spice    Reference mirrors and dVGS/R gain-stage bias
+* bias.spice    Reference, VB_P line and dVGS/R generator
 * ---------------------------------------------------------------------------
 
-.subckt bias IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS
+.subckt bias IBIAS VB_P GEN_D VDD VSS
 
 * Reference diode, two VB_TIA units
 xm_ref   IBIAS    IBIAS    VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5 nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
@@ -12,17 +12,10 @@ xm_psink VB_P     IBIAS    VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5
 xm_pdio  VB_P     VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=4   l=1   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 xc_p     VB_P     VDD      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* VB_TIA line, 25 uA
-xm_ptia  TIA_DIO  VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=10  l=1   nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
-xm_tdio  TIA_DIO  TIA_DIO  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=5   l=0.5 nf=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
-* Low-pass of about 2 us, which keeps the large return off the TIA tail gate
-xr_tia   TIA_DIO  VB_TIA   VSS      sky130_fd_pr__res_high_po w=0.35 l=214
-xc_tia   VB_TIA   VSS      sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-
-* VB_BUF line
-xm_pbuf  VB_BUF   VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=4   l=1   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm_bdio  VB_BUF   VB_BUF   VSS      VSS  sky130_fd_pr__nfet_01v8     w=2   l=1   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
-xc_buf   VB_BUF   VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Cascode bias of the generator, a copy of one channel's VB_BUF line
+xm_pcas  GEN_CAS  VB_P     VDD      VDD  sky130_fd_pr__pfet_01v8     w=4   l=1   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm_cdio  GEN_CAS  GEN_CAS  VSS      VSS  sky130_fd_pr__nfet_01v8     w=2   l=1   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xc_cas   GEN_CAS  VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * ---------------------------------------------------------------------------
 * dVGS/R generator
@@ -50,7 +43,7 @@ xc_gen   GEN_A    VSS      sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * M2 cascode
 * Keeps M2's drain junction off the loop node GEN_D
-xm_gcas  GEN_D    VB_BUF   GEN_C    VSS      sky130_fd_pr__nfet_01v8_lvt w=80    l=0.5  nf=16 ad=11.6    as=13.05   pd=84.64    ps=95.22
+xm_gcas  GEN_D    GEN_CAS  GEN_C    VSS      sky130_fd_pr__nfet_01v8_lvt w=80    l=0.5  nf=16 ad=11.6    as=13.05   pd=84.64    ps=95.22
 
 * Resistor
 * Twenty units of the gain stages' loads, so that gm times RL is a
@@ -81,16 +74,5 @@ xr_g2_10  GEN_S2_9 VSS      VSS      sky130_fd_pr__res_high_po w=2.85 l=9.28
 * the PMOS gates, sets the dominant pole.
 xm_pfeed GEN_B    GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=60    l=20   nf=2  ad=8.7     as=17.4    pd=60.58    ps=121.16
 xc_comp  GEN_D    VDD      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-
-* VB_GAIN output
-* M2's own current in the resistor is left out of the copy on purpose. Its
-* share grows with the resistor and falls with temperature, which cancels
-* the pairs' remaining dependence on the resistor corner.
-xm_pout  GAIN_DIO GEN_D    VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=240   l=20   nf=8  ad=34.8    as=43.5    pd=242.32   ps=302.9
-xm_gdio  GAIN_DIO GAIN_DIO VSS      VSS      sky130_fd_pr__nfet_01v8     w=286   l=8    nf=8  ad=41.47   as=51.84   pd=288.32   ps=360.4
-* Low-pass of about 2 us with the tail gates, so that the large return
-* cannot move the line
-xr_gain  GAIN_DIO VB_GAIN  VSS      sky130_fd_pr__res_high_po w=0.35 l=20.5
-xc_gain  VB_GAIN  VSS      sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 .ends bias

@@ -3,30 +3,16 @@
 * ---------------------------------------------------------------------------
 
 .include bias.spice
-.include core.spice
-.include gain2.spice
-.include output_buffer.spice
+.include bias_copy.spice
+.include channel.spice
 
 .subckt gretil IN OUTP OUTN RANGE IBIAS VDD VSS VSSQ
 
-* Bias
-xbias   IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS bias
+* Bias and the channel's line currents
+xbias   IBIAS VB_P GEN_D VDD VSS bias
+xcopy   VB_P GEN_D I_TIA I_GAIN I_BUF VDD bias_copy
 
-* Drawn core: TIA, feedback bank, filter and gain1
-xcore   IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS VSSQ core
-
-* Gain and output
-xgain2  G1P G1N G2P G2N VB_GAIN VDD VSS gain2
-xbuf    G2P G2N OUTP OUTN VB_BUF VB_P VDD VSS output_buffer
-
-* Estimated wire loads of the nets outside the core, whose own wiring is
-* extracted with it
-cw_in      IN      VSS 20f
-cw_g1p     G1P     VSS 10f
-cw_g1n     G1N     VSS 10f
-cw_g2p     G2P     VSS 10f
-cw_g2n     G2N     VSS 10f
-cw_outp    OUTP    VSS 15f
-cw_outn    OUTN    VSS 15f
+* Channel
+xch     IN OUTP OUTN RANGE I_TIA I_GAIN I_BUF VDD VSS VSSQ channel
 
 .ends gretil

@@ -4,9 +4,7 @@
 * Diffusion: 0.29 um beyond the gate, shared between fingers (drain on the
 * inner strips, source on both ends).
 
-.subckt output_buffer INP INN OUTP OUTN VB_BUF VB_P VDD VSS
-
-* VB_P is not used inside this cell.
+.subckt output_buffer INP INN OUTP OUTN VB_BUF VDD VSS
 
 * ---------------------------------------------------------------------------
 * Followers
