@@ -4,6 +4,8 @@
 * ---------------------------------------------------------------------------
 
 .include ../ip/bias.spice
+.include ../ip/bias_copy.spice
+.include ../ip/channel_bias.spice
 .include ../ip/gain1.spice
 .include ../ip/gain2.spice
 
@@ -15,7 +17,9 @@ iref      vdd   ibias  dc 50u
 bcm       cm    0  v = 1.229 + 0.0015*(temper - 27) + 1.64*({vdd} - 1.8)
 
 * The gain stages load VB_GAIN with their tails
-xbias     ibias vb_tia vb_gain vb_buf vb_p vdd 0 bias
+xbias     ibias vb_p gen_d vdd 0 bias
+xcopy     vb_p gen_d i_tia i_gain vb_buf vdd bias_copy
+xlines    i_tia i_gain vb_buf vb_tia vb_gain 0 channel_bias
 xgain1    cm cm g1p g1n vb_gain vdd 0 gain1
 xgain2    g1p g1n g2p g2n vb_gain vdd 0 gain2
 

@@ -45,7 +45,7 @@ rsn    inn_s   inn      400
 * Buffer and load
 * ---------------------------------------------------------------------------
 
-xbuf   inp inn outp outn vb_buf vb_p vdd_buf 0 output_buffer
+xbuf   inp inn outp outn vb_buf vdd_buf 0 output_buffer
 xcmp   outp outn vcmp 0 comparator_load
 ropen  xbuf.vloop 0     {ropen}
 

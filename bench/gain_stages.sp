@@ -3,6 +3,8 @@
 * ---------------------------------------------------------------------------
 
 .include ../ip/bias.spice
+.include ../ip/bias_copy.spice
+.include ../ip/channel_bias.spice
 .include ../ip/gain1.spice
 .include ../ip/gain2.spice
 
@@ -33,7 +35,9 @@ vtia      tia_out  cm  dc 0 ac -1 pwl(0 0 500n 0)
 * Blocks
 * ---------------------------------------------------------------------------
 
-xbias     ibias vb_tia vb_gain vb_buf vb_p vdd_bias 0 bias
+xbias     ibias vb_p gen_d vdd_bias 0 bias
+xcopy     vb_p gen_d i_tia i_gain vb_buf vdd_bias bias_copy
+xlines    i_tia i_gain vb_buf vb_tia vb_gain 0 channel_bias
 xgain1    ref tia_out g1p g1n vb_gain vdd_g1 0 gain1
 xgain2    g1p g1n g2p g2n vb_gain vdd_g2 0 gain2
 

@@ -25,7 +25,7 @@ set num_threads=1
 
 * Operating point
 op
-let vb_op = v(xdut.vb_gain)
+let vb_op = v(xdut.xch.vb_gain)
 let cm_op = (v(outp) + v(outn)) / 2
 let vd_op = v(outp) - v(outn)
 
@@ -35,7 +35,7 @@ reset
 tran 2n 50u
 let cm = (v(outp) + v(outn)) / 2
 let vd = v(outp) - v(outn)
-meas tran vb_end avg v(xdut.vb_gain) from=49u to=50u
+meas tran vb_end avg v(xdut.xch.vb_gain) from=49u to=50u
 meas tran cm_end avg cm from=49u to=50u
 meas tran vd_end avg vd from=49u to=50u
 let vb_gain_error_pct = abs(vb_end - op1.vb_op) / op1.vb_op * 100

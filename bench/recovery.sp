@@ -15,7 +15,7 @@ set num_threads=1
 tran 10p 360n
 let vd = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2
-let tia_ref = v(xdut.tia_out) - v(xdut.ref)
+let tia_ref = v(xdut.xch.tia_out) - v(xdut.xch.ref)
 
 * Small returns against the quiet baseline
 meas tran base avg vd from=80n to=99n

@@ -17,7 +17,7 @@ set num_threads=1
 * Transimpedance at 10 MHz
 * Drop across the TIA's rail feed
 op
-let rail_drop_mv = (v(vdd) - v(xdut.xcore.vdd_tia)) * 1e3
+let rail_drop_mv = (v(vdd) - v(xdut.xch.xcore.vdd_tia)) * 1e3
 print rail_drop_mv
 
 ac lin 1 10meg 10meg

@@ -126,7 +126,7 @@ def ac_nodes(path):
     plot = raw.read_plot(path, "AC")
     f = plot.scale.real
     out = plot["v(outp)"] - plot["v(outn)"]
-    return f, plot["v(xdut.tia_out)"], plot["v(xdut.ref)"], out
+    return f, plot["v(xdut.xch.tia_out)"], plot["v(xdut.xch.ref)"], out
 
 
 def chain_from(path):
@@ -310,7 +310,7 @@ def run():
     runs = []
     for name, amplitude in TIA_RETURNS.items():
         t, current, (tia_out,) = single_return(folder / f"model_tia_{name}.raw",
-                                               ["v(xdut.tia_out)"], amplitude)
+                                               ["v(xdut.xch.tia_out)"], amplitude)
         runs.append((t, current, tia_out))
     fit_tia_limit(chain, runs, TAILS)
     runs = []

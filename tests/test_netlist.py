@@ -13,17 +13,20 @@ CASES = ROOT / "tests" / "cases"
 
 # Ports of each leaf, as in the architecture's block table
 PORTS = {
-    "bias":          "IBIAS VB_TIA VB_GAIN VB_BUF VB_P VDD VSS",
+    "bias":          "IBIAS VB_P GEN_D VDD VSS",
+    "bias_copy":     "VB_P GEN_D I_TIA I_GAIN I_BUF VDD",
+    "channel_bias":  "I_TIA I_GAIN I_BUF VB_TIA VB_GAIN VSS",
     "tia_inverter":  "IN OUT VB_TIA VDD VSS",
     "tia_feedback":  "IN OUT RANGE VDD VSS VSSQ",
     "tia_rail":      "VDD VDD_TIA VSS VSSQ",
     "s2d_filter":    "IN REF VDD VSS",
     "gain1":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
     "gain2":         "INP INN OUTP OUTN VB_GAIN VDD VSS",
-    "output_buffer": "INP INN OUTP OUTN VB_BUF VB_P VDD VSS",
+    "output_buffer": "INP INN OUTP OUTN VB_BUF VDD VSS",
 }
 CORE_PORTS = "IN G1P G1N TIA_OUT REF RANGE VB_TIA VB_GAIN VDD VSS VSSQ"
 TOP_PORTS = "IN OUTP OUTN RANGE IBIAS VDD VSS VSSQ"
+CHANNEL_PORTS = "IN OUTP OUTN RANGE I_TIA I_GAIN I_BUF VDD VSS VSSQ"
 CORE_LEAVES = ["gain1", "s2d_filter", "tia_feedback", "tia_inverter", "tia_rail"]
 
 
@@ -57,15 +60,21 @@ def test_core():
     assert netlist.problems(core, set(PORTS)) == []
 
 
+def test_channel():
+    channel = netlist.read(ROOT / "ip" / "channel.spice")["channel"]
+    assert " ".join(channel.ports) == CHANNEL_PORTS
+    instances = [element for element in channel.elements if element.model]
+    assert sorted(element.model for element in instances) == ["channel_bias", "core", "gain2", "output_buffer"]
+    assert all("m" not in element.params for element in instances)
+    loads = [element for element in channel.elements if not element.model]
+    assert loads and all(element.name.lower().startswith("cw_") for element in loads)
+
+
 def test_top_level():
     top = netlist.read(ROOT / "ip" / "gretil.spice")["gretil"]
     assert " ".join(top.ports) == TOP_PORTS
-    instances = [element for element in top.elements if element.model]
-    blocks = sorted(set(PORTS) - set(CORE_LEAVES)) + ["core"]
-    assert sorted({element.model for element in instances}) == sorted(blocks)
-    assert all("m" not in element.params for element in instances)
-    loads = [element for element in top.elements if not element.model]
-    assert loads and all(element.name.lower().startswith("cw_") for element in loads)
+    assert sorted(element.model for element in top.elements) == ["bias", "bias_copy", "channel"]
+    assert all("m" not in element.params for element in top.elements)
 
 
 def test_feedback_units():

@@ -7,11 +7,11 @@
 
 .control
 set num_threads=1
-save in outp outn ibias xdut.tia_out
+save in outp outn ibias xdut.xch.tia_out
 
 op
 let in_v       = v(in)
-let tia_out_v  = v(xdut.tia_out)
+let tia_out_v  = v(xdut.xch.tia_out)
 let out_cm_v   = (v(outp) + v(outn)) / 2
 let ibias_v    = v(ibias)
 print in_v tia_out_v out_cm_v ibias_v

@@ -12,7 +12,7 @@ set num_threads=1
 
 * High range
 ac dec 40 1k 10g
-write model_ac_high.raw v(xdut.tia_out) v(xdut.ref) v(outp) v(outn)
+write model_ac_high.raw v(xdut.xch.tia_out) v(xdut.xch.ref) v(outp) v(outn)
 noise v(outp, outn) iin dec 20 100k 1g
 setplot noise1
 write model_noise.raw onoise_spectrum
@@ -21,7 +21,7 @@ write model_noise.raw onoise_spectrum
 alterparam rsel = 1
 reset
 ac dec 40 1k 10g
-write model_ac_low.raw v(xdut.tia_out) v(xdut.ref) v(outp) v(outn)
+write model_ac_low.raw v(xdut.xch.tia_out) v(xdut.xch.ref) v(outp) v(outn)
 .endc
 
 .end

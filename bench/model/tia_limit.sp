@@ -11,12 +11,12 @@ ilarge VPD IN pulse(0 {large} 5n 0.5n 0.5n 2.5n 1)
 .control
 set num_threads=1
 tran 20p 50n
-write model_tia_300u.raw v(xdut.tia_out)
+write model_tia_300u.raw v(xdut.xch.tia_out)
 
 alterparam large = 1400u
 reset
 tran 20p 50n
-write model_tia_1400u.raw v(xdut.tia_out)
+write model_tia_1400u.raw v(xdut.xch.tia_out)
 .endc
 
 .end
