@@ -17,12 +17,12 @@ write model_tia_300u.raw v(xdut.xch.tia_out)
 alterparam large = 500u
 reset
 tran 20p 50n
-write model_tia_500u.raw v(xdut.tia_out)
+write model_tia_500u.raw v(xdut.xch.tia_out)
 
 alterparam large = 1000u
 reset
 tran 20p 50n
-write model_tia_1000u.raw v(xdut.tia_out)
+write model_tia_1000u.raw v(xdut.xch.tia_out)
 
 alterparam large = 1400u
 reset
