@@ -92,6 +92,7 @@ def chain_netlist(header, cells, mismatch=False):
         f"* Chain for the model's runs{' with mismatch' if mismatch else ''}",
         text,
         f".include {cells}",
+        _without_includes(ROOT / "ip" / "channel.spice"),
         _without_includes(ROOT / "ip" / "gretil.spice"),
         (ROOT / "bench" / "loads.spice").read_text(),
         _without_includes(ROOT / "bench" / "rig.spice"),
