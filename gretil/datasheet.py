@@ -34,6 +34,8 @@ BENCHES = {
     "ds_compression": CORNERS,
     "ds_overload":    CORNERS,
     "ds_ambient":     CORNERS,
+    "ds_array_ac":    CORNERS,
+    "ds_range":       CORNERS,
 }
 
 # Return timing of compression.sp
@@ -486,6 +488,54 @@ def ambient(figures):
 
 
 # ---------------------------------------------------------------------------
+# Array
+# ---------------------------------------------------------------------------
+
+def array_crosstalk(figures):
+    worst = None
+    for corner in BENCHES["ds_array_ac"]:
+        for aggressor in range(1, 5):
+            plot = plot_of("ds_array_ac", corner, f"array_ac_{aggressor}.raw")
+            frequency = plot.scale
+            own = real(plot, f"zt{aggressor}")
+            own_10 = abs(measure.gain_at(frequency, own, 1e7))
+            for victim in range(1, 5):
+                if victim == aggressor:
+                    continue
+                transfer = real(plot, f"zt{victim}")
+                _, band = measure.window(frequency, transfer, 1e5, 1e9)
+                ratio_db = 20 * math.log10(own_10 / float(np.max(band)))
+                if worst is None or ratio_db < worst[0]:
+                    worst = (ratio_db, corner, aggressor, victim, frequency, own, transfer)
+    ratio_db, corner, aggressor, victim, frequency, own, transfer = worst
+    figures.add("array_scr_worst", corner, ratio_db, "dB")
+    figures.add("array_scr_worst_pair", corner, f"{aggressor} to {victim}", "")
+
+    figure, axes = new_axes()
+    axes.loglog(frequency, own, color="black", label=f"channel {aggressor}, own")
+    axes.loglog(frequency, transfer, color="tab:red", label=f"channel {aggressor} to {victim}")
+    axes.set_xlim(1e5, 1e9)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Transimpedance (Ohm)")
+    axes.set_title(f"Worst pair of the five corners, {corner}", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "array_crosstalk.png")
+
+
+def range_change(figures):
+    for corner in BENCHES["ds_range"]:
+        folder = run_folder("ds_range", corner)
+        values = dict(line.split("=", 1) for line in
+                      (l.replace(" ", "") for l in (folder / "run.log").read_text().splitlines())
+                      if line.startswith(("step_mv=", "settle_us=")))
+        if set(values) != {"step_mv", "settle_us"}:
+            raise measure.MeasureError(f"{folder}: range change figures missing")
+        figures.add("range_change_step", corner, float(values["step_mv"]), "mV")
+        figures.add("range_change_settling", corner, float(values["settle_us"]), "us")
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
@@ -511,7 +561,8 @@ def main():
 
     figures = Figures()
     FIGURES.mkdir(exist_ok=True)
-    for draw in (transimpedance, noise, step, recovery, supply, compression, overload, ambient):
+    for draw in (transimpedance, noise, step, recovery, supply, compression, overload, ambient,
+                 array_crosstalk, range_change):
         draw(figures)
     figures.show()
 
