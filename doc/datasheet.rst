@@ -26,7 +26,7 @@ The core (inverter, feedback bank, filter and gain1) is drawn from the
 PDK's device generators. Every figure in this datasheet that comes from the
 transistors simulates the capacitance extraction of the core, with bias,
 gain2 and output_buffer as schematics, unless it is marked schematic. Each
-figure names its run, and the runs are listed in section 10.
+figure names its run, and the runs are listed in section 11.
 
 2. Block diagram
 ----------------
@@ -561,6 +561,13 @@ The high range is the one for weak returns. Its noise and offset rows are
 specified in section 5.1. The low range takes about five times the current
 before it compresses and has the wider bandwidth.
 
+RANGE is static. A change of range under DC photocurrent steps TIA_OUT
+against REF, and the 5 us filter must absorb the step before small returns
+are read again. With 30 uA of DC photocurrent, a change from the high to
+the low range steps TIA_OUT against REF by @RSTEP_TT@ mV at tt, and the
+difference settles to 1 % of the step in @RSET_TT@ us at tt and
+@RSET_WORST@ us at worst (run C, five corners).
+
 7. Typical curves
 -----------------
 
@@ -966,7 +973,125 @@ six of the 294 small returns that follow one within 1 us are missed,
 three of them within 30 ns of it. The baseline shift that the return
 leaves (0.28 uA at tt, section 5.4) stays inside the margin.
 
-10. Runs
+10. Four-channel array
+----------------------
+
+gretil4 places four channels on one bias block and one supply. The bias
+block sends each channel its own copies of the three line currents (TIA
+tail, gain-stage tails, buffer), and each channel rebuilds its gate lines
+in channel_bias, with the low-pass filters and decoupling of the single
+channel. Currents are distributed and gate voltages are not, so the drop
+along the array's rails does not reach the tail currents. The single
+channel gretil is built from the same cells (one bias, one bias_copy and
+one channel), so every row of the single channel judges the circuit that
+the array repeats. The cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Cell
+     - Ports
+     - Function
+   * - bias
+     - IBIAS VB_P GEN_D VDD VSS
+     - reference diode, VB_P line, dVGS/R generator with its own cascode
+       bias
+   * - bias_copy
+     - VB_P GEN_D I_TIA I_GAIN I_BUF VDD
+     - one channel's three PMOS current copies
+   * - channel_bias
+     - I_TIA I_GAIN I_BUF VB_TIA VB_GAIN VSS
+     - the channel's diodes, the VB_TIA and VB_GAIN low-pass filters and
+       the gate-line decoupling. The buffer line's diode node is VB_BUF
+       itself.
+   * - channel
+     - IN OUTP OUTN RANGE I_TIA I_GAIN I_BUF VDD VSS VSSQ
+     - channel_bias, core, gain2 and output_buffer, with the estimated wire
+       loads outside the core
+   * - gretil4
+     - see the pin table below
+     - bias, four bias_copy and four channel instances, each a separate
+       instance so that mismatch draws differ, and an estimate of 0.2 Ohm
+       of VDD and of VSS rail between neighbouring channels
+
+The split of the bias block changed no figure of the single channel
+beyond the mismatch draws. On the schematic at tt, every printed figure of
+the chain benches agreed with the unsplit bias to four digits or better,
+except the supply power, which rose by 0.016 mW for the generator's own
+cascode bias line (10 uA), and the mismatch samples, whose draws moved with
+the instance names.
+
+The pins of gretil4 are listed below. Each channel keeps its own quiet
+return, because a shared one would carry every channel's decoupling
+current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - IN1 to IN4
+     - input
+     - Photodiode anodes of channels 1 to 4
+   * - OUTP1, OUTN1 to OUTP4, OUTN4
+     - output
+     - Differential outputs of channels 1 to 4
+   * - RANGE
+     - input
+     - Static range select, shared by the four channels
+   * - IBIAS
+     - input
+     - 50 uA reference current into the pin, fed from VDD
+   * - VDD, VSS
+     - supply
+     - Shared supply and ground. Channel 1 sits next to the bias block
+       and the pads.
+   * - VSSQ1 to VSSQ4
+     - ground
+     - Quiet returns of the four TIA rails, each bonded on its own to the
+       board's ground where the photodiode cathodes return
+
+The array's testbenches supply VDD and VSS through two bond wires each
+(1.5 nH and 0.15 Ohm each) and each VSSQ through one, with the photodiode
+cathodes, the comparator loads and the reference current on the board's
+ground. The array simulates the core's schematic, because with the core's
+extraction its configuration took 415 s on 8 cores, over its budget of
+6 minutes. The rows of signoff/array.toml are listed below, from run H at
+the five corners. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 22 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - Worst (corner)
+     - Unit
+@ARRAY_ROWS@
+
+Crosstalk is measured with every victim idle. A 70 uApp return on
+channel 2 is followed more than 100 ns later by a 700 uApp return, and each
+victim's largest output within 100 ns of each is referred to the victim's
+input by its own 10 MHz transimpedance. The 700 uApp figure is
+@X700@ uA at worst (@X700_CORNER@), printed without a limit. With 10 fF
+between neighbouring inputs, which belongs to the package and the
+photodiode array, the smallest rejection falls to @SCRPIN@ dB at worst
+(@SCRPIN_CORNER@), also printed only.
+
+Figure 10 shows the own transimpedance of the aggressor and its transfer
+to the victim for the pair with the smallest rejection over the five
+corners, from the datasheet's AC bench of the array on the extracted core
+(run C).
+
+.. figure:: array_crosstalk.png
+
+   Figure 10. Own and crosstalk transimpedance of the worst pair (run C).
+
+11. Runs
 --------
 
 The runs that made the figures of this datasheet are listed below. Each

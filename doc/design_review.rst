@@ -424,8 +424,9 @@ into the plan and the row, bench or run that covers it.
      - An aggressor-only run for the crosstalk figure with every victim
        idle, and a separate run of the small returns with and without the
        aggressor. The 70 and 700 uApp events lie more than 100 ns apart.
-     - Not yet built. The four-channel array is the next piece of work,
-       and its benches array_xtalk and array_victim will cover this case.
+     - Rows array_xtalk (0.35 uA or less, from array_xtalk with every
+       victim idle) and array_victim (0.9 to 1.1, from array_victim) in
+       signoff/array.toml, at the five corners.
    * - DR28
      - No planned array row could fail for a slip in the bias
        distribution. The array's on-chip VSS was one ideal node, so four
@@ -436,8 +437,8 @@ into the plan and the row, bench or run that covers it.
        channels, its AC bench prints the spread of the four 10 MHz
        transimpedances against a 0.1 dB row, and a planted fault feeds
        every tail from one VB_GAIN line.
-     - Not yet built. The four-channel array work will add the row
-       array_zt_spread and the planted fault.
+     - Row array_zt_spread (0.1 dB or less) in signoff/array.toml, and the
+       planted fault shared_vb_gain, which it fails at every corner.
    * - DR29
      - The array's transients would break the CI budget. One extracted
        single-channel recovery run of 360 ns takes about 120 s at tt, and
@@ -447,8 +448,10 @@ into the plan and the row, bench or run that covers it.
        benches at a 20 ps step, and the array simulates the extracted core
        only where its configuration stays within 6 minutes, and the core's
        schematic otherwise, stated in the configuration.
-     - Not yet built. The four-channel array work will be covered by the CI
-       run time that .ci/run prints.
+     - The configuration's own time, stated in signoff/array.toml. With
+       the core's extraction it took 415 s on 8 cores, so the array
+       simulates the core's schematic and its configuration takes about
+       30 s. The whole CI time is printed by .ci/run.
    * - DR30
      - Neither model row could fail for a linear model. The transistors'
        small return 20 ns after 70 uApp keeps 0.963 to 0.979 of its

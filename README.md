@@ -46,8 +46,9 @@ IN -------+--[tia_inverter]--+------TIA_OUT-------| INN   |     |     |       | 
    +--------------------------------|---------------------------+
                                    VSSQ
 
-IBIAS --[bias]-- VB_TIA (own low-pass) to tia_inverter, VB_GAIN (dVGS/R) to gain1 and gain2,
-                 VB_BUF to output_buffer
+IBIAS --[bias]--[bias_copy]-- I_TIA, I_GAIN, I_BUF --[channel_bias]-- VB_TIA (own low-pass) to tia_inverter,
+                                                                  VB_GAIN (dVGS/R, own low-pass) to gain1 and gain2,
+                                                                  VB_BUF to output_buffer
 ```
 
 ## 1. Status
@@ -58,6 +59,8 @@ Magic Tcl written in the project, and the extraction is capacitance only.
 | Block | Schematic | Layout | Extraction | Model |
 |---|---|---|---|---|
 | bias | ip/bias.spice | not drawn | none, the schematic is simulated | not modelled on its own |
+| bias_copy | ip/bias_copy.spice | not drawn | none, the schematic is simulated | not modelled on its own |
+| channel_bias | ip/channel_bias.spice | not drawn | none, the schematic is simulated | not modelled on its own |
 | tia_inverter | ip/tia_inverter.spice | in the core | in the core's | TIA response T(s) |
 | tia_feedback | ip/tia_feedback.spice | in the core | in the core's | T(s) of both ranges |
 | s2d_filter | ip/s2d_filter.spice | in the core | in the core's | filter response F(s) |
@@ -66,7 +69,9 @@ Magic Tcl written in the project, and the extraction is capacitance only.
 | gain2 | ip/gain2.spice | not drawn | none, the schematic is simulated | part of G(s) |
 | output_buffer | ip/output_buffer.spice | not drawn | none, the schematic is simulated | part of G(s) |
 | core | ip/core.spice | layout/core.tcl, with DRC and LVS in signoff/core.toml | simulated in every chain bench | as its blocks |
-| gretil (top level) | ip/gretil.spice | not drawn | the core's only | the whole chain, gretil/model.py |
+| channel | ip/channel.spice | not drawn | the core's only | the whole chain, gretil/model.py |
+| gretil (top level) | ip/gretil.spice | not drawn | the core's only | as channel |
+| gretil4 (array) | ip/gretil4.spice | not drawn | none, the array simulates the core's schematic | not modelled |
 
 ## 2. Pins
 
