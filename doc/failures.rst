@@ -811,3 +811,42 @@ that shift decays with about 10 ns. One lag cannot follow both the fast
 rise while held and the slow decay after it, so each window of the shift
 fit mends one corner and breaks another. A rail model that separates the
 two is the next step.
+
+9. Failures of the array work
+-----------------------------
+
+The failures below were met while the bias was split and the four-channel
+array was built. Figures come from ``signoff run signoff/array.toml`` or
+``signoff sim signoff/array.toml BENCH`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - channel_bias
+     - The buffer line has no low-pass, so its diode node is VB_BUF itself,
+       and a cell with both I_BUF and VB_BUF as ports would need an element
+       between them.
+     - channel_bias takes I_BUF alone, and the channel feeds the same net
+       to output_buffer's VB_BUF. output_buffer lost its unused VB_P port.
+   * - bias
+     - The generator's cascode took its gate from the channel's VB_BUF
+       line, which the split moves into each channel.
+     - The bias block keeps its own copy of that line (10 uA), which adds
+       0.016 mW at tt.
+   * - Model bench
+     - The model's chain netlist carried the cells and gretil.spice but not
+       channel.spice, so ngspice found no subcircuit channel.
+     - The chain netlist takes channel.spice without its includes, as it
+       takes gretil.spice.
+   * - Array configuration
+     - With the core's extraction the configuration took 415 s on 8 cores,
+       over its budget of 6 minutes. array_victim at ss_cold took 354 s and
+       array_xtalk at ss_cold 306 s, against 121 to 194 s at the other
+       corners.
+     - The array simulates the core's schematic, as its configuration
+       states, and takes about 30 s. The crosstalk run was also shortened
+       from 300 ns to 225 ns, with the two returns 105 ns apart.
