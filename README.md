@@ -125,142 +125,173 @@ layout picture. `make datasheet` runs the datasheet's own decks
 (bench/datasheet/, through `signoff sim bench/datasheet.toml`) and redraws
 the curves in doc/ from their raw files, which takes about half an hour on
 two cores. CI (`.ci/run`) runs the tests, draws the core and runs every
-configuration in signoff/. On a clean clone at commit a440411 it took
-968 s on 8 cores, with every configuration ending in SIGNOFF PASS.
+configuration in signoff/. On a clean clone at commit 7d63566 it took 740 s
+on 8 cores, while `make datasheet` ran beside it. Its configurations end in
+SIGNOFF PASS, except signoff/gretil.toml, which ends in SIGNOFF OPEN for the
+one row listed in signoff/pending (section 5).
 
 ## 5. Results
 
-The figures in this section were made on the core as it stood before the
-local rail VDD_TIA and the VSSQ pin were added, by the runs named with each
-table, and they hold no row above 10 MHz.
+Every figure in this section comes from the runs at commit 7d63566 that
+the datasheet lists in its section on runs (doc/datasheet.rst). The rows of
+signoff/gretil.toml below come from run A (`signoff run
+signoff/gretil.toml`, part of the CI run of section 4), on the extracted
+core at the five corners, with 30 mismatch samples where a row has them.
+The typical value is tt (1.80 V, 27 C), and the worst is the worst of the
+five corners (of the samples, for the mismatch rows). The stretch rows gate
+nothing.
 
-Every locked row with a bench is met at the five corners on the extracted
-core. The extracted column comes from `signoff run signoff/gretil.toml` at
-commit f2c138e, in which bias, gain2 and the output buffer are schematics
-and the core is its capacitance extraction. The schematic column comes from
-`signoff sim signoff/gretil.toml ac noise offset step recovery supply_step
-ambient powerup gain_stages supply_rejection ambient_ac bias_step
---schematic` at the same commit, with no wire estimate inside the core. The
-typical figure is tt (1.80 V, 27 C), and the worst is the worst of the five
-corners with its corner. The rows marked model come from the model bench
-(section 6) in `signoff run signoff/gretil.toml` at commit f743707, which
-fits the model to block runs of the extracted chain at each corner.
-That run gave every transistor figure of the table unchanged.
-
-| Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Unit |
+| Row | What it holds | Limit | tt | Worst (corner) | Unit | Status |
 |---|---|---|---|---|---|---|
-| High-range transimpedance, 10 MHz | 78 to 82 | 80.18 | 78.67 (ff_hot), 81.57 (ss_hot) | 80.16 | 78.66 (ff_hot), 81.55 (ss_hot) | dBOhm |
-| Same, 30 mismatch samples at the four extreme corners | 78 to 82 | | 78.52 to 81.67 | | 78.47 to 81.66 | dBOhm |
-| Range ratio | 13.6 to 14.4 | 14.00 | 13.93 (ss_cold), 14.10 (ff_hot) | 14.00 | 13.93 (ss_cold), 14.09 (ff_hot) | dB |
-| Range ratio, 30 mismatch samples | 13.6 to 14.4 | 13.92 to 14.07 | | 13.92 to 14.07 | | dB |
-| High-range bandwidth | 150 min | 326 | 289 (ss_hot) | 231 | 207 (ss_hot) | MHz |
-| High-range low-side corner | 100 max | 31.2 | 41.6 (ff_cold) | 29.7 | 39.5 (ff_cold) | kHz |
-| Low-range bandwidth (stretch) | 300 min | 420 | 345 (ss_hot) | 388 | 321 (ss_hot) | MHz |
-| Offset sigma, 30 samples | 0.5 max | 0.20 | 0.24 (ff_hot) | 0.20 | 0.24 (ff_hot) | uA |
-| Noise, 100 kHz to 1 GHz | 100 max | 63.0 | 75.8 (ff_hot) | 55.2 | 67.9 (ff_hot) | nA rms |
-| Recovery ratio, 1.4 uApp 20 ns after 70 uApp | 0.8 to 1.2 | 0.977 | 0.963 (ff_hot) | 0.979 | 0.966 (ff_cold) | |
-| Step overshoot, high range, 1 uA | 10 max | 3.85 | 7.27 (ss_cold) | 0.18 | 0.35 (ff_cold) | % |
-| Step overshoot, low range, 5 uA | 10 max | 0.29 | 2.97 (ff_hot) | 0.12 | 2.77 (ff_hot) | % |
-| Isolated 1.4 uApp return at the outputs | 7 min | 14.7 | 12.1 (ff_hot) | 14.0 | 11.7 (ff_hot) | mV |
-| Output common mode over the two-pulse run | 0.8 to 1.3 | 1.041 to 1.061 | 0.987 (ss_hot), 1.112 (ff_hot) | 1.042 to 1.058 | 0.988 (ss_hot), 1.109 (ff_hot) | V |
-| Common-mode ringing after a 50 mV supply step | 10 max | 0.002 | 0.002 (tt) | 0.0004 | 0.002 (ss_hot) | % |
-| Supply power | 12 max | 5.82 | | 5.82 | | mW |
-| Supply rejection at 1 MHz (project row) | 20 max | 9.0 | 10.9 (ss_cold) | 9.1 | 11.0 (ss_cold) | uA/V |
-| Supply rejection up to 10 MHz (project row) | 60 max | 46.6 | 46.8 (ss_hot) | 48.3 | 48.4 (ss_hot) | uA/V |
-| Small return with 30 uA DC photocurrent, ratio (project row) | 0.9 to 1.1 | 1.010 | 1.038 (ff_hot) | 1.008 | 1.037 (ff_hot) | |
-| High-range transimpedance with 15 and 30 uA DC photocurrent (project rows) | 78 to 82 | 80.20, 80.22 | 78.76 (ff_cold), 81.60 (ss_hot) | 80.19, 80.21 | 78.77 (ff_cold), 81.58 (ss_hot) | dBOhm |
-| Range ratio with 15 and 30 uA DC photocurrent (project rows) | 13.6 to 14.4 | 14.02, 14.03 | 13.91 (ss_cold), 14.26 (ff_hot) | 14.02, 14.03 | 13.92 (ss_cold), 14.26 (ff_hot) | dB |
-| gain1 gain, 10 MHz (project row) | 3.90 to 4.60 | 4.29 | 4.23 (ss_hot), 4.45 (ff_cold) | | | dB |
-| gain2 gain, 10 MHz (project row) | 1.85 to 2.55 | 2.33 | 2.27 (ss_cold), 2.38 (ff_cold) | | | dB |
-| VB_GAIN ringing after a 50 mV supply step, 45 us (project row) | 10 max | 0 | 0.04 (ss_hot) | | | % |
-| VB_GAIN error after power-up (project row) | 1 max | 0.00002 | 0.0001 (ss_cold) | 0.00003 | 0.0002 (ss_cold) | % |
-| Output common-mode error after power-up (project row) | 10 max | 0.00004 | 0.0001 (ff_cold) | 0.00004 | 0.0002 (ff_cold) | mV |
-| Model against transistors, two-pulse recovered amplitude (model) | 10 max | | | 0.16 | 0.39 (ff_cold) | % |
-| Model's own two-pulse ratio (model, project row) | 0.8 to 1.2 | | | 0.978 | 0.966 (ff_cold) | |
-| Detection of 1.4 uApp returns over the return train (model, stretch) | 99 min | | | 100 | 100 | % |
-| False alarms over the return train (model, stretch) | 1e-4 max | | | 0 | 0 | 1/ns |
+| zt_high | high-range differential transimpedance at 10 MHz | 78.0 to 82.0 | 80.18 | 81.57 (ss_hot) | dBOhm | met |
+| range_ratio | high-range over low-range transimpedance at 10 MHz | 13.6 to 14.4 | 13.98 | 14.08 (ff_hot) | dB | met |
+| range_ratio_mismatch | range ratio over the fixed-seed mismatch run, every sample | 13.6 to 14.4 | 13.98 | 13.94 (tt) | dB | met |
+| bw_high | high-range upper -3 dB frequency, from the 10 MHz transimpedance | 150.0 min | 234.9 | 210.7 (ss_hot) | MHz | met |
+| fl_high | high-range lower -3 dB frequency, from the 10 MHz transimpedance | 100.0 max | 29.77 | 39.57 (ff_cold) | kHz | met |
+| bw_low | low-range upper -3 dB frequency, from the 10 MHz transimpedance | 300.0 min | 390.9 | 323.3 (ss_hot) | MHz | met, stretch |
+| offset_sigma | high-range untrimmed input-referred offset, output offset over the 10  | 0.5 max | 0.226 | 0.277 (ff_hot) | uA | met |
+| noise_high | high-range output noise from 100 kHz to 1 GHz (.noise) over the 10 MHz | 100.0 max | 55.81 | 68.66 (ff_hot) | nA | met |
+| recovery_high | 1.4 uApp 3 ns return 20 ns after a 70 uApp return, over its isolated a | 0.8 to 1.2 | 0.975 | 0.964 (ff_hot) |  | met |
+| overshoot_high | high-range output step overshoot, the stability evidence of the feedba | 10.0 max | 0.244 | 0.545 (ss_cold) | % | met |
+| overshoot_low | low-range output step overshoot, the stability evidence of the feedbac | 10.0 max | 0.235 | 2.658 (ff_hot) | % | met |
+| function_tt | isolated 1.4 uApp return at the comparator pins, above the 0.7 uA thre | 7.0 min | 14.08 | 14.08 (tt) | mV | met |
+| function | isolated 1.4 uApp return at the comparator pins, above the 0.7 uA thre | 7.0 min | 14.08 | 11.78 (ff_hot) | mV | met |
+| output_cm_low | lowest output common mode over the two-pulse run | 0.8 min | 1.042 | 0.988 (ss_hot) | V | met |
+| output_cm_high | highest output common mode over the two-pulse run | 1.3 max | 1.058 | 1.109 (ff_hot) | V | met |
+| cm_loop_ringing | output common-mode ringing past its final value after a 50 mV supply s | 10.0 max | 0.000331 | 0.0023 (ff_cold) | % | met |
+| power | supply power from a quiet stretch of a transient, bias reference inclu | 12.0 max | 5.852 | 5.852 (tt) | mW | met |
+| model_agreement | model two-pulse recovered amplitude against the transistors, absolute  | 10.0 max | 0.27 | 0.726 (ss_hot) | % | met |
+| detection | 1.4 uApp returns detected over a long random return train, threshold 0 | 99.0 min | 99.99 | 99.90 (ff_cold) | % | met, stretch |
+| false_alarms | threshold crossings with no return, over the same train | 0.0001 max | 0 | 0 (tt) | 1/ns | met, stretch |
+| gain1_gain | gain1 differential gain at 10 MHz, loaded by gain2, bias from the dVGS | 3.9 to 4.6 | 4.285 | 4.445 (ff_cold) | dB | met |
+| gain2_gain | gain2 differential gain at 10 MHz, loaded by the buffer input | 1.85 to 2.55 | 2.326 | 2.377 (ff_cold) | dB | met |
+| supply_rejection_1mhz | differential output per volt of VDD ripple at 1 MHz, over the 10 MHz t | 20.0 max | 9.147 | 11.34 (ss_cold) | uA/V | met |
+| supply_rejection_10mhz | largest differential output per volt of VDD ripple from 100 kHz to 10  | 60.0 max | 37.92 | 39.25 (ff_cold) | uA/V | met |
+| psrr_vdd_hf | largest differential output per volt of VDD ripple from 10 MHz to 1 GH | 200.0 max | 90.52 | 117.8 (ff_cold) | uA/V | met |
+| psrr_vss_hf | largest differential output per volt of VSS ripple from 10 MHz to 1 GH | 200.0 max | 95.31 | 106.7 (ss_cold) | uA/V | met |
+| zt_high_15ua | high-range transimpedance at 10 MHz with 15 uA of DC photocurrent | 78.0 to 82.0 | 80.20 | 81.59 (ss_hot) | dBOhm | met |
+| range_ratio_15ua | range ratio at 10 MHz with 15 uA of DC photocurrent | 13.6 to 14.4 | 14.01 | 14.20 (ff_hot) | dB | met |
+| zt_high_30ua | high-range transimpedance at 10 MHz with 30 uA of DC photocurrent | 78.0 to 82.0 | 80.22 | 81.60 (ss_hot) | dBOhm | met |
+| range_ratio_30ua | range ratio at 10 MHz with 30 uA of DC photocurrent | 13.6 to 14.4 | 14.02 | 14.25 (ff_hot) | dB | met |
+| vb_gain_ringing | VB_GAIN past its final value after a 50 mV supply step, over 45 us, th | 10.0 max | 0 | 0.0397 (ss_hot) | % | met |
+| bias_startup | VB_GAIN 49 to 50 us after supply and reference ramp from zero, against | 1.0 max | 3.41e-05 | 0.000235 (ss_cold) | % | met |
+| chain_startup | output common mode 49 to 50 us after power-up, against its operating p | 10.0 max | 3.82e-05 | 0.000149 (ff_cold) | mV | met |
+| ambient | isolated 1.4 uApp return with 30 uA of DC photocurrent, over its ampli | 0.9 to 1.1 | 1.006 | 1.035 (ff_hot) |  | met |
+| zt_high_mismatch | high-range transimpedance at 10 MHz over 30 mismatch samples, every sa | 78.0 to 82.0 | 80.18 | 81.77 (ss_cold) | dBOhm | met |
+| model_recovery | model: 1.4 uApp return 20 ns after a 70 uApp return, over its isolated | 0.8 to 1.2 | 0.972 | 0.963 (ff_cold) |  | met |
+| model_overload | model: 1.4 uApp return 10, 15 and 20 ns after the end of a 700 uApp re | 10.0 max | 6.418 | 19.07 (ss_cold) | % | missed |
 
-The gain rows come from the gain_stages block bench and the VB_GAIN ringing
-row from the bias_step block bench, which always simulate the schematics of
-bias, gain1 and gain2. Without the extracted coupling across Rf, the
-schematic overshoots more in the high range and is faster.
+The one row missed is model_overload at ss_cold, 19.1 % against its 10 %.
+The model's REF does not follow the rise of the TIA's local rail while the
+TIA is held in overload, and the attempts are recorded in the failure log
+(Gretil design failures, section 8). It stands in signoff/pending, so
+signoff/gretil.toml ends in SIGNOFF OPEN.
 
-The crossings configuration (`signoff run signoff/crossings.toml` at commit
-f2c138e, extracted core) runs the short benches at six crossings of process,
-passives, supply and temperature, and ends in SIGNOFF PASS. Its worst figures
-are listed below.
+The crossings configuration (run F, `signoff run signoff/crossings.toml`)
+runs the short benches at six crossings of process, passives, supply and
+temperature on the extracted core, and ends in SIGNOFF PASS. Its worst
+rows are 117.6 uA/V on VDD and 125.3 uA/V on VSS from 10 MHz to 1 GHz (both
+at ss_cold_rclow), and the stretch row bw_low is 291.4 MHz at
+ff_hot_rchigh, below its 300 MHz target, which is listed in
+signoff/pending and gates nothing.
 
-| Figure | Limit | Worst (crossing) | Unit |
-|---|---|---|---|
-| High-range transimpedance | 78 to 82 | 78.61 (ff_hot_lowvdd), 81.36 (ss_cold_highvdd) | dBOhm |
-| Range ratio | 13.6 to 14.4 | 13.91 (ff_cold_rchigh), 14.11 (ff_hot_lowvdd) | dB |
-| Range ratio with 15 and 30 uA DC photocurrent | 13.6 to 14.4 | 13.93, 14.28 (ff_hot_lowvdd) | dB |
-| High-range bandwidth | 150 min | 158.3 (ff_hot_rchigh) | MHz |
-| Low-range bandwidth (stretch) | 300 min | 290.3 (ff_hot_rchigh), missed | MHz |
-| Step overshoot, high and low range | 10 max | 2.44 (ss_cold_rclow), 3.30 (ss_hot_rclow) | % |
-| gain1 and gain2 gain | 3.90 to 4.60, 1.85 to 2.55 | 4.25 to 4.44, 2.22 to 2.41 | dB |
-| Supply rejection at 1 MHz and up to 10 MHz | 20 max, 60 max | 14.5 (ss_cold_rclow), 50.2 (ss_hot_rclow) | uA/V |
-
-The drawn core (`signoff run signoff/core.toml`, kind analog) passes DRC
-with no error in the kit's KLayout deck and in Magic, matches its schematic
-in LVS (51 devices and 10 ports), and covers 81,287 um2. Its picture is
-doc/core_layout.png. Three planted faults are caught. The filter
-capacitors returned to VSS fail supply_rejection_1mhz. The filter's input
-strapped to the second unit from REF, which leaves REF's time constant eight
-times short, fails the model's two-pulse ratio (model_recovery), which fell
-to 0.65 to 0.83 over the corners in `signoff run signoff/gretil.toml --only
-faults` at commit 407b58e. A feedback unit wired to the wrong node fails LVS.
-
-Release status: `signoff run --release` at commit eb142be ends in SIGNOFF
-PASS for each configuration (signoff/core.toml, signoff/crossings.toml and
-signoff/gretil.toml). The one item in `signoff/pending` is the low-range
-bandwidth at the crossing ff_hot_rchigh, 290.3 MHz against its 300 MHz
-stretch target, which gates nothing.
+The drawn core (run D, `signoff run signoff/core.toml`) passes DRC with no
+error in the kit's KLayout deck and in Magic, matches its schematic in LVS
+(133 devices and 11 ports) and covers 233,637 um2, of which the rail's
+decoupling array takes about 140,000 um2. Its picture is
+doc/core_layout.png. Four planted faults are caught. The filter capacitors
+returned to VSS fail supply_rejection_1mhz (153 to 226 uA/V). The filter's
+input strapped to the second unit from REF fails model_recovery (0.71 to
+0.82). A feedback unit wired to the wrong node fails LVS. Every channel of
+the array fed from one shared VB_GAIN line fails array_zt_spread (section
+7).
 
 ## 6. Model
 
 gretil/model.py describes the chain by its equations. The photocurrent i
 reaches TIA_OUT through T(s), and REF follows TIA_OUT through the filter's
 low-pass F(s). The gain stages see u = g0 (TIA_OUT - REF), limit it as
-clip tanh(u / clip), and add their own poles G(s) of unit DC gain. A large
-return leaves an overload tail, a first-order decay of the part of u that
-the limiter cut off. T, F and G are pole-residue fits (vector fitting) to
-the AC run at the corner, so T carries the low range's doublet with its
-cancelling branch. The clip level and the tail are fitted to a 70 uApp
-return alone.
+clip tanh(u / clip), and add their own poles G(s) of unit DC gain. The
+TIA's feedback carries at most a limit current. The excess charges the
+input node, where the stored charge saturates as store tanh(Q / store) in
+the excess charge Q, and the feedback carries the limit until that charge
+has drained. When the TIA leaves its limit, TIA_OUT carries a tail in
+proportion to the time integral of the stored charge. T, F and G are
+pole-residue fits (vector fitting) to the AC runs at the corner. The gain
+stages' clip is fitted to single returns of 20 and 35 uApp, and the TIA's
+limit, store and tail to single returns of 300 uApp, 500 uApp, 1 mApp and
+1.4 mApp. No case that the bench judges is a fit stimulus.
 
 The model bench (`gretil/model_bench.py`, listed as the command bench
 `model` in signoff/gretil.toml) runs its decks in bench/model/ through the
 sign-off's header and netlist at each corner: the AC runs in both ranges
-with .noise in the high range, the 70 uApp return, the transistors'
-two-pulse run, and ten fixed seeds of the offset deck with the kit's
-mismatch models (`mc_source` after `setseed` 1 to 10). It then prints the
-figures below. One corner took 77 to 93 s of CPU in the whole run at
-f743707, against its budget of two minutes.
+with .noise in the high range, the fit returns, the transistors' judged
+runs (1.4 uApp 20 and 8 ns after 70 uApp, and 10 to 20 ns after the end of
+700 uApp) and ten fixed seeds of the offset deck with the kit's mismatch
+models. It repeats the judged runs with the model and with a linear
+control, the same chain with no limit, clip or tail, and prints the figures
+below. In run A at 7d63566 one corner took 73 to 80 s of CPU.
 
-| Figure | Meaning |
-|---|---|
-| recovery_error_pct | the model's amplitude of a 1.4 uApp return 20 ns after a 70 uApp one, against the transistors' from the bench's own run |
-| recovery_ratio | the model's own two-pulse ratio (project row model_recovery) |
-| detect_pct, false_alarms_per_ns | detection of 1.4 uApp returns and threshold crossings with no return, over the return train |
-| small_returns, returns, train_ns, false_alarms | size of the train and the count behind the false-alarm rate |
-| zt_high_dbohm, zt_low_dbohm, bw_high_mhz, fl_high_khz, fit_error_db | the fitted transimpedance and its largest error against the AC run, 100 kHz to 3 GHz |
-| low_settling_pct, high_settling_pct | largest departure of the step from its final value after 20 ns, where the low range's doublet shows |
-| clip_mv, tail_ns, tail_gain | the gain stages' clip level and the overload tail |
-| noise_in_na, train_noise_in_na, offset_sigma_ua | the .noise result referred to the input, the same for the train's synthesised noise, and the offset sigma of the ten seeds |
+| Figure | Meaning | tt | Worst (corner) |
+|---|---|---|---|
+| recovery_error_pct | the model's 1.4 uApp return 20 ns after a 70 uApp one, against the transistors' (row model_agreement, 10 % or less) | 0.27 | 0.73 (ss_hot) |
+| overload_error_pct | the model's 1.4 uApp return 10, 15 and 20 ns after the end of a 700 uApp return, from the quiet baseline, over the transistors' isolated amplitude (row model_overload, 10 % or less) | 6.42 | 19.07 (ss_cold), missed |
+| recovery_8ns_error_pct | the 20 ns case at 8 ns, printed only | 3.20 | 3.20 (tt) |
+| linear_error_pct, linear_overload_error_pct, linear_8ns_error_pct | the same three errors of the linear control, printed only | 0.25, 45.7, 2.71 | 0.53 (ff_cold), 82.0 (ss_cold), 2.71 (tt) |
+| recovery_ratio | the model's own two-pulse ratio (row model_recovery, 0.8 to 1.2) | 0.972 | 0.963 (ff_cold) |
+| detect_pct, false_alarms_per_ns | detection of 1.4 uApp returns and threshold crossings with no return over the train (stretch rows) | 99.99, 0 | 99.90 (ff_cold), 0 |
+| detect_overload_pct | detection of the 294 small returns that follow a 700 uApp return within 1 us, printed only | 99.66 | 97.28 (ff_cold) |
 
 The return train holds 5,000 laser shots at a 1 us period, 500 for each of
 the ten mismatch parts. Each shot carries two 1.4 uApp returns and zero to
 two larger ones, log-uniform from 2.8 to 70 uApp, at random ranges no
-closer than 20 ns to each other or to the shot's ends. Noise is Gaussian,
-shaped by the .noise density from 100 kHz to 1 GHz, from a fixed seed.
-Each part measures its baseline over 2 us of quiet output before its first
-shot and sets its threshold 0.7 uA above it, referred to the input by the
-model's 10 MHz transimpedance. A return is detected when the output
-crosses the threshold upwards within 15 ns of its start, and a crossing
-that matches no return is a false alarm.
+closer than 20 ns to each other or to the shot's ends, and one percent of
+all returns are raised to 700 uApp. Noise is Gaussian, shaped by the
+.noise density from 100 kHz to 1 GHz, from a fixed seed. Each part
+measures its baseline over 2 us of quiet output before its first shot and
+sets its threshold 0.7 uA above it, referred to the input by the model's
+10 MHz transimpedance. A return is detected when the output crosses the
+threshold upwards within 15 ns of its start, and a crossing that matches no
+return is a false alarm.
 
-## 7. Measurement code
+## 7. Four-channel array
+
+gretil4 (ip/gretil4.spice) places four channels on one bias block and one
+supply. The bias block sends each channel its own copies of the three line
+currents, and each channel rebuilds its gate lines in channel_bias, so the
+drop along the shared rails (an estimate of 0.2 Ohm of VDD and of VSS
+between neighbouring channels) does not reach the tail currents. The single
+channel gretil is built from the same cells. The array's testbenches
+(bench/array/) feed VDD and VSS through two bond wires each and each
+channel's VSSQ through one, with the photodiodes, comparators and
+reference on the board's ground. signoff/array.toml judges the array at
+the five corners on the core's schematic, because with the core's
+extraction it took 415 s on 8 cores, over its budget of 6 minutes. Its rows
+from run H (`signoff run signoff/array.toml` at 7d63566) are listed below.
+Every row is met.
+
+| Row | Limit | tt | Worst (corner) | Unit |
+|---|---|---|---|---|
+| array_zt_high, channel farthest from 80 dBOhm | 78 to 82 | 80.19 | 78.67 (ff_hot), 81.59 (ss_hot) | dBOhm |
+| array_range_ratio, channel farthest from 14 dB | 13.6 to 14.4 | 13.98 | 13.91 (ss_cold), 14.09 (ff_hot) | dB |
+| array_bw_high, slowest channel | 150 min | 334.7 | 295.2 (ss_hot) | MHz |
+| array_zt_spread, four 10 MHz transimpedances | 0.1 max | 0.0033 | 0.0048 (ff_cold) | dB |
+| array_function, smallest isolated 1.4 uApp return | 7 min | 14.81 | 12.17 (ff_hot) | mV |
+| array_scr, smallest of twelve pairs | 40 min | 62.06 | 55.56 (ss_cold) | dB |
+| array_xtalk, 70 uApp on channel 2, referred to the victim's input | 0.35 max | 0.017 | 0.035 (ff_cold) | uA |
+| array_victim, small returns beside 70 uApp over alone | 0.9 to 1.1 | 1.003 | 1.008 (ff_cold) | |
+| array_power, per channel | 12 max | 5.53 | | mW |
+
+With 700 uApp on channel 2 the crosstalk is 0.29 uA at worst (ff_cold),
+and with 10 fF between neighbouring inputs the smallest rejection is
+43.2 dB (ss_cold), both printed without a limit. The planted fault
+shared_vb_gain, every channel's gain-stage tails on one VB_GAIN line, fails
+array_zt_spread (0.59 to 0.90 dB). RANGE is shared and static. After a
+change of range under 30 uA of DC photocurrent, REF takes 15 to 27 us to
+settle to 1 % (run C), which the application must allow before it reads
+small returns again.
+
+## 8. Measurement code
 
 gretil/raw.py reads ngspice raw files, binary and ASCII, with every plot
 they hold, and fails with the file's name and the cause on anything short or
@@ -282,16 +313,16 @@ the same worst corner from both orders of unequal values, and fail on
 truncated and garbled files of both kinds. tests/test_model.py checks the
 model's equations against known responses.
 
-## 8. Files
+## 9. Files
 
 The files are arranged as shown below.
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit per block, the drawn core core.spice, and the top level gretil.spice |
+| ip/ | one SPICE subcircuit per block, the drawn core core.spice, the channel channel.spice, the top level gretil.spice and the array gretil4.spice |
 | layout/ | core.tcl, the Magic script of the drawn core, and render.py for its picture |
 | bench/ | ngspice decks, the bench loads (photodiode, comparator pair), the configuration of the long crossings runs, the model's decks (bench/model/) and the datasheet's decks with their configuration (bench/datasheet/) |
 | gretil/ | Python code: the raw reader and measures, the model and its bench, the datasheet script and the circuit-rule reader |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted-fault patches in tests/faults/ |
-| signoff/ | the locked limits, the chain, crossings and core configurations, their shared parts and the open items |
+| signoff/ | the locked limits, the chain, crossings, core and array configurations, their shared parts and the open items |
 | doc/ | the datasheet with its curves, design review, failure log and the layout picture |
