@@ -77,6 +77,16 @@ def test_top_level():
     assert all("m" not in element.params for element in top.elements)
 
 
+def test_array():
+    array = netlist.read(ROOT / "ip" / "gretil4.spice")["gretil4"]
+    instances = [element for element in array.elements if element.model]
+    assert sorted(element.model for element in instances) == ["bias"] + ["bias_copy"] * 4 + ["channel"] * 4
+    assert all("m" not in element.params for element in instances)
+    estimates = [element for element in array.elements if not element.model]
+    assert len(estimates) == 8 and all(element.name.lower().startswith("rw_") for element in estimates)
+    assert [port for port in array.ports if port.startswith("VSSQ")] == ["VSSQ1", "VSSQ2", "VSSQ3", "VSSQ4"]
+
+
 def test_feedback_units():
     units = [element for element in leaf("tia_feedback").elements if element.model == "sky130_fd_pr__res_high_po"]
     assert units and all(float(element.params["w"]) >= 2.85 for element in units)

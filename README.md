@@ -264,7 +264,28 @@ between neighbouring channels) does not reach the tail currents. The single
 channel gretil is built from the same cells. The array's testbenches
 (bench/array/) feed VDD and VSS through two bond wires each and each
 channel's VSSQ through one, with the photodiodes, comparators and
-reference on the board's ground. signoff/array.toml judges the array at
+reference on the board's ground. The cells are listed below.
+
+| Cell | Ports | Function |
+|---|---|---|
+| bias | IBIAS VB_P GEN_D VDD VSS | reference diode, VB_P line, dVGS/R generator with its own cascode bias |
+| bias_copy | VB_P GEN_D I_TIA I_GAIN I_BUF VDD | one channel's three PMOS current copies |
+| channel_bias | I_TIA I_GAIN I_BUF VB_TIA VB_GAIN VSS | the channel's diodes, the VB_TIA and VB_GAIN low-pass filters and the gate-line decoupling |
+| channel | IN OUTP OUTN RANGE I_TIA I_GAIN I_BUF VDD VSS VSSQ | channel_bias, core, gain2 and output_buffer with the wire estimates |
+| gretil4 | IN1 to IN4, OUTP1/OUTN1 to OUTP4/OUTN4, RANGE, IBIAS, VDD, VSS, VSSQ1 to VSSQ4 | bias, four bias_copy and four channel instances, and the rail estimates |
+
+The pins of gretil4 are listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| IN1 to IN4 | input | Photodiode anodes of channels 1 to 4 |
+| OUTP1, OUTN1 to OUTP4, OUTN4 | output | Differential outputs of channels 1 to 4 |
+| RANGE | input | Static range select, shared by the four channels |
+| IBIAS | input | 50 uA reference current into the pin, fed from VDD |
+| VDD, VSS | supply | Shared supply and ground, with channel 1 next to the bias block and the pads |
+| VSSQ1 to VSSQ4 | ground | Quiet returns of the four TIA rails, each bonded on its own to the board's ground where the photodiode cathodes return |
+
+signoff/array.toml judges the array at
 the five corners on the core's schematic, because with the core's
 extraction it took 415 s on 8 cores, over its budget of 6 minutes. Its rows
 from run H (`signoff run signoff/array.toml` at 7d63566) are listed below.
@@ -286,7 +307,9 @@ With 700 uApp on channel 2 the crosstalk is 0.29 uA at worst (ff_cold),
 and with 10 fF between neighbouring inputs the smallest rejection is
 43.2 dB (ss_cold), both printed without a limit. The planted fault
 shared_vb_gain, every channel's gain-stage tails on one VB_GAIN line, fails
-array_zt_spread (0.59 to 0.90 dB). RANGE is shared and static. After a
+array_zt_spread (0.59 to 0.90 dB). doc/array_crosstalk.png shows the own
+and crosstalk transimpedance of the worst pair (channel 4 to channel 1 at
+ff_cold, 56.3 dB on the extracted core, run C). RANGE is shared and static. After a
 change of range under 30 uA of DC photocurrent, REF takes 15 to 27 us to
 settle to 1 % (run C), which the application must allow before it reads
 small returns again.
