@@ -836,7 +836,8 @@ array was built. Figures come from ``signoff run signoff/array.toml`` or
      - The generator's cascode took its gate from the channel's VB_BUF
        line, which the split moves into each channel.
      - The bias block keeps its own copy of that line (10 uA), which adds
-       0.016 mW at tt.
+       0.016 mW at tt (step bench of ``signoff sim signoff/gretil.toml``
+       at tt on the schematic, 5.8523 against 5.8367 mW before the split).
    * - Model bench
      - The model's chain netlist carried the cells and gretil.spice but not
        channel.spice, so ngspice found no subcircuit channel.
