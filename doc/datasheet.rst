@@ -77,7 +77,7 @@ the five corners in parentheses.
      - Description
    * - IN
      - input
-     - 1.23 V (0.98 to 1.46 V), held by the TIA
+     - 1.20 V (0.95 to 1.43 V), held by the TIA
      - Photodiode anode. Photocurrent flows into IN.
    * - OUTP, OUTN
      - output
@@ -221,74 +221,74 @@ high range unless the row says otherwise. Every row listed is met.
      - Source
    * - Transimpedance, high range
      - 78 to 82
-     - 80.16
-     - 78.66 (ff_hot), 81.55 (ss_hot)
+     - 80.18
+     - 78.68 (ff_hot), 81.57 (ss_hot)
      - dBOhm
      - extracted, A
    * - Range ratio
      - 13.6 to 14.4
-     - 14.00
-     - 13.93 (ss_cold), 14.09 (ff_hot)
+     - 13.98
+     - 13.92 (ss_cold), 14.08 (ff_hot)
      - dB
      - extracted, A
    * - Range ratio, 30 mismatch samples
      - 13.6 to 14.4
-     - 13.92 to 14.07
+     - 13.94 to 14.05
      -
      - dB
      - extracted, A
    * - -3 dB bandwidth, high range
      - 150 min
-     - 231
-     - 207 (ss_hot)
+     - 235
+     - 211 (ss_hot)
      - MHz
      - extracted, A
    * - Low-side -3 dB corner, high range
      - 100 max
-     - 29.7
-     - 39.5 (ff_cold)
+     - 29.8
+     - 39.6 (ff_cold)
      - kHz
      - extracted, A
    * - -3 dB bandwidth, low range (stretch)
      - 300 min
-     - 388
-     - 321 (ss_hot)
+     - 391
+     - 323 (ss_hot)
      - MHz
      - extracted, A
    * - Input-referred offset sigma, untrimmed, 30 samples
      - 0.5 max
-     - 0.20
-     - 0.24 (ff_hot)
+     - 0.23
+     - 0.28 (ff_hot)
      - uA
      - extracted, A
    * - Input-referred noise, 100 kHz to 1 GHz
      - 100 max
-     - 55.2
-     - 67.9 (ff_hot)
+     - 55.8
+     - 68.7 (ff_hot)
      - nA rms
      - extracted, A
    * - Two-pulse recovery ratio, 1.4 uApp 20 ns after 70 uApp
      - 0.8 to 1.2
-     - 0.979
-     - 0.966 (ff_cold)
-     - 
+     - 0.975
+     - 0.964 (ff_hot)
+     -
      - extracted, A
    * - Step overshoot, high range, 1 uA
      - 10 max
-     - 0.18
-     - 0.35 (ff_cold)
+     - 0.24
+     - 0.54 (ss_cold)
      - %
      - extracted, A
    * - Step overshoot, low range, 5 uA
      - 10 max
-     - 0.12
-     - 2.77 (ff_hot)
+     - 0.23
+     - 2.66 (ff_hot)
      - %
      - extracted, A
    * - Isolated 1.4 uApp return at the outputs
      - 7 min
-     - 14.0
-     - 11.7 (ff_hot)
+     - 14.1
+     - 11.8 (ff_hot)
      - mV
      - extracted, A
    * - Output common mode over the two-pulse run
@@ -299,13 +299,13 @@ high range unless the row says otherwise. Every row listed is met.
      - extracted, A
    * - Common-mode ringing after a 50 mV supply step
      - 10 max
-     - 0.0004
-     - 0.002 (ss_hot)
+     - 0.0003
+     - 0.002 (ff_cold)
      - %
      - extracted, A
    * - Supply power at 1.80 V, reference included
      - 12 max
-     - 5.82
+     - 5.85
      -
      - mW
      - extracted, A
@@ -313,10 +313,12 @@ high range unless the row says otherwise. Every row listed is met.
 The rows judged on the error and noise model (its two-pulse agreement with
 the transistors, the project rows on its own two-pulse ratio and on its
 agreement after a 700 uApp return, and the stretch rows on detection and
-false alarms) are given in section 9. At the corner crossings of run F, the low-range
-bandwidth is 290.3 MHz at ff_hot_rchigh (fast devices with high passives at
-85 C), below its stretch target of 300 MHz, and every other row of that
-configuration is met.
+false alarms) are given in section 9. One of them is not met. The project
+row model_overload reads 19.1 % at ss_cold against its limit of 10 %, and
+it stands on the list of open items. At the corner crossings of run F, the
+low-range bandwidth is 291.4 MHz at ff_hot_rchigh (fast devices with high
+passives at 85 C), below its stretch target of 300 MHz, and every other
+row of that configuration is met.
 
 5.2 Project rows
 ~~~~~~~~~~~~~~~~
@@ -338,19 +340,19 @@ listed is met.
        ff_cold and ff_hot
      - 78 to 82
      -
-     - 78.47 to 81.66
+     - 78.55 to 81.77
      - dBOhm
      - extracted, A
    * - Supply rejection at 1 MHz
      - 20 max
      - 9.1
-     - 11.0 (ss_cold)
+     - 11.3 (ss_cold)
      - uA/V
      - extracted, A
    * - Supply rejection, largest from 100 kHz to 10 MHz
      - 60 max
-     - 48.3
-     - 48.4 (ss_hot)
+     - 37.9
+     - 39.3 (ff_cold)
      - uA/V
      - extracted, A
    * - Supply rejection on VDD, largest from 10 MHz to 1 GHz
@@ -367,26 +369,26 @@ listed is met.
      - extracted, A
    * - 1.4 uApp return with 30 uA DC photocurrent, over its value without
      - 0.9 to 1.1
-     - 1.008
-     - 1.037 (ff_hot)
+     - 1.006
+     - 1.035 (ff_hot)
      -
      - extracted, A
    * - Transimpedance, high range, with 15 and 30 uA DC photocurrent
      - 78 to 82
-     - 80.19, 80.21
-     - 78.77 (ff_cold), 81.58 (ss_hot)
+     - 80.20, 80.22
+     - 78.77 (ff_cold), 81.60 (ss_hot)
      - dBOhm
      - extracted, A
    * - Range ratio with 15 and 30 uA DC photocurrent
      - 13.6 to 14.4
-     - 14.02, 14.03
-     - 13.92 (ss_cold), 14.26 (ff_hot)
+     - 14.01, 14.02
+     - 13.89 (ss_cold), 14.25 (ff_hot)
      - dB
      - extracted, A
    * - gain1 gain
      - 3.90 to 4.60
      - 4.29
-     - 4.23 (ss_hot), 4.45 (ff_cold)
+     - 4.23 (ss_hot), 4.44 (ff_cold)
      - dB
      - schematic, B
    * - gain2 gain
@@ -410,7 +412,7 @@ listed is met.
    * - Output common-mode error 49 to 50 us after power-up
      - 10 max
      - 0.00004
-     - 0.0002 (ff_cold)
+     - 0.0001 (ff_cold)
      - mV
      - extracted, A
 
@@ -419,9 +421,10 @@ rail against the board's ground, divided by the transimpedance at 10 MHz,
 so it reads as an input current. The rows below 10 MHz ripple VDD. The two
 rows to 1 GHz are also met at the six corner crossings of run F (at most
 117.6 uA/V on VDD and 125.3 uA/V on VSS, both at ss_cold_rclow). The drop
-across the rail's feed is 28.3 mV at tt and 26.2 mV at ss_cold, within its
-30 mV budget there. It is largest at the crossing ff_hot_rchigh, 36.4 mV,
-where the feed resistance is high and every row is still met.
+across the rail's feed is 28.3 mV at tt and 26.2 mV at ss_cold (run A),
+within its 30 mV budget there. It is largest at the crossing
+ff_hot_rchigh, 36.4 mV (run F), where the feed resistance is high and
+every row is still met.
 The gain rows come from a block testbench of gain1 and gain2, and the
 VB_GAIN ringing row from a block testbench of the bias, which always
 simulate the schematics.
@@ -430,7 +433,7 @@ simulate the schematics.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below describe the channel in use. They are defined in
-section 5.4 and carry no limit. Supply power and the two supply rejection
+section 5.4 and carry no limit. Supply power and the supply rejection
 rows are given in sections 5.1 and 5.2.
 
 .. list-table::
@@ -443,37 +446,37 @@ rows are given in sections 5.1 and 5.2.
      - Unit
      - Source
    * - Input at 1 dB compression, high range
-     - 6.57
-     - 4.53 (ss_cold)
+     - 6.52
+     - 4.45 (ss_cold)
      - uApp
      - extracted, C
    * - Input at 1 dB compression, low range
-     - 32.3
-     - 22.3 (ss_cold)
+     - 32.1
+     - 22.0 (ss_cold)
      - uApp
      - extracted, C
    * - Overload recovery after a 700 uApp return
-     - 9.1
-     - 9.1 (tt)
+     - 8.8
+     - 9.3 (ss_hot)
      - ns
      - extracted, C
    * - Baseline shift after a 700 uApp return, referred to the input
-     - -0.28
-     - -0.39 (ff_cold)
+     - -0.27
+     - -0.38 (ff_cold)
      - uA
      - extracted, C
    * - DC photocurrent tolerance
-     - 114
-     - 50 (ss_cold)
+     - 108
+     - 44 (ss_cold)
      - uA
      - extracted, C
    * - 10 to 90 % rise time, high range, 1 uA step
-     - 1.53
+     - 1.50
      -
      - ns
      - extracted, C
    * - 10 to 90 % rise time, low range, 5 uA step
-     - 0.97
+     - 0.96
      -
      - ns
      - extracted, C
@@ -481,11 +484,6 @@ rows are given in sections 5.1 and 5.2.
      - 2.13
      -
      - pA/√Hz
-     - extracted, C
-   * - Supply rejection, peak up to 1 GHz
-     - 899 (299 MHz)
-     -
-     - uA/V
      - extracted, C
 
 5.4 Definitions
@@ -497,9 +495,9 @@ return is measured from the output just before it and divided by its
 amplitude. The figure is the amplitude at which this gain has fallen 1 dB
 below that of a 0.5 uApp return (2.5 uApp in the low range), interpolated
 in the logarithm of the amplitude. Both ranges reach the 1 dB point at
-about 59 mV of differential output at tt (47 to 71 mV over the corners),
-which places the compression after the TIA. A 70 uApp return in the high
-range comes out at 121 mV at tt.
+58 to 59 mV of differential output at tt (47 to 71 mV over the corners,
+run C), which places the compression after the TIA. A 70 uApp return in
+the high range comes out at 121.5 mV at tt.
 
 Overload recovery. A 1.4 uApp return that follows a 700 uApp return (ten
 times the largest return of the specification) is measured as the
@@ -513,20 +511,21 @@ low, REF follows it down slightly through the filter, and the output
 settles below its quiet level.
 The figure is the output 90 to 100 ns after the large return, less the
 quiet output, referred to the input through the isolated 1.4 uApp
-amplitude. At tt it is 20 % of a 1.4 uApp return (28 % at ff_cold), so a
-small return measured from the quiet baseline reads about 0.8 of its
-amplitude at tt until the shift decays. The shift is expected to decay with
-the filter, whose low-side corner of 29.7 kHz at tt (run A) corresponds to
-a time constant of 5.4 us. The decay was not simulated, because the
-extracted transient would have to run for several microseconds.
+amplitude. At tt it is 19.5 % of a 1.4 uApp return (27 % at ff_cold, run
+C), so a small return measured from the quiet baseline reads about 0.8 of
+its amplitude at tt until the shift decays. The shift is expected to decay
+with the filter, whose low-side corner of 29.8 kHz at tt (run A)
+corresponds to a time constant of 5.3 us. The decay was not simulated,
+because the extracted transient would have to run for several
+microseconds.
 
 DC photocurrent tolerance. AC runs at 10 MHz in both ranges are made at DC
 photocurrents from 0 to 200 uA, in steps of 10 uA up to 140 uA. The
 figure is the largest DC photocurrent at which the high-range
 transimpedance stays within 78 to 82 dBOhm and the range ratio within 13.6
-to 14.4 dB, interpolated between the steps. The range ratio leaves its window first at every
-corner. The transimpedance alone would allow 129 uA at tt and 64 uA at
-ss_cold.
+to 14.4 dB, interpolated between the steps. The range ratio leaves its
+window first at every corner. The transimpedance alone would allow 123 uA
+at tt and 60 uA at ss_cold (run C).
 
 Rise time. The 10 % and 90 % points of a step, against the mean output 20
 to 40 ns after the edge, with 0.5 ns input edges.
@@ -548,14 +547,14 @@ run C simulated beside each figure.
      - Input at 1 dB compression (uApp)
    * - High
      - VSS
-     - 80.16 (78.66 ff_hot, 81.55 ss_hot)
-     - 230.9 (207.2 ss_hot)
-     - 6.57 (4.53 ss_cold)
+     - 80.18 (78.68 ff_hot, 81.57 ss_hot)
+     - 235.3 (211.1 ss_hot)
+     - 6.52 (4.45 ss_cold)
    * - Low
      - VDD
-     - 66.17 (64.58 ff_hot, 67.54 ss_hot)
-     - 388.5 (321.2 ss_hot)
-     - 32.3 (22.3 ss_cold)
+     - 66.19 (64.59 ff_hot, 67.57 ss_hot)
+     - 391.4 (323.7 ss_hot)
+     - 32.1 (22.0 ss_cold)
 
 The high range is the one for weak returns. Its noise and offset rows are
 specified in section 5.1. The low range takes about five times the current
@@ -564,9 +563,9 @@ before it compresses and has the wider bandwidth.
 RANGE is static. A change of range under DC photocurrent steps TIA_OUT
 against REF, and the 5 us filter must absorb the step before small returns
 are read again. With 30 uA of DC photocurrent, a change from the high to
-the low range steps TIA_OUT against REF by @RSTEP_TT@ mV at tt, and the
-difference settles to 1 % of the step in @RSET_TT@ us at tt and
-@RSET_WORST@ us at worst (run C, five corners).
+the low range steps TIA_OUT against REF by 270.7 mV at tt, and the
+difference settles to 1 % of the step in 20.3 us at tt and 26.8 us at
+ss_hot, the slowest of the five corners (run C).
 
 7. Typical curves
 -----------------
@@ -608,8 +607,8 @@ frequencies the filter capacitor, returned to the TIA's rail, keeps REF
 moving with TIA_OUT. Above a few MHz the ripple moves IN against the
 photodiode's quiet cathode, and the rail's low-pass, about 30 MHz, holds it
 down. Ripple on VSS enters mainly through the substrate under the feedback
-bank and the switches, and peaks near 350 MHz. The grey line is the 200 uA/V
-limit of the project rows.
+bank and the switches, and peaks near 355 MHz at tt (run A). The grey line
+is the 200 uA/V limit of the project rows.
 
 .. figure:: supply_rejection.png
 
@@ -658,8 +657,8 @@ the right again, is an array of 36 stacked MIM pairs, each a
 cap_mim_m3_1 of 50 um by 50 um under a cap_mim_m3_2 of 48 um by 50 um, so
 about 350 pF. The middle plates (metal 4) form VDD_TIA, and the metal 3
 bottom plates and metal 5 top plates form VSSQ. The bottom plates on VSSQ
-shield the rail from the substrate. The array takes about 140,000 um², some 60 % of the
-core. VDD and VSSQ reach the core in metal 5. The core's figures are listed
+shield the rail from the substrate. The array takes most of the core's
+area. VDD and VSSQ reach the core in metal 5. The core's figures are listed
 below.
 
 .. list-table::
@@ -670,16 +669,16 @@ below.
      - Value
      - Source
    * - Size
-     - 270.93 um x 300.03 um
+     - 706.93 um x 330.50 um
      - E
    * - Area
-     - 81,287 um²
+     - 233,637 um²
      - D, E
    * - DRC, the kit's KLayout deck and Magic
      - no violation
      - D
    * - LVS against ip/core.spice
-     - match, 51 devices and 10 ports
+     - match, 133 devices and 11 ports
      - D
 
 The DRC check runs neither the density rules, for which the core cell is
@@ -699,13 +698,12 @@ clip tanh(u / clip) and add their own poles G(s). The TIA's feedback
 carries at most a limit current. The excess charges the input node,
 which keeps less of it as its junctions turn on, so the stored charge
 saturates as store tanh(Q / store) in the excess charge Q. The feedback
-carries the limit until that charge has drained. A 700 uApp
-return therefore holds TIA_OUT about 0.8 V below its quiet level for
-about 9 ns at tt, where a linear TIA_OUT would swing by 3.5 V for 3 ns.
-While the input holds charge, the inverter's tail node
-sinks. When the TIA leaves its limit, TIA_OUT carries a tail in
-proportion to the time integral of that charge, which decays as the tail
-node recovers.
+carries the limit until that charge has drained. A 700 uApp return
+therefore holds TIA_OUT at the depth that the limit sets, where a linear
+TIA_OUT would follow the whole return down. While the input holds charge,
+the inverter's tail node sinks. When the TIA leaves its limit, TIA_OUT
+carries a tail in proportion to the time integral of that charge, which
+decays as the tail node recovers.
 
 At each corner the model bench fits T, F and G as pole-residue functions
 to AC runs of the extracted chain in both ranges. The gain stages' clip
@@ -750,11 +748,12 @@ cases are listed below.
      - the model's own ratio of the 20 ns case to its isolated return
      - model_recovery (project)
 
-After a 700 uApp return the recovered amplitude passes through zero (it
-is -3.3 mV at tt 10 ns after the return's end), so its error is taken
-over the isolated amplitude. The peak is read from 2 ns after the small
-return's start, because at the slow corners the large return's own
-falling edge still reaches into the first nanoseconds after a 10 ns gap.
+After a 700 uApp return the recovered amplitude comes close to zero (10 ns
+after the return's end it is 3.8 mV at tt and -1.1 mV at ss_cold, run A),
+so its error is taken over the isolated amplitude. The peak is read from
+2 ns after the small return's start, because at the slow corners the large
+return's own falling edge still reaches into the first nanoseconds after a
+10 ns gap.
 
 The return train holds 5,000 laser shots at a 1 us period, 500 for each of
 ten parts, which carry the offsets of the ten mismatch seeds. Each shot
@@ -765,11 +764,11 @@ are raised to 700 uApp, ten times the largest of the specification. Each
 part sets its threshold 0.7 uA above its baseline, measured over 2 us of
 quiet output before the first shot. A return is detected when the output
 crosses the threshold upwards within 15 ns of its start, and any other
-upward crossing is a false alarm. Each corner runs 10,000 returns of
-1.4 uApp among 14,938 returns in 5.02 ms, with 150 returns of 700 uApp
-and 294 small returns that follow one within 1 us.
+upward crossing is a false alarm. Each corner of run A runs 10,000
+returns of 1.4 uApp among 14,938 returns in 5.02 ms, with 150 returns of
+700 uApp and 294 small returns that follow one within 1 us.
 
-The model's figures at each corner are listed below, all from run G.
+The model's figures at each corner are listed below, all from run A.
 
 .. list-table::
    :header-rows: 1
@@ -786,76 +785,76 @@ The model's figures at each corner are listed below, all from run G.
    * - Small return after 700 uApp, model against transistors
        (model_overload)
      - 10 max
-     - 9.6
-     - 40.5
-     - 23.7
-     - 7.5
-     - 9.9
+     - 6.4
+     - 19.1
+     - 5.9
+     - 2.9
+     - 2.2
      - %
    * - The same, linear control
      -
-     - 100.5
-     - 156.9
-     - 154.7
-     - 54.1
-     - 13.8
+     - 45.7
+     - 82.0
+     - 75.7
+     - 24.7
+     - 13.0
      - %
    * - Two-pulse recovered amplitude, 20 ns, model against transistors
        (model_agreement)
      - 10 max
-     - 0.83
-     - 0.61
-     - 1.09
-     - 0.77
-     - 0.41
+     - 0.27
+     - 0.56
+     - 0.73
+     - 0.03
+     - 0.02
      - %
    * - The same, linear control
      -
-     - 0.32
-     - 0.43
-     - 0.56
-     - 0.28
-     - 0.16
+     - 0.25
+     - 0.51
+     - 0.19
+     - 0.53
+     - 0.24
      - %
    * - Two-pulse recovered amplitude, 8 ns, model against transistors
      -
-     - 5.3
-     - 3.4
-     - 7.4
-     - 3.9
-     - 3.0
+     - 3.2
+     - 2.5
+     - 1.5
+     - 2.1
+     - 1.5
      - %
    * - The same, linear control
      -
-     - 6.0
-     - 4.7
-     - 8.1
-     - 3.4
-     - 2.8
+     - 2.7
+     - 1.5
+     - 1.0
+     - 1.6
+     - 1.2
      - %
    * - Two-pulse ratio of the model, 1.4 uApp 20 ns after 70 uApp
        (model_recovery)
      - 0.8 to 1.2
-     - 0.971
-     - 0.977
-     - 0.978
-     - 0.962
+     - 0.972
+     - 0.975
+     - 0.976
+     - 0.963
      - 0.964
      -
    * - Detection of 1.4 uApp returns (stretch)
      - 99 min
-     - 99.94
-     - 99.97
-     - 99.97
-     - 99.85
-     - 99.95
+     - 99.99
+     - 99.99
+     - 99.99
+     - 99.90
+     - 99.96
      - %
    * - Detection of the 294 that follow a 700 uApp return within 1 us
      -
-     - 97.96
-     - 98.98
-     - 98.98
-     - 96.26
+     - 99.66
+     - 99.66
+     - 99.66
+     - 97.28
      - 98.98
      - %
    * - False alarms (stretch), none counted in 5.02 ms
@@ -868,27 +867,27 @@ The model's figures at each corner are listed below, all from run G.
      - 1/ns
    * - TIA limit
      -
-     - 162
-     - 144
-     - 139
-     - 196
+     - 151
+     - 136
+     - 130
      - 182
+     - 166
      - uA
    * - Stored input charge
      -
-     - 0.89
-     - 1.07
-     - 0.92
      - 0.88
-     - 0.66
+     - 1.04
+     - 0.90
+     - 0.87
+     - 0.68
      - pC
    * - TIA tail time constant
      -
-     - 5.6
+     - 7.1
+     - 5.0
      - 5.6
      - 6.3
-     - 3.5
-     - 8.9
+     - 12.6
      - ns
    * - Clip level of the gain stages, differential
      -
@@ -900,78 +899,78 @@ The model's figures at each corner are listed below, all from run G.
      - mV
    * - Transimpedance, high range, 10 MHz
      -
-     - 80.17
-     - 81.45
-     - 81.56
+     - 80.18
+     - 81.53
+     - 81.59
      - 78.75
-     - 78.67
+     - 78.68
      - dBOhm
    * - Largest fit error against the AC run, 100 kHz to 3 GHz
      -
-     - 0.11
-     - 0.11
-     - 0.09
-     - 0.16
-     - 0.12
+     - 0.36
+     - 0.24
+     - 0.15
+     - 0.22
+     - 0.30
      - dB
    * - Low-range step, largest departure from its final value after 20 ns
      -
-     - 0.14
-     - 0.34
-     - 0.37
-     - 0.19
-     - 0.66
+     - 0.25
+     - 0.21
+     - 0.51
+     - 0.38
+     - 0.82
      - %
    * - Input-referred noise of the train, 100 kHz to 1 GHz
      -
-     - 55.2
+     - 55.8
      - 42.3
-     - 53.2
-     - 54.6
-     - 67.9
+     - 53.5
+     - 55.4
+     - 68.7
      - nA rms
    * - Offset sigma, ten seeds
      -
-     - 0.22
-     - 0.19
-     - 0.19
-     - 0.26
-     - 0.27
+     - 0.20
+     - 0.17
+     - 0.17
+     - 0.25
+     - 0.25
      - uA
    * - CPU time of the model bench
      -
-     - 55
-     - 60
-     - 58
-     - 59
-     - 57
+     - 77
+     - 80
+     - 78
+     - 73
+     - 78
      - s
 
-The project row model_overload is met at tt, ff_cold and ff_hot and
-missed at ss_cold and ss_hot, where it stands on the open items list. At
-ss_cold the input's clamp is soft, so a 700 uApp return leaves the TIA's
-limit 0.8 ns before a 1.4 mApp one, while the model's stored charge holds
-both alike, and the model's wake comes out 3 to 7 mV too deep. At ss_hot
-the transistors' TIA_OUT comes back from its limit more slowly than T(s)
-answers, and the model's wake 10 ns after the return is 3.9 mV high. The
-linear control misses the row at every corner. At the two-pulse cases it
-lands as close as the model does, so those figures alone cannot tell the
-two apart. The 8 ns error comes from T(s), which undershoots by about
-0.3 % of a return 7 to 10 ns after its start where the transistors
-undershoot by 0.15 %. Gretil design failures, sections 5 and 8, record the
+The project row model_overload is met at tt, ss_hot, ff_cold and ff_hot.
+It is missed at ss_cold, where it reads 19.1 % against its limit of 10 %,
+and it stands on the list of open items. At ss_cold the model's small
+return 10 ns after the 700 uApp return comes out 3.1 mV deeper than the
+transistors' (2.7 mV at 15 ns and 1.3 mV at 20 ns). The model has no input
+for the TIA's local rail, so its REF misses the shift of VDD_TIA while the
+TIA is held. The linear control misses the row at every corner, by 13.0 to
+82.0 %. At the two-pulse cases it lands as close as the model does, so
+those figures alone cannot tell the two apart. The 8 ns error comes from
+T(s), whose undershoot 7 to 10 ns after a return's start is deeper than
+the transistors'. Gretil design failures, sections 5 and 8, record the
 attempts.
 
 The low-range figure carries the doublet of the tail bypass and its
 cancelling branch, which the specification's overshoot rows read in their
-settled window. The threshold sits about ten times the rms noise above
-the baseline, so the detection and false-alarm figures are set by the
-wake of the larger returns. 20 ns after a 70 uApp return a 1.4 uApp return
-is 0.30 mV short of its isolated 13.99 mV at tt, on the transistors of the
-model bench's two-pulse run, against 6.85 mV between the return's peak and
-the threshold. After a 700 uApp return the wake is far deeper, and at tt
-six of the 294 small returns that follow one within 1 us are missed,
-three of them within 30 ns of it. The baseline shift that the return
-leaves (0.28 uA at tt, section 5.4) stays inside the margin.
+settled window. The threshold of 0.7 uA sits 10 to 17 times the rms noise
+of the train above the baseline, so the detection and false-alarm figures
+are set by the wake of the larger returns. 20 ns after a 70 uApp return a
+1.4 uApp return is 0.35 mV short of its isolated 14.08 mV at tt, on the
+transistors of the model bench's two-pulse run, against about 6.9 mV
+between the return's peak and the threshold. After a 700 uApp return the
+wake is far deeper. At tt one of the 294 small returns that follow one
+within 1 us is missed, and at ff_cold eight are missed. The baseline shift
+that the return leaves (0.27 uA at tt, section 5.4) stays inside the
+margin.
 
 10. Four-channel array
 ----------------------
@@ -1015,13 +1014,6 @@ the array repeats. The cells are listed below.
        instance so that mismatch draws differ, and an estimate of 0.2 Ohm
        of VDD and of VSS rail between neighbouring channels
 
-The split of the bias block changed no figure of the single channel
-beyond the mismatch draws. On the schematic at tt, every printed figure of
-the chain benches agreed with the unsplit bias to four digits or better,
-except the supply power, which rose by 0.016 mW for the generator's own
-cascode bias line (10 uA), and the mismatch samples, whose draws moved with
-the instance names.
-
 The pins of gretil4 are listed below. Each channel keeps its own quiet
 return, because a shared one would carry every channel's decoupling
 current.
@@ -1058,9 +1050,9 @@ The array's testbenches supply VDD and VSS through two bond wires each
 (1.5 nH and 0.15 Ohm each) and each VSSQ through one, with the photodiode
 cathodes, the comparator loads and the reference current on the board's
 ground. The array simulates the core's schematic, because with the core's
-extraction its configuration took 415 s on 8 cores, over its budget of
-6 minutes. The rows of signoff/array.toml are listed below, from run H at
-the five corners. Every row is met.
+extraction its configuration ran over its budget of 6 minutes. The rows of
+signoff/array.toml are listed below, from run H at the five corners. Every
+row is met.
 
 .. list-table::
    :header-rows: 1
@@ -1071,21 +1063,68 @@ the five corners. Every row is met.
      - tt
      - Worst (corner)
      - Unit
-@ARRAY_ROWS@
+   * - Transimpedance, high range, channel farthest from 80 dBOhm
+     - 78 to 82
+     - 80.19
+     - 78.67 (ff_hot), 81.59 (ss_hot)
+     - dBOhm
+   * - Range ratio, channel farthest from 14 dB
+     - 13.6 to 14.4
+     - 13.98
+     - 13.91 (ss_cold), 14.09 (ff_hot)
+     - dB
+   * - -3 dB bandwidth, high range, slowest channel
+     - 150 min
+     - 335
+     - 295 (ss_hot)
+     - MHz
+   * - Spread of the four high-range transimpedances
+     - 0.1 max
+     - 0.003
+     - 0.005 (ff_cold)
+     - dB
+   * - Isolated 1.4 uApp return at the outputs, smallest channel
+     - 7 min
+     - 14.8
+     - 12.2 (ff_hot)
+     - mV
+   * - Crosstalk rejection, smallest of the twelve channel pairs
+     - 40 min
+     - 62.1
+     - 55.6 (ss_cold)
+     - dB
+   * - Crosstalk of a 70 uApp return on channel 2, referred to the
+       victim's input
+     - 0.35 max
+     - 0.017
+     - 0.035 (ff_cold)
+     - uA
+   * - 1.4 uApp returns on channels 1 and 3 with a coincident 70 uApp
+       return on channel 2, over their value without it
+     - 0.9 to 1.1
+     - 1.003
+     - 1.008 (ff_cold)
+     -
+   * - Supply power per channel at 1.80 V, bias and reference included
+     - 12 max
+     - 5.53
+     -
+     - mW
 
 Crosstalk is measured with every victim idle. A 70 uApp return on
 channel 2 is followed more than 100 ns later by a 700 uApp return, and each
 victim's largest output within 100 ns of each is referred to the victim's
 input by its own 10 MHz transimpedance. The 700 uApp figure is
-@X700@ uA at worst (@X700_CORNER@), printed without a limit. With 10 fF
+0.29 uA at worst (ff_cold), printed without a limit. With 10 fF
 between neighbouring inputs, which belongs to the package and the
-photodiode array, the smallest rejection falls to @SCRPIN@ dB at worst
-(@SCRPIN_CORNER@), also printed only.
+photodiode array, the smallest rejection falls to 43.2 dB at worst
+(ss_cold), also printed only. Both figures are from run H.
 
 Figure 10 shows the own transimpedance of the aggressor and its transfer
 to the victim for the pair with the smallest rejection over the five
 corners, from the datasheet's AC bench of the array on the extracted core
-(run C).
+(run C). That pair is from channel 4 to channel 1 at ff_cold, with a
+rejection of 56.3 dB.
 
 .. figure:: array_crosstalk.png
 
@@ -1095,8 +1134,10 @@ corners, from the datasheet's AC bench of the array on the extracted core
 --------
 
 The runs that made the figures of this datasheet are listed below. Each
-runs from the project's root after ``make layout``. Extracted runs simulate
-the core's capacitance extraction.
+runs from the project's root after ``make layout``, and every one was made
+at commit 7d63566. Runs A, D, F and H come from one CI run (``.ci/run``) on
+a clean clone, and runs B and C were made in a working tree. Extracted runs
+simulate the core's capacitance extraction.
 
 .. list-table::
    :header-rows: 1
@@ -1107,35 +1148,37 @@ the core's capacitance extraction.
      - Commit
      - Corners
    * - A
-     - ``signoff run signoff/gretil.toml``
-     - f2c138e
+     - ``signoff run signoff/gretil.toml``, the extracted core, with the
+       model bench
+     - 7d63566
      - five, with 30 mismatch samples where a row has them
    * - B
      - ``signoff sim signoff/gretil.toml ac noise offset step recovery
        supply_step ambient powerup gain_stages supply_rejection ambient_ac
-       bias_step --schematic``
-     - f2c138e
+       bias_step --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+     - 7d63566
      - five
    * - C
      - ``make datasheet``, which runs ``signoff sim bench/datasheet.toml
-       BENCH --corner CORNERS --samples 0 -j 2`` for each datasheet bench
+       BENCH --corner CORNERS --samples 0 -j 3`` for each datasheet bench
        and draws the figures from the raw files
-     - d50e0be
+     - 7d63566
      - as each figure states
    * - D
-     - ``signoff run signoff/core.toml --only drc,lvs``
-     - d50e0be
-     - none
+     - ``signoff run signoff/core.toml`` (DRC, LVS and the core block)
+     - 7d63566
+     - tt, ss_cold and ff_hot for the core block, none for DRC and LVS
    * - E
      - ``make layout-png``, and the bounding box of build/gds/core.gds
        read with KLayout's Python module
-     - d50e0be
+     - 7d63566
      - none
    * - F
      - ``signoff run signoff/crossings.toml``
-     - f2c138e
+     - 7d63566
      - six crossings
-   * - G
-     - ``signoff sim signoff/gretil.toml model -j 1``
-     - c0f8f6c
+   * - H
+     - ``signoff run signoff/array.toml``, the four-channel array on the
+       core's schematic
+     - 7d63566
      - five
