@@ -657,8 +657,8 @@ the right again, is an array of 36 stacked MIM pairs, each a
 cap_mim_m3_1 of 50 um by 50 um under a cap_mim_m3_2 of 48 um by 50 um, so
 about 350 pF. The middle plates (metal 4) form VDD_TIA, and the metal 3
 bottom plates and metal 5 top plates form VSSQ. The bottom plates on VSSQ
-shield the rail from the substrate. The array takes most of the core's
-area. VDD and VSSQ reach the core in metal 5. The core's figures are listed
+shield the rail from the substrate. The array takes about 114,000 um² of
+the core's 233,637 um² (its 6 by 6 sites at a pitch of 58 um by 52 um). VDD and VSSQ reach the core in metal 5. The core's figures are listed
 below.
 
 .. list-table::
@@ -1014,6 +1014,14 @@ the array repeats. The cells are listed below.
        instance so that mismatch draws differ, and an estimate of 0.2 Ohm
        of VDD and of VSS rail between neighbouring channels
 
+The split of the bias block changed no figure of the single channel
+beyond the mismatch draws. In ``signoff sim signoff/gretil.toml`` of the
+chain benches at tt on the schematic, before the split (commit bd272a2) and
+after it (commit 165b162), every printed figure agreed within 0.3 %, apart
+from baselines of order 1e-11 V and the mismatch samples, whose draws moved
+with the instance names. The supply power rose by 0.016 mW (5.8523 against
+5.8367 mW) for the generator's own cascode bias line of 10 uA.
+
 The pins of gretil4 are listed below. Each channel keeps its own quiet
 return, because a shared one would carry every channel's decoupling
 current.
@@ -1050,7 +1058,8 @@ The array's testbenches supply VDD and VSS through two bond wires each
 (1.5 nH and 0.15 Ohm each) and each VSSQ through one, with the photodiode
 cathodes, the comparator loads and the reference current on the board's
 ground. The array simulates the core's schematic, because with the core's
-extraction its configuration ran over its budget of 6 minutes. The rows of
+extraction its configuration ran over its budget of 6 minutes (415 s on
+8 cores in ``signoff run signoff/array.toml`` at commit 87d292f). The rows of
 signoff/array.toml are listed below, from run H at the five corners. Every
 row is met.
 

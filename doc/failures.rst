@@ -532,15 +532,16 @@ feed of twelve units.
        metal 3 link from the tail's strap to the VSS rail.
      - The link is drawn on its own.
    * - Drawn core
-     - The decoupling as 70 single MIM capacitors took 245,000 um² and the
-       core 330,260 um², and the KLayout DRC of the core went from about
-       12 s to about 100 s.
+     - With the decoupling as 70 single MIM capacitors (commit 1101b36)
+       the core took 330,260 um², and the KLayout DRC of the core went from
+       about 12 s to about 100 s (``signoff run signoff/core.toml --only
+       drc,lvs``).
      - Stacked pairs, cap_mim_m3_2 over cap_mim_m3_1, in 36 sites. Their
        contacts may not overlap (cap2m.8), so the lower capacitor's
        contacts are on the left half and the mirrored upper one's on the
        right. The upper plate is 2 um narrower to keep 1.34 um from the
-       lower one's contact column (cap2m.11). The core is 233,640 um² and
-       its DRC takes about 30 s.
+       lower one's contact column (cap2m.11). The core is 233,637 um², the
+       array about 114,000 um² of it, and its DRC takes about 30 s.
 
 7. Sizing notes
 ---------------
@@ -625,8 +626,11 @@ with the schematics, and the runs that made them were not recorded.
 The project row model_overload holds the model within 10 % of the
 transistors for a 1.4 uApp return 10, 15 and 20 ns after the end of a
 700 uApp return, read from the quiet baseline over the transistors'
-isolated amplitude. The linear control misses it by 14 to 157 % over the
-corners. The model misses it at ss_cold and ss_hot after the attempts
+isolated amplitude. On the core before the local rail, the linear control
+missed it by 14 to 157 % over the corners and the model missed it at
+ss_cold and ss_hot. On the core with the local rail, in run A of the
+datasheet at commit 7d63566, the linear control misses it by 13 to 82 %
+and the model misses it at ss_cold alone (19.1 %), after the attempts
 below, so it stands on the open items list.
 
 Each attempt was fitted by the bench's own fit to the 300 uApp and
@@ -636,8 +640,8 @@ raw files of ``signoff sim signoff/gretil.toml model`` at the five corners
 with the decks of commit 4fea9d0, and the 2.8 mApp run is the same TIA
 deck at that amplitude. The forms were chosen with the judged runs in
 view, so the figures show how far each form carries and are no held-out
-test of the choice. The last row is the model of commit c0f8f6c, whose
-bench figures are in the datasheet, section 9.
+test of the choice. The last row of the first table is the model of
+commit c0f8f6c, on the core before the local rail.
 
 .. list-table::
    :header-rows: 1

@@ -198,7 +198,7 @@ signoff/pending and gates nothing.
 The drawn core (run D, `signoff run signoff/core.toml`) passes DRC with no
 error in the kit's KLayout deck and in Magic, matches its schematic in LVS
 (133 devices and 11 ports) and covers 233,637 um2, of which the rail's
-decoupling array takes about 140,000 um2. Its picture is
+decoupling array takes about 114,000 um2. Its picture is
 doc/core_layout.png. Four planted faults are caught. The filter capacitors
 returned to VSS fail supply_rejection_1mhz (153 to 226 uA/V). The filter's
 input strapped to the second unit from REF fails model_recovery (0.71 to
