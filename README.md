@@ -23,7 +23,9 @@ VSSQ, which taps no substrate. The rail is there because IN follows the
 inverter's supply, and the photodiode capacitance turns ripple on IN into
 signal current. An error and noise model, fitted to block runs at each
 corner, runs the long return trains, and doc/datasheet.rst is the channel's
-datasheet.
+datasheet. The same cells also build gretil4, four channels on one bias
+block and one supply, whose crosstalk is judged at the five corners
+(section 7).
 
 The signal path is shown below.
 
