@@ -6,7 +6,6 @@
 .include rig.spice
 
 .param ac1 = 0
-.param ac2 = 0
 .param ac3 = 0
 .param ac4 = 0
 
@@ -14,14 +13,13 @@
 iac1   VPD IN1 dc 0 ac {ac1}
 iac3   VPD IN3 dc 0 ac {ac3}
 iac4   VPD IN4 dc 0 ac {ac4}
-iret   VPD IN2 dc 0 ac {ac2} pwl(0 0 20n 0 20.5n 70u 23n 70u 23.5n 0 125n 0 125.5n 700u 128n 700u 128.5n 0)
+iret   VPD IN2 pwl(0 0 20n 0 20.5n 70u 23n 70u 23.5n 0 125n 0 125.5n 700u 128n 700u 128.5n 0)
 
 .control
 set num_threads=1
 
-* Each channel's own transimpedance at 10 MHz, the reference of its figure
+* Each victim's own transimpedance at 10 MHz, the reference of its figure
 alterparam ac1 = 1
-alterparam ac2 = 0
 alterparam ac3 = 0
 alterparam ac4 = 0
 reset
@@ -30,16 +28,6 @@ let zt1 = mag(v(outp1) - v(outn1))
 set zt1_ohm = "$&zt1"
 
 alterparam ac1 = 0
-alterparam ac2 = 1
-alterparam ac3 = 0
-alterparam ac4 = 0
-reset
-ac lin 1 10meg 10meg
-let zt2 = mag(v(outp2) - v(outn2))
-set zt2_ohm = "$&zt2"
-
-alterparam ac1 = 0
-alterparam ac2 = 0
 alterparam ac3 = 1
 alterparam ac4 = 0
 reset
@@ -48,7 +36,6 @@ let zt3 = mag(v(outp3) - v(outn3))
 set zt3_ohm = "$&zt3"
 
 alterparam ac1 = 0
-alterparam ac2 = 0
 alterparam ac3 = 0
 alterparam ac4 = 1
 reset
@@ -57,7 +44,7 @@ let zt4 = mag(v(outp4) - v(outn4))
 set zt4_ohm = "$&zt4"
 
 * Channel 2 alone
-alterparam ac2 = 0
+alterparam ac4 = 0
 reset
 tran 20p 225n
 let p_quiet = -i(vboard) * {vdd}
