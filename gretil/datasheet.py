@@ -51,6 +51,10 @@ EVEN_DELAYS       = [10e-9 + 10e-9 * k for k in range(8)]
 ODD_DELAYS        = [5e-9 + 10e-9 * k for k in range(9)]
 RECOVERY_BAND     = 0.2
 
+# Range change of range_change.sp, settled within 1 % of the step
+RANGE_SWITCH = 5e-6
+RANGE_BAND   = 0.01
+
 # Limits that the ambient-light figure holds
 ZT_HIGH_WINDOW = (78.0, 82.0)
 RATIO_WINDOW   = (13.6, 14.4)
@@ -525,14 +529,18 @@ def array_crosstalk(figures):
 
 def range_change(figures):
     for corner in BENCHES["ds_range"]:
-        folder = run_folder("ds_range", corner)
-        values = dict(line.split("=", 1) for line in
-                      (l.replace(" ", "") for l in (folder / "run.log").read_text().splitlines())
-                      if line.startswith(("step_mv=", "settle_us=")))
-        if set(values) != {"step_mv", "settle_us"}:
-            raise measure.MeasureError(f"{folder}: range change figures missing")
-        figures.add("range_change_step", corner, float(values["step_mv"]), "mV")
-        figures.add("range_change_settling", corner, float(values["settle_us"]), "us")
+        plot = plot_of("ds_range", corner, "range_change.raw")
+        time = plot.scale
+        level = real(plot, "tia_ref")
+        before = measure.baseline(time, level, RANGE_SWITCH - 1e-6, RANGE_SWITCH)
+        final = measure.baseline(time, level, time[-1] - 5e-6, time[-1])
+        _, jump = measure.peak(time, level, RANGE_SWITCH, RANGE_SWITCH + 1e-6)
+        after, settling = measure.window(time, level, RANGE_SWITCH, time[-1])
+        outside = np.nonzero(np.abs(settling - final) > abs(jump - final) * RANGE_BAND)[0]
+        if len(outside) == 0 or outside[-1] == len(after) - 1:
+            raise measure.MeasureError(f"ds_range {corner}: TIA_OUT - REF never settles inside the run")
+        figures.add("range_change_step", corner, (jump - before) * 1e3, "mV")
+        figures.add("range_change_settling", corner, (after[outside[-1] + 1] - RANGE_SWITCH) * 1e6, "us")
 
 
 # ---------------------------------------------------------------------------
