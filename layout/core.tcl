@@ -301,15 +301,23 @@ proc head {name i side part} {
 }
 
 # MIM capacitor from the generator; returns the top plate as a box
-proc mim {name x y} {
+# Kit MIM generator call in its own cell dev_NAME, drawn once, with the
+# size of NAME and any further parameters
+proc mim_cell {name kind {extra {}}} {
     global size top_cell
-    lassign $size($name) w l
     if {[lsearch [cellname list allcells] dev_$name] < 0} {
+        lassign $size($name) w l
         load dev_$name -silent
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-            [dict create w $w l $l]]
+        sky130::sky130_fd_pr__cap_mim_${kind}_draw [dict merge [sky130::sky130_fd_pr__cap_mim_${kind}_defaults] \
+            [dict create w $w l $l] $extra]
         load $top_cell -silent
     }
+}
+
+proc mim {name x y} {
+    global size
+    lassign $size($name) w l
+    mim_cell $name m3_1
     box values 0 0 0 0
     getcell dev_$name child 0 0 parent [grid $x]um [grid $y]um
 
@@ -1061,16 +1069,9 @@ proc tia_rail {fx fy ax} {
 # their contacts may not overlap. The lower one's bottom-plate column is
 # widened on the right and tied to the upper top plate through via4.
 proc decap_site {x y} {
-    global size top_cell
-    foreach name {xdec xdeq} kind {m3_1 m3_2} {
-        if {[lsearch [cellname list allcells] dev_$name] < 0} {
-            lassign $size($name) w l
-            load dev_$name -silent
-            sky130::sky130_fd_pr__cap_mim_${kind}_draw [dict merge [sky130::sky130_fd_pr__cap_mim_${kind}_defaults] \
-                [dict create w $w l $l ccov +45]]
-            load $top_cell -silent
-        }
-    }
+    global size
+    mim_cell xdec m3_1 {ccov +45}
+    mim_cell xdeq m3_2 {ccov +45}
 
     # The generators centre each cell, not its plate
     box values 0 0 0 0
