@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* loads.spice    Photodiode and comparator bench loads
+* loads.spice    Photodiode, comparator and package bench loads
 * ---------------------------------------------------------------------------
 
 * Photodiode junction, the current source stands beside it in each deck
@@ -18,3 +18,11 @@ rl_p    VCMP DN 4k
 rl_n    VCMP DP 4k
 itail   TAIL VSS 100u
 .ends comparator_load
+
+* Pin bonded twice, each wire 1.5 nH and 0.15 Ohm
+.subckt bond_pair PIN BOARD
+lw1     PIN W1    1.5n
+rw1     W1  BOARD 0.15
+lw2     PIN W2    1.5n
+rw2     W2  BOARD 0.15
+.ends bond_pair

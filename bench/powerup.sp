@@ -16,8 +16,11 @@ vcmp   VCMP  0 {vdd}
 ibias  VDD   IBIAS pwl(0 {50u*(1-ramp)} 1u 50u)
 vrange RANGE 0 0
 
+* Quiet return on its bond wires
+xbondq VSSQ 0 bond_pair
+
 xpd   IN VPD photodiode
-xdut  IN OUTP OUTN RANGE IBIAS VDD 0 0 gretil
+xdut  IN OUTP OUTN RANGE IBIAS VDD 0 VSSQ gretil
 xload OUTP OUTN VCMP 0 comparator_load
 
 .control

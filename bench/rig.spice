@@ -20,7 +20,11 @@ vcmp   VCMP  0 {vdd}
 ibias  VDD   IBIAS 50u
 vrange RANGE 0 {vdd*rsel}
 
+* Quiet return on its bond wires. Ripple stays on the chip's VDD and VSS
+* pins, the harder case.
+xbondq VSSQ 0 bond_pair
+
 * Photodiode and chain
 xpd   IN VPD photodiode
-xdut  IN OUTP OUTN RANGE IBIAS VDD VSS 0 gretil
+xdut  IN OUTP OUTN RANGE IBIAS VDD VSS VSSQ gretil
 xload OUTP OUTN VCMP 0 comparator_load

@@ -1,6 +1,6 @@
 * Gretil supply rejection bench: supply ripple referred to the input
 * ---------------------------------------------------------------------------
-* supply_rejection.sp    Ripple on VDD and on VSS referred to the input
+* supply_rejection.sp    Ripple on VDD and on VSS, both ranges
 * ---------------------------------------------------------------------------
 
 .include rig.spice
@@ -46,6 +46,28 @@ let psrr_vss_uav = mag(v(outp) - v(outn)) / $zt10_ohm * 1e6
 meas ac psrr_vss_hf_uav max psrr_vss_uav from=10meg to=1g
 meas ac psrr_vss_hf_hz max_at psrr_vss_uav from=10meg to=1g
 print psrr_vss_hf_uav
+
+* Low range, each rail referred by the low range's own transimpedance
+alter @vss[acmag] = 0
+alterparam acin = 1
+alterparam rsel = 1
+reset
+ac lin 1 10meg 10meg
+let zt10_low = mag(v(outp) - v(outn))
+set zt10_low_ohm = "$&zt10_low"
+
+alterparam acin = 0
+reset
+alter @vdd[acmag] = 1
+ac dec 40 10meg 1g
+let psrr_low_uav = mag(v(outp) - v(outn)) / $zt10_low_ohm * 1e6
+meas ac psrr_vdd_hf_low_uav max psrr_low_uav from=10meg to=1g
+
+alter @vdd[acmag] = 0
+alter @vss[acmag] = 1
+ac dec 40 10meg 1g
+let psrr_low_uav = mag(v(outp) - v(outn)) / $zt10_low_ohm * 1e6
+meas ac psrr_vss_hf_low_uav max psrr_low_uav from=10meg to=1g
 .endc
 
 .end

@@ -67,13 +67,24 @@ xrc8  NC7 NC   VSS sky130_fd_pr__res_high_po w=2.85 l=20
 xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---------------------------------------------------------------------------
+* Input limit
+* ---------------------------------------------------------------------------
+
+* Shunt from IN to the quiet return, gate on OUT. A return far above full
+* scale lifts IN and drops OUT, so the PMOS turns on with both and holds IN
+* within the kit's 1.95 V rating. The well sits on the rail, not on IN.
+xlim  VSSQ  OUT   IN  VDD sky130_fd_pr__pfet_01v8     w=20  l=0.15 nf=2  ad=5.8  as=5.8  pd=21.16  ps=41.16
+
+* ---------------------------------------------------------------------------
 * Switch driver
 * ---------------------------------------------------------------------------
 
 * Minimum size, RANGE is static. RANGE at VSS leaves SEL low and Rp open.
-xd1n  SEL_N RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The NMOS sources return to VSSQ, because in the low range the PMOS
+* switch's gate would otherwise carry ground bounce to IN.
+xd1n  SEL_N RANGE VSSQ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1p  SEL_N RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2n  SEL   SEL_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2n  SEL   SEL_N VSSQ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2p  SEL   SEL_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends tia_feedback

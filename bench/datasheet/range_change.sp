@@ -16,8 +16,11 @@ vrange RANGE 0 pwl(0 0 5u 0 5.01u {vdd})
 
 * 30 uA of DC photocurrent
 iamb  VPD IN dc 30u
+* Quiet return on its bond wires
+xbondq VSSQ 0 bond_pair
+
 xpd   IN VPD photodiode
-xdut  IN OUTP OUTN RANGE IBIAS VDD VSS 0 gretil
+xdut  IN OUTP OUTN RANGE IBIAS VDD VSS VSSQ gretil
 xload OUTP OUTN VCMP 0 comparator_load
 
 .control
