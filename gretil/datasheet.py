@@ -33,6 +33,7 @@ BENCHES = {
     "ds_supply":      CORNERS,
     "ds_compression": CORNERS,
     "ds_overload":    CORNERS,
+    "ds_abs_max":     CORNERS,
     "ds_ambient":     CORNERS,
     "ds_array_ac":    CORNERS,
     "ds_range":       CORNERS,
@@ -50,6 +51,12 @@ ISOLATED_START    = 5e-9
 EVEN_DELAYS       = [10e-9 + 10e-9 * k for k in range(8)]
 ODD_DELAYS        = [5e-9 + 10e-9 * k for k in range(9)]
 RECOVERY_BAND     = 0.2
+
+# Returns of abs_max.sp and the kit's rating for its 1.8 V devices
+ABS_MAX_START   = 10e-9
+ABS_MAX_SPACING = 40e-9
+ABS_MAX_MA      = [1, 1.4, 2, 3, 5, 7, 10]
+RATING_V        = 1.95
 
 # Range change of range_change.sp, settled within 1 % of the step
 RANGE_SWITCH = 5e-6
@@ -527,6 +534,36 @@ def array_crosstalk(figures):
     save(figure, "array_crosstalk.png")
 
 
+def input_peaks(time, level):
+    """Largest IN after each return of abs_max.sp."""
+    return np.array([measure.peak(time, level, start, start + ABS_MAX_SPACING - 5e-9)[1]
+                     for start in ABS_MAX_START + ABS_MAX_SPACING * np.arange(len(ABS_MAX_MA))])
+
+
+def rated_current(amplitudes, peaks, rating):
+    """Largest return amplitude whose IN stays at the rating, interpolated."""
+    amplitudes, peaks = np.asarray(amplitudes, float), np.asarray(peaks, float)
+    if np.any(np.diff(peaks) <= 0):
+        raise measure.MeasureError("IN does not rise with the return amplitude")
+    if peaks[0] > rating:
+        raise measure.MeasureError("IN exceeds the rating at the smallest return")
+    if peaks[-1] <= rating:
+        return amplitudes[-1]
+    return float(np.interp(rating, peaks, amplitudes))
+
+
+def abs_max(figures):
+    worst = None
+    for corner in BENCHES["ds_abs_max"]:
+        plot = plot_of("ds_abs_max", corner, "abs_max.raw")
+        peaks = input_peaks(plot.scale, real(plot, "v(in)"))
+        figures.add("in_peak_1400u", corner, peaks[ABS_MAX_MA.index(1.4)], "V")
+        rated = rated_current(ABS_MAX_MA, peaks, RATING_V)
+        figures.add("in_rated_return", corner, rated, "mApp")
+        worst = rated if worst is None else min(worst, rated)
+    figures.add("in_rated_return_worst", "all", worst, "mApp")
+
+
 def range_change(figures):
     for corner in BENCHES["ds_range"]:
         plot = plot_of("ds_range", corner, "range_change.raw")
@@ -569,8 +606,8 @@ def main():
 
     figures = Figures()
     FIGURES.mkdir(exist_ok=True)
-    for draw in (transimpedance, noise, step, recovery, supply, compression, overload, ambient,
-                 array_crosstalk, range_change):
+    for draw in (transimpedance, noise, step, recovery, supply, compression, overload, abs_max,
+                 ambient, array_crosstalk, range_change):
         draw(figures)
     figures.show()
 

@@ -52,6 +52,47 @@ def test_compression_point_not_reached():
 
 
 # ---------------------------------------------------------------------------
+# Input limit
+# ---------------------------------------------------------------------------
+
+def input_train(peaks):
+    """IN at rest with one smooth bump of the given peak after each return."""
+    time = np.linspace(0, 300e-9, 30001)
+    level = np.full_like(time, 1.2)
+    for k, peak in enumerate(peaks):
+        start = datasheet.ABS_MAX_START + k * datasheet.ABS_MAX_SPACING
+        phase = (time - start) / 6e-9
+        inside = (phase >= 0) & (phase <= 1)
+        level[inside] += (peak - 1.2) * np.sin(math.pi * phase[inside]) ** 2
+    return time, level
+
+
+def test_input_peaks_known():
+    peaks = [1.6, 1.7, 1.8, 1.9, 2.1, 2.3, 2.6]
+    assert datasheet.input_peaks(*input_train(peaks)) == pytest.approx(peaks, abs=1e-4)
+
+
+def test_rated_current_known():
+    rated = datasheet.rated_current([1, 2, 4], [1.75, 1.85, 2.05], 1.95)
+    assert rated == pytest.approx(3.0, rel=1e-9)
+
+
+def test_rated_current_order_of_rows():
+    assert datasheet.rated_current([1, 2, 4], [1.75, 1.85, 2.05], 1.95) < \
+        datasheet.rated_current([1, 2, 4], [1.65, 1.75, 2.05], 1.95)
+
+
+def test_rated_current_falling_input_fails():
+    with pytest.raises(measure.MeasureError):
+        datasheet.rated_current([1, 2, 4], [2.05, 1.85, 1.75], 1.95)
+
+
+def test_rated_current_over_at_first_return_fails():
+    with pytest.raises(measure.MeasureError):
+        datasheet.rated_current([1, 2, 4], [2.0, 2.1, 2.2], 1.95)
+
+
+# ---------------------------------------------------------------------------
 # Overload recovery
 # ---------------------------------------------------------------------------
 
