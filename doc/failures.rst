@@ -855,3 +855,59 @@ array was built. Figures come from ``signoff run signoff/array.toml`` or
      - The array simulates the core's schematic, as its configuration
        states, and takes about 30 s. The crosstalk run was also shortened
        from 300 ns to 225 ns, with the two returns 105 ns apart.
+
+10. Failures of the input limit and the switch driver
+-----------------------------------------------------
+
+The failures below were met while the TIA got its input limit and the
+switch driver moved to VSSQ. Unless a row says schematic, the figures come
+from scratch runs of the ac and overload benches (``signoff sim``) at commit
+e3ce88c on the extraction of the core of commit 293e993, with the limit
+added beside it in the netlist, so that its capacitance met the drawn
+wiring before the core was drawn again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - tia_feedback
+     - Two diode-connected nfet_01v8 of 60 um in series from IN to TIA_OUT,
+       each in its own p-well on its source, held IN at 1.944 V at ss_cold
+       for a 1.4 mApp return but at 2.147 V at ff_hot (schematic). At
+       ff_hot TIA_OUT stops at the inverter's tail, about 0.78 V, and each
+       diode drops 0.7 V. Their capacitance across Rf lowered bw_high from
+       211.4 to 155.8 MHz at ss_hot.
+     - A PMOS shunt from IN to VSSQ with its gate on TIA_OUT (below).
+   * - tia_feedback
+     - Diodes of nfet_01v8_lvt of 160 um met the limit (1.914 V at ff_hot)
+       but halved the bandwidth on the schematic (333.5 to 170.2 MHz at
+       tt, 142.2 MHz at ss_hot). A capacitor of 200 fF from the diodes'
+       middle node to VSSQ gave back only part of it (184.7 MHz at ss_hot
+       with 60 um devices).
+     - As above.
+   * - tia_feedback
+     - p+ to n-well diodes (diode_pd2nw_05v5, 100 um2) need 0.72 V at
+       ff_hot and 1.0 V at ss_cold for 1 mA, because the model's
+       high-injection knee lies near 5 uA, so two in series cannot hold IN
+       within 1.95 V.
+     - As above.
+   * - tia_feedback
+     - With the PMOS shunt (pfet_01v8, 20 um, well on VDD_TIA) IN reads
+       1.59 to 1.78 V for 1.4 mApp over the five corners and bw_high falls
+       only from 211.4 to 208.0 MHz at ss_hot and from 160.6 to 156.5 MHz
+       at the crossing ff_hot_rchigh. At 16 um the crossing kept
+       156.9 MHz while IN rose to 1.85 V.
+     - 20 um. The small return 50 ns after a 700 uApp return keeps 0.85 to
+       0.93 of its amplitude, where it kept 0.73 to 0.85 without the limit.
+   * - tia_feedback
+     - On the schematic at ff_cold, VDD ripple in the low range read
+       361 uA/V with the driver's NMOS on VSSQ and 456 uA/V with them on
+       VSS. Longer drivers (1 um by 4 to 16 um) let the range switch's gate
+       follow its channel and raised it to 416 to 442 uA/V, and drivers of
+       4 um lowered it to 340 uA/V. The rail feeds most of it: the rail
+       alone gave 272 uA/V and gain1's supply 90 uA/V.
+     - Minimum drivers on VSSQ, with the figure on the extracted core in
+       the rows of the low range.

@@ -21,7 +21,9 @@ VDD_TIA. It is fed from VDD through a res_high_po resistor of about 15 Ohm
 and decoupled by about 350 pF of stacked MIM capacitance to its own ground pin,
 VSSQ, which taps no substrate. The rail is there because IN follows the
 inverter's supply, and the photodiode capacitance turns ripple on IN into
-signal current. An error and noise model, fitted to block runs at each
+signal current. A return far above full scale lifts IN and drops TIA_OUT,
+and a PMOS shunt from IN to VSSQ with its gate on TIA_OUT then holds IN
+within the PDK's 1.95 V rating for its 1.8 V devices. An error and noise model, fitted to block runs at each
 corner, runs the long return trains, and doc/datasheet.rst is the channel's
 datasheet. The same cells also build gretil4, four channels on one bias
 block and one supply, whose crosstalk is judged at the five corners
@@ -37,16 +39,19 @@ The signal path is shown below.
    |      +--[tia_feedback]--+                                  |
    |      |                  |                    +-------+     |     +-------+     +-----------------+
 IN -------+--[tia_inverter]--+------TIA_OUT-------| INN   |     |     |       |     |                 |-- OUTP
-   |                         |                    | gain1 |===========| gain2 |=====|  output_buffer  |
-   |                         +--[s2d_filter]------| INP   |     |     |       |     | VCM = 0.583 VDD |-- OUTN
-   |                                 REF          +-------+     |     +-------+     |  and CM loop    |
-   |                                                            |                   +-----------------+
-   |   VDD --[res_high_po, 15 Ohm]--+-- VDD_TIA                 |
-   |                                |                           |
-   |                          [MIM, 350 pF]                     |
-   |                                |                           |
-   +--------------------------------|---------------------------+
-                                   VSSQ
+   |      |                  |                    | gain1 |===========| gain2 |=====|  output_buffer  |
+   |      |                  +--[s2d_filter]------| INP   |     |     |       |     | VCM = 0.583 VDD |-- OUTN
+   |      |                  |       REF          +-------+     |     +-------+     |  and CM loop    |
+   |      |                  |                                  |                   +-----------------+
+   |   [input limit]--gate---+                                  |
+   |    (PMOS shunt)                                            |
+   |      |                                                     |
+   |      |   VDD --[res_high_po, 15 Ohm]--+-- VDD_TIA          |
+   |      |                                |                    |
+   |      |                          [MIM, 350 pF]              |
+   |      |                                |                    |
+   +------|--------------------------------|--------------------+
+          +--------------------------------+-- VSSQ, bonded twice
 
 IBIAS --[bias]--[bias_copy]-- I_TIA, I_GAIN, I_BUF --[channel_bias]-- VB_TIA (own low-pass) to tia_inverter,
                                                                   VB_GAIN (dVGS/R, own low-pass) to gain1 and gain2,
@@ -88,7 +93,7 @@ listed below.
 | IBIAS | input | 50 uA reference current into the pin, fed from VDD. |
 | VDD | supply | 1.71 to 1.89 V. |
 | VSS | ground | Ground and substrate. |
-| VSSQ | ground | Quiet return of VDD_TIA's decoupling, which carries no DC current and taps no substrate. It must be bonded on its own and tied to the board's ground where the photodiode cathode returns. |
+| VSSQ | ground | Quiet return of VDD_TIA's decoupling and of the input limit, which carries no DC current and taps no substrate. It must be bonded twice, apart from VSS, and tied to the board's ground where the photodiode cathode returns. One wire of 1.5 nH resonates with the decoupling near 220 MHz. |
 
 ## 3. Prerequisites
 
