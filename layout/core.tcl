@@ -21,6 +21,7 @@ set size(xd1n)    {nfet_01v8       1       0.15   1}
 set size(xd1p)    {pfet_01v8       2       0.15   1}
 set size(xd2n)    {nfet_01v8       1       0.15   1}
 set size(xd2p)    {pfet_01v8       2       0.15   1}
+set size(xlim)    {pfet_01v8       10      0.15   2}
 
 # gain1: pair fingers per segment (four segments a device in two rows,
 # ABBA over BAAB, two dummy fingers at each row end) and tail rows
@@ -53,6 +54,10 @@ set tia_rail      {16.0   18.0}
 set vss_rail      {-29.0  -27.0}
 set tia_span      {-135.0 128.0}
 set vss_span      {-15.5  134.5}
+
+# Strap of VDD_TIA along the rail: bottom, top of metal 3 and 4, top of
+# metal 5
+set tia_band      {11.75  20.3   24.1}
 
 # Straps
 set strap_height  1.0
@@ -241,6 +246,14 @@ proc up_to_m5 {x y} {
     via4 $x $y
 }
 
+# Metal 3 to metal 5 over one box, with cut arrays over its whole area
+proc sandwich {x0 y0 x1 y1} {
+    paint_box m3 [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
+    paint_box via3 $x0 $y0 $x1 $y1
+    paint_box via4 $x0 $y0 $x1 $y1
+    paint_box m5 [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
+}
+
 # Resistor row from one generator call, placed with its centre at x y
 proc res {name x y} {
     global size dev top_cell
@@ -417,8 +430,9 @@ proc tia_inverter {x0 y0} {
     set rail_y [lindex $tia_rail 0]
     # The bypass feed is metal 4 so that the VSS rail can cross it
     set xc [expr {[ring_x xmc0] + 2.0}]
-    rect m3 [expr {$x0 - 1.0}] [lindex $p_vdd 0] [expr {$x0 + 1.0}] $rail_y
-    rect via2 [expr {$x0 - 1.0}] [lindex $p_vdd 0] [expr {$x0 + 1.0}] [lindex $p_vdd 1]
+    set riser 7.0
+    rect m3 [expr {$x0 - $riser}] [lindex $p_vdd 0] [expr {$x0 + $riser}] $rail_y
+    rect via2 [expr {$x0 - $riser}] [lindex $p_vdd 0] [expr {$x0 + $riser}] [lindex $p_vdd 1]
     rect m4 [expr {$xc - 1.0}] [lindex $c_vdd(2) 0] [expr {$xc + 1.0}] [lindex $tia_rail 1]
     rect via3 [expr {$xc - 1.0}] $rail_y [expr {$xc + 1.0}] [lindex $tia_rail 1]
     foreach row {0 1 2} {
@@ -546,6 +560,7 @@ proc tia_feedback {bx by} {
     stack 2 4 [expr {$out_x - 0.4}] $out0 [expr {$out_x + 0.4}] $out1
 
     # Drivers
+    set vssq_drops {}
     set x1 [expr {$xa + 12.0}]
     set x2 [expr {$xa + 16.0}]
     mos xd1p $x1 [expr {$by + 3.0}] xd1p r
@@ -559,12 +574,16 @@ proc tia_feedback {bx by} {
         set yp_d [geo $p y]
         set yn_d [geo $n y]
 
-        # Output on strip 0, rail on strip 1 through the ring
+        # Output on strip 0. The PMOS source joins its ring on strip 1, the
+        # NMOS source goes up to the VSSQ bus in metal 5.
         strip_via [expr {$x - 0.22}] [expr {$yp_d - 0.5}] [expr {$yp_d + 0.5}]
         strip_via [expr {$x - 0.22}] [expr {$yn_d - 0.35}] [expr {$yn_d + 0.35}]
         rect m2 [expr {$x - 0.35}] [expr {$yn_d - 0.35}] [expr {$x - 0.09}] [expr {$yp_d + 0.5}]
         rect m1 [expr {$x + 0.105}] [expr {$yp_d - 0.5}] [ring_x $p] [expr {$yp_d + 0.5}]
-        rect m1 [expr {$x + 0.105}] [expr {$yn_d - 0.3}] [ring_x $n] [expr {$yn_d + 0.3}]
+        strip_via [expr {$x + 0.22}] [expr {$yn_d - 0.35}] [expr {$yn_d + 0.35}]
+        rect m2 [expr {$x + 0.09}] [expr {$yn_d - 0.2}] [expr {$x + 1.9}] [expr {$yn_d + 0.2}]
+        up_to_m5 [expr {$x + 1.6}] $yn_d
+        lappend vssq_drops [expr {$x + 1.6}] $yn_d
 
         # Gate link
         rect m1 [expr {$x - 0.145}] [expr {[bar_y $n n] - 0.115}] [expr {$x + 0.145}] [expr {[bar_y $p s] + 0.115}]
@@ -649,6 +668,41 @@ proc tia_feedback {bx by} {
     rect via1 $xd [expr {$y - 0.25}] [expr {$xd + 0.6}] [expr {$y + 0.25}]
     rect m2 $xd [expr {$y - 0.25}] [expr {$xd + 0.6}] [lindex $tia_rail 1]
     rect via2 $xd [lindex $tia_rail 0] [expr {$xd + 0.6}] [lindex $tia_rail 1]
+
+    # Input limit right of the switch column, in the range switch's well
+    # extended down. IN on the middle strip under the IN line, VSSQ on the
+    # outer strips, TIA_OUT from Cp's top plate to the upper gate row. The
+    # TIA_OUT line passes above Cp's bottom-plate tab, which is NP2.
+    set xl [expr {$xa + 5.0}]
+    set yl [expr {$by - 8.5}]
+    mos xlim $xl $yl xlim l
+    join_rows xlim [expr {[ring_x xlim] + 1.0}]
+    rect nwell [expr {[ring_xl xlim] - 0.3}] [ring_y xlim n] [expr {[ring_x xlim] + 0.3}] [ring_y xswp s]
+    strap xlim [expr {$in_y - $yl}] {1}
+    set xs [strip xlim 1]
+    rect via2 [expr {$xs - 0.3}] [expr {$in_y - 0.35}] [expr {$xs + 0.3}] [expr {$in_y + 0.35}]
+    set yg [bar_y xlim n]
+    set xg [expr {[ring_x xlim] + 1.0}]
+    stack 1 4 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+    set yt [expr {$t3 + 1.1}]
+    rect m4 [expr {$t2 - 1.0}] [expr {$t3 - 0.3}] $t2 [expr {$yt + 0.3}]
+    rect m4 [expr {$t2 - 1.0}] [expr {$yt - 0.3}] [expr {$xg + 0.3}] [expr {$yt + 0.3}]
+    rect m4 [expr {$xg - 0.3}] [expr {$yg - 0.3}] [expr {$xg + 0.3}] [expr {$yt + 0.3}]
+    set y [expr {$yl - [geo xlim w] / 2.0 + 1.5}]
+    strap xlim [expr {$y - $yl}] {0 2}
+    set xq [expr {$xl + 3.5}]
+    rect m2 [strip xlim 2] [expr {$y - 0.5}] [expr {$xq + 0.35}] [expr {$y + 0.5}]
+    up_to_m5 $xq $y
+    lappend vssq_drops $xq $y
+
+    # VSSQ bus in metal 5 under the drivers, up to the replica's gate
+    lassign $pin_at(vssq_gate) xv yv
+    set yb [expr {$yn - 3.0}]
+    rect m5 [expr {$xq - 0.8}] [expr {$yb - 1.0}] [expr {$xv + 0.8}] [expr {$yb + 1.0}]
+    foreach {x y} $vssq_drops {
+        rect m5 [expr {$x - 0.8}] [expr {$yb - 1.0}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    }
+    rect m5 [expr {$xv - 0.8}] [expr {$yb - 1.0}] [expr {$xv + 0.8}] $yv
 
     # Switch bodies
     foreach name {xswp xrepp} {
@@ -970,6 +1024,7 @@ proc gain1 {gx gy} {
     rect m4 [expr {$x_vss - 0.5}] [lindex $vss_rail 0] [expr {$x_vss + 0.5}] $top_vss
     rect via3 [expr {$x_vss - 0.5}] [lindex $vss_rail 0] [expr {$x_vss + 0.5}] [lindex $vss_rail 1]
 
+    set pin_at(vss_column) $x_vss
     set pin_at(G1P) [list m3 $x_op [expr {[lindex $rows 0]}]]
     set pin_at(G1N) [list m3 $x_on [expr {[lindex $rows 0] - 2.0}]]
     set pin_at(VB_GAIN) [list m1 $gxl [lindex $gate_ys 0]]
@@ -999,18 +1054,20 @@ proc tia_rail {fx fy ax} {
     lassign [head feed 0 n upper] - yn0 - yn1
     set vdd_y [expr {($yn0 + $yn1) / 2.0}]
     rect m4 $left [expr {$vdd_y - 0.6}] $right [expr {$vdd_y + 0.6}]
+    paint_box via4 $left [expr {$vdd_y - 0.6}] $right [expr {$vdd_y + 0.6}]
     for {set i 0} {$i <= $last} {incr i} {
         stack 1 3 {*}[head feed $i s upper]
         stack 1 4 {*}[head feed $i n upper]
-        via4 [unit feed $i] $vdd_y
     }
 
-    # VDD to gain1's load column
+    # VDD plate over the upper heads with the pin, and a branch to gain1's
+    # load column
+    rect m5 [expr {$left - 0.8}] [expr {$vdd_y - 0.8}] [expr {$right + 0.8}] [expr {$vdd_y + 12.0}]
+    set pin_at(VDD) [list m5 $fx [expr {$vdd_y + 6.0}]]
     lassign $pin_at(vdd_column) x_vdd
     paint_box m4 [expr {$x_vdd - 0.6}] [expr {$vdd_y - 0.6}] [expr {$x_vdd + 0.6}] [expr {$vdd_y + 0.6}]
     via4 $x_vdd $vdd_y
-    rect m5 [expr {$x_vdd - 0.8}] [expr {$vdd_y - 0.8}] [expr {[unit feed $last] + 0.8}] [expr {$vdd_y + 0.8}]
-    set pin_at(VDD) [list m5 [expr {$x_vdd + 20.0}] $vdd_y]
+    rect m5 [expr {$x_vdd - 0.8}] [expr {$vdd_y - 0.8}] $left [expr {$vdd_y + 0.8}]
 
     # Ring down to VSS in metal 2, under the rail
     set xr [res_ring_x feed e]
@@ -1035,33 +1092,70 @@ proc tia_rail {fx fy ax} {
     set x_last [expr {$x0 + ($columns - 1) * $pitch_x}]
     set y_last [expr {$y0 + ($rows - 1) * $pitch_y}]
 
-    # Middle plates (VDD_TIA): up each column, then round the array
-    set bus_top [expr {$y_last + 28.5}]
-    set bus_bottom [expr {$y0 - 28.5}]
+    # Middle plates (VDD_TIA): a left bar over column 0's plate edges, and
+    # wide buses above and below, which each column's bar joins
+    global tia_band
+    lassign $tia_band band0 band1 band_top
+    set bus_top [expr {$y_last + 26.4}]
+    set bus_bottom [expr {$y0 - 26.4}]
+    set bus_width 13.0
+    set plate_left [expr {$x0 - 27.8}]
     for {set c 0} {$c < $columns} {incr c} {
         set xc [expr {$x0 + $c * $pitch_x}]
-        rect m4 [expr {$xc - 15.0}] [expr {$bus_bottom - 1.0}] [expr {$xc - 5.0}] [expr {$bus_top + 1.0}]
+        rect m4 [expr {$xc - 15.0}] [expr {$bus_bottom - $bus_width}] [expr {$xc - 5.0}] [expr {$bus_top + $bus_width}]
 
         # The upper capacitors' bottom-plate columns in metal 5 run through,
         # because the 1.2 um between rows is under the metal 5 spacing
         rect m5 [expr {$xc - 28.4}] [expr {$y0 - 25.4}] [expr {$xc - 26.4}] [expr {$y_last + 25.4}]
     }
     set bus_right [expr {$x_last - 5.0}]
-    rect m4 $ax [expr {$bus_top - 1.0}] $bus_right [expr {$bus_top + 1.0}]
-    rect m4 $ax [expr {$bus_bottom - 1.0}] $bus_right [expr {$bus_bottom + 1.0}]
-    rect m4 $ax [expr {$bus_bottom - 1.0}] [expr {$ax + 4.0}] [expr {$bus_top + 1.0}]
-    rect m3 [lindex $::tia_span 1] [lindex $tia_rail 0] [expr {$ax + 2.0}] [lindex $tia_rail 1]
-    rect via3 $ax [lindex $tia_rail 0] [expr {$ax + 2.0}] [lindex $tia_rail 1]
+    rect m4 $ax $bus_top $bus_right [expr {$bus_top + $bus_width}]
+    rect m4 $ax [expr {$bus_bottom - $bus_width}] $bus_right $bus_bottom
+    rect m4 $ax [expr {$bus_bottom - $bus_width}] $plate_left [expr {$bus_top + $bus_width}]
 
-    # Lower plates as one sheet, tied to metal 5 at its left margin
+    # Rail landing: the feed's metal 3 runs on to the bar, cut arrays up to
+    # the bar and to column 0's metal 5
     set sheet_left [expr {$ax + 6.0}]
+    rect m3 $right $band0 [expr {$sheet_left - 0.45}] $ys1
+    paint_box via3 [expr {$ax + 0.3}] [expr {$band0 + 0.3}] [expr {$sheet_left - 0.75}] [expr {$band1 - 0.3}]
+    paint_box via4 [expr {$ax + 0.3}] [expr {$band0 + 0.3}] [expr {$plate_left - 0.3}] [expr {$band1 - 0.3}]
+    rect m5 $ax $band0 [expr {$x0 - 26.4}] $band_top
+    set pin_at(rail_end) [expr {$sheet_left - 0.45}]
+
+    # Lower plates as one sheet with the pin at its left margin. A finger
+    # of the sheet passes under the bar to the branch that serves the
+    # switch column in metal 5.
     rect m3 $sheet_left [expr {$y0 - 25.6}] [expr {$x_last + 28.5}] [expr {$y_last + 25.6}]
     lassign $pin_at(vssq_gate) xq yq
-    set xs [expr {$ax + 7.0}]
-    rect via3 [expr {$xs - 0.3}] [expr {$yq - 0.3}] [expr {$xs + 0.3}] [expr {$yq + 0.3}]
-    via4 $xs $yq
-    rect m5 [expr {$xq - 0.8}] [expr {$yq - 0.8}] [expr {$xs + 0.8}] [expr {$yq + 0.8}]
-    set pin_at(VSSQ) [list m5 [expr {$xq + 20.0}] $yq]
+    set yq0 [expr {$yq - 7.2}]
+    set yq1 [expr {$yq + 0.8}]
+    set xi [expr {$ax - 6.5}]
+    rect m3 $xi $yq0 $sheet_left $yq1
+    rect m4 $xi $yq0 [expr {$ax - 0.45}] $yq1
+    paint_box via3 [expr {$xi + 0.3}] [expr {$yq0 + 0.3}] [expr {$ax - 0.75}] [expr {$yq1 - 0.3}]
+    paint_box via4 [expr {$xi + 0.3}] [expr {$yq0 + 0.3}] [expr {$ax - 0.75}] [expr {$yq1 - 0.3}]
+    rect m5 [expr {$xq - 0.8}] $yq0 [expr {$ax - 0.45}] $yq1
+    set pin_at(VSSQ) [list m3 [expr {$sheet_left + 1.0}] [expr {($yq0 + $yq1) / 2.0}]]
+}
+
+# ---------------------------------------------------------------------------
+# Rail strap
+# ---------------------------------------------------------------------------
+# VDD_TIA from the inverter to the decoupling in metal 3, 4 and 5 together,
+# joined by cut arrays. Metal 4 and the cuts stop short of the risers of
+# other nets that cross the band in metal 4.
+
+proc rail_strap {x0 x1 gaps} {
+    global tia_band
+    lassign $tia_band band0 band1 band_top
+    rect m3 $x0 $band0 $x1 $band1
+    paint_box m5 $x0 $band0 $x1 $band_top
+    set edges [concat $x0 [lsort -real $gaps] $x1]
+    foreach {a b} $edges {
+        rect m4 $a [expr {$band0 + 0.05}] $b $band1
+        paint_box via3 [expr {$a + 0.3}] [expr {$band0 + 0.35}] [expr {$b - 0.3}] [expr {$band1 - 0.3}]
+        paint_box via4 [expr {$a + 0.3}] [expr {$band0 + 0.35}] [expr {$b - 0.3}] [expr {$band1 - 0.3}]
+    }
 }
 
 # One stacked site with its plates centred at x y. The lower capacitor has
@@ -1093,7 +1187,7 @@ proc decap_site {x y} {
 # ---------------------------------------------------------------------------
 
 proc core {} {
-    global pin_at tia_rail vss_rail
+    global pin_at tia_rail vss_rail tia_band
 
     tia_inverter 0 0
     tia_feedback 35.0 -2.0
@@ -1139,6 +1233,12 @@ proc core {} {
     # wiring at the bank's left end
     lassign $pin_at(fb_out) - out0 out1
     stack 2 4 8.1 $out0 8.9 $out1
+
+    # VDD_TIA strap, down to the inverter's riser, clear of the INN riser
+    # and gain1's VSS column
+    set x_vss $pin_at(vss_column)
+    rail_strap -7.0 $pin_at(rail_end) [list 7.5 9.5 [expr {$x_vss - 1.0}] [expr {$x_vss + 1.0}]]
+    sandwich -6.7 8.0 6.7 [expr {[lindex $tia_band 0] + 0.3}]
 
     # VSS of the filter ring
     rect m3 -15.5 [lindex $vss_rail 0] -14.5 [lindex $vss_rail 1]
