@@ -1059,6 +1059,8 @@ proc tia_rail {fx fy ax} {
         stack 1 3 {*}[head feed $i s upper]
         stack 1 4 {*}[head feed $i n upper]
     }
+    global tia_band
+    sandwich [expr {$left + 0.3}] [expr {[lindex $tia_band 1] - 0.6}] [expr {$right - 0.3}] [expr {$ys1 - 0.3}]
 
     # VDD plate over the upper heads with the pin, and a branch to gain1's
     # load column
