@@ -157,16 +157,26 @@ class Chain:
 
     The TIA's feedback carries the photocurrent i up to tia_limit. The
     excess Q charges the input node, which keeps q = tia_store tanh(Q /
-    tia_store) of it as its junctions turn on, and the feedback carries
-    tia_limit until q has drained. Meanwhile the inverter's tail node
-    sinks by the integral of q over the time held, and when the TIA
-    leaves its limit TIA_OUT carries tia_tail_gain times that integral,
-    decaying with tia_tail_tau as the tail node recovers.
+    tia_store) of it as its junctions turn on and loses q / tia_drain
+    through the input limit. The feedback carries tia_limit until q has
+    drained, and on release it falls back to i with tia_release.
+    Meanwhile the inverter's tail node sinks by the integral of q over
+    the time held, and TIA_OUT then carries tia_tail_gain times that
+    integral, decaying with tia_tail_tau as the tail node recovers.
 
-    TIA_OUT = T(s) i_feedback + tail, REF = F(s) TIA_OUT, and the gain
-    stages see u = g0 (TIA_OUT - REF). They limit it as clip tanh(u / clip),
-    and their poles follow as G(s) with unit DC gain. An infinite limit
-    or clip leaves that stage linear."""
+    The TIA's local rail (VDD_TIA) is fed through a resistor and held up
+    by its decoupling, one pole at rail_tau. While the TIA is held its
+    supply current drops with the stored share q / tia_store, and a full
+    store would lift the rail by rail_rise. TIA_OUT carries tia_follow
+    times the rail, because the inverter's trip point and its tail bypass
+    both ride on it, and REF follows the rail through the filter
+    capacitor, which returns to it.
+
+    TIA_OUT = T(s) i_feedback + tail + tia_follow VDD_TIA, REF = F(s)
+    TIA_OUT + (1 - F(s)) VDD_TIA, and the gain stages see u = g0 (TIA_OUT
+    - REF). They limit it as clip tanh(u / clip), and their poles follow
+    as G(s) with unit DC gain. An infinite limit or clip leaves that stage
+    linear."""
 
     tia: Rational
     filter: Rational
@@ -175,24 +185,41 @@ class Chain:
     clip: float = np.inf
     tia_limit: float = np.inf
     tia_store: float = 0.0
+    tia_drain: float = np.inf
+    tia_release: float = 0.0
     tia_tail_gain: float = 0.0
     tia_tail_tau: float = 1e-9
+    tia_follow: float = 0.0
+    rail_tau: float = 1e-9
+    rail_rise: float = 0.0
 
     def zt(self, f):
         return self.tia(f) * (1 - self.filter(f)) * self.g0 * self.gain(f)
 
     def linear(self):
-        """The same chain with no limit, clip or tail."""
-        return replace(self, clip=np.inf, tia_limit=np.inf, tia_store=0.0, tia_tail_gain=0.0)
+        """The same chain with no limit, clip, tail or rail."""
+        return replace(self, clip=np.inf, tia_limit=np.inf, tia_store=0.0, tia_tail_gain=0.0,
+                       rail_rise=0.0)
+
+    def hold(self, current, dt):
+        return held_feedback(current, dt, self.tia_limit, self.tia_store, self.tia_drain,
+                             self.tia_release)
+
+    def tia_nodes(self, current, dt):
+        """TIA_OUT and VDD_TIA, each from its quiet level."""
+        feedback, sunk, stored = self.hold(current, dt)
+        rail = rail_response(stored, dt, self.tia_store, self.rail_tau, self.rail_rise)
+        tia_out = (self.tia.filter(feedback, dt)
+                   + self.tia_tail_gain * released(sunk, dt, self.tia_tail_tau)
+                   + self.tia_follow * rail)
+        return tia_out, rail
 
     def tia_out(self, current, dt):
-        feedback, sunk = held_feedback(current, dt, self.tia_limit, self.tia_store)
-        return (self.tia.filter(feedback, dt)
-                + self.tia_tail_gain * released(sunk, dt, self.tia_tail_tau))
+        return self.tia_nodes(current, dt)[0]
 
     def nodes(self, current, dt):
-        tia_out = self.tia_out(current, dt)
-        ref = self.filter.filter(tia_out, dt)
+        tia_out, rail = self.tia_nodes(current, dt)
+        ref = reference(self.filter, tia_out, rail, dt)
         linear = self.g0 * (tia_out - ref)
         limited = linear if np.isinf(self.clip) else self.clip * np.tanh(linear / self.clip)
         out = self.gain.filter(limited, dt)
@@ -202,14 +229,24 @@ class Chain:
         return self.nodes(current, dt)[-1]
 
 
-def held_feedback(current, dt, limit, store):
-    """Feedback current of a TIA that carries at most limit, and the
-    integral of the stored charge over the time held, placed at the
-    sample where the TIA leaves its limit. The input keeps a share
-    1 - (q / store)^2 of the excess while it charges, which is
-    store tanh(Q / store) of an excess charge Q."""
+def reference(filter, tia_out, rail, dt):
+    """REF from TIA_OUT through the filter, and from VDD_TIA through the
+    filter capacitor, which returns to the rail."""
+    return filter.filter(tia_out, dt) + rail - filter.filter(rail, dt)
+
+
+def held_feedback(current, dt, limit, store, drain=np.inf, release=0.0):
+    """Feedback current of a TIA that carries at most limit, the integral
+    of the stored charge over the time held, placed at the sample where
+    the TIA leaves its limit, and the stored charge q. The input keeps a
+    share 1 - (q / store)^2 of the excess while it charges, which is
+    store tanh(Q / store) of an excess charge Q, and loses q / drain
+    meanwhile. On release the feedback falls from limit to the current
+    with the time constant release."""
     feedback = np.minimum(current, limit)
     sunk = np.zeros_like(feedback)
+    stored = np.zeros_like(feedback)
+    edge = np.zeros_like(feedback)
     end = len(current)
     k = 0
     for first in np.flatnonzero(current > limit):
@@ -220,19 +257,39 @@ def held_feedback(current, dt, limit, store):
             excess = (current[k] - limit) * dt
             if excess > 0:
                 excess *= max(1 - (charge / store) ** 2, 0.0)
-            charge += excess
+            charge += excess - charge * dt / drain
             if charge <= 0:
                 break
             integral += charge * dt
             feedback[k] = limit
+            stored[k] = charge
             k += 1
-        sunk[min(k, end - 1)] += integral
-    return feedback, sunk
+        if k < end:
+            sunk[k] += integral
+            edge[k] = limit - current[k]
+    if release > 0:
+        feedback += np.where(stored > 0, 0.0, released(edge, dt, release))
+    return feedback, sunk, stored
 
 
 def released(impulses, dt, tau):
     """Impulses, each decaying with tau from its sample on."""
     return signal.lfilter([1], [1, -np.exp(-dt / tau)], impulses)
+
+
+def lowpass(u, dt, tau):
+    """One pole at tau with unit DC gain, exact for a stepwise input."""
+    z = np.exp(-dt / tau)
+    return signal.lfilter([1 - z], [1, -z], u)
+
+
+def rail_response(stored, dt, store, tau, rise):
+    """VDD_TIA from its quiet level. The TIA's supply current drops by
+    the stored share q / store of what would lift the rail by rise, and
+    the rail answers through its pole."""
+    if store <= 0:
+        return np.zeros_like(stored)
+    return rise * lowpass(stored / store, dt, tau)
 
 
 def fit_chain(f, tia, ref, out, bands):
@@ -270,52 +327,125 @@ def fit_clip(chain, runs, during):
     return chain
 
 
-def fit_tia_limit(chain, runs, taus):
-    """TIA limit, store and tail from returns that overload the TIA. Each
-    run is (t, current, tia_out), with tia_out from its quiet baseline.
-    The limit and the store fit TIA_OUT while the TIA is held, up to its
-    return through half its lowest level, and the tail fits TIA_OUT from
-    its return through its baseline over the next 30 ns."""
-    held, after = [], []
+def _windows(runs, settle):
+    """Per run: the return's start to TIA_OUT's return through its
+    baseline, TIA_OUT's return through half its lowest level to settle
+    past its baseline, and the 30 ns after that."""
+    held, edge, after = [], [], []
     for t, current, tia_out in runs:
         low = np.flatnonzero(tia_out < 0.5 * tia_out.min())
         back = np.flatnonzero((np.arange(len(t)) > low[-1]) & (tia_out > 0))
         if len(back) == 0:
-            raise ModelError("TIA limit fit: TIA_OUT does not come back through its baseline")
+            raise ModelError("TIA fit: TIA_OUT does not come back through its baseline")
         start = t[np.flatnonzero(current > 0)[0]]
-        held.append((t >= start) & (t <= t[low[-1]]))
-        after.append((t >= t[back[0]]) & (t <= t[back[0]] + 30e-9))
+        settled = t[back[0]] + settle
+        held.append((t >= start) & (t <= t[back[0]]))
+        edge.append((t >= t[low[-1]]) & (t < settled))
+        after.append((t >= settled) & (t <= settled + 30e-9))
+    return held, edge, after
 
-    # Limit and store, with no tail
+
+def _misfit(chain, runs, windows):
+    return sum(float(np.sum((chain.tia_out(current, t[1] - t[0]) - v)[w] ** 2))
+               for (t, current, v), w in zip(runs, windows))
+
+
+def fit_tia_hold(chain, runs, drains, releases, settle=2e-9):
+    """TIA limit, store, drain and release edge from returns that overload
+    the TIA. Each run is (t, current, tia_out), with tia_out from its
+    quiet baseline. The limit, store and drain fit TIA_OUT from the
+    return's start until it comes back through its baseline, so that a
+    late release counts, and the release edge fits it from its return
+    through half its lowest level until settle past its baseline."""
+    held, edge, _ = _windows(runs, settle)
+    chain.tia_release, chain.tia_tail_gain, chain.tia_follow, chain.rail_rise = 0.0, 0.0, 0.0, 0.0
+
+    # Each run stops where its windows end, which the causal model allows
+    ends = [np.flatnonzero(a | b)[-1] + 1 for a, b in zip(held, edge)]
+    runs = [(t[:n], current[:n], v[:n]) for (t, current, v), n in zip(runs, ends)]
+    held = [w[:n] for w, n in zip(held, ends)]
+    edge = [w[:n] for w, n in zip(edge, ends)]
+
+    # Limit and store for each drain on its grid, then all three from the
+    # best, because the misfit has several minima in the drain
     def misfit(x):
         if min(x) <= 0:
             return np.inf
-        chain.tia_limit, chain.tia_store = x[0] * 1e-6, x[1] * 1e-12
-        return sum(float(np.sum((chain.tia_out(current, t[1] - t[0]) - v)[w] ** 2))
-                   for (t, current, v), w in zip(runs, held))
+        chain.tia_limit, chain.tia_store, chain.tia_drain = x[0] * 1e-6, x[1] * 1e-12, x[2] * 1e-9
+        return _misfit(chain, runs, held)
 
-    floor = max(float(np.median(v[w])) for (_, _, v), w in zip(runs, held))
-    limit = floor / chain.tia.dc
-    chain.tia_tail_gain = 0.0
-    best = optimize.minimize(misfit, [limit * 1e6, limit * 5e-9 * 1e12], method="Nelder-Mead",
-                             options={"xatol": 1e-3, "fatol": 1e-12})
-    chain.tia_limit, chain.tia_store = best.x[0] * 1e-6, best.x[1] * 1e-12
+    floor = max(float(np.median(v[(t >= t[w][0]) & (v < 0.5 * v.min())]))
+                for (t, _, v), w in zip(runs, held))
+    limit = floor / chain.tia.dc * 1e6
+    options = {"xatol": 1e-3, "fatol": 1e-6 * misfit([limit, limit * 1e-3, 1.0]),
+               "maxiter": 2000}
+    best = None
+    for drain in drains * 1e9:
+        trial = optimize.minimize(lambda x: misfit([*x, drain]), [limit, limit * drain * 1e-3],
+                                  method="Nelder-Mead", options=options)
+        if best is None or trial.fun < best[0]:
+            best = (trial.fun, [*trial.x, drain])
+    misfit(optimize.minimize(misfit, best[1], method="Nelder-Mead", options=options).x)
 
-    # Tail, linear in its gain for each time constant
-    residue, sunk = [], []
-    for (t, current, v), w in zip(runs, after):
-        residue.append((v - chain.tia_out(current, t[1] - t[0]))[w])
-        sunk.append(held_feedback(current, t[1] - t[0], chain.tia_limit, chain.tia_store)[1])
-    residue = np.concatenate(residue)
+    # Release edge on its grid
+    errors = []
+    for release in releases:
+        chain.tia_release = release
+        errors.append(_misfit(chain, runs, edge))
+    chain.tia_release = releases[int(np.argmin(errors))]
+    return chain
+
+
+def fit_rail(chain, runs, taus):
+    """Rail pole and held rise from the same returns. Each run is (t,
+    current, rail), with VDD_TIA from its quiet level, and is compared
+    from the model's release on, where the rail decays through its own
+    pole. The rise is linear for each time constant."""
+    windows, shares = [], []
+    for t, current, _ in runs:
+        stored = chain.hold(current, t[1] - t[0])[2]
+        if not stored.any():
+            raise ModelError("rail fit: a return does not hold the TIA")
+        windows.append(np.arange(len(t)) > np.flatnonzero(stored)[-1])
+        shares.append(stored)
+    measured = np.concatenate([rail[w] for (_, _, rail), w in zip(runs, windows)])
     best = None
     for tau in taus:
-        shape = np.concatenate([released(impulses, t[1] - t[0], tau)[w]
-                                for (t, _, _), impulses, w in zip(runs, sunk, after)])
-        gain = float(np.dot(shape, residue) / np.dot(shape, shape))
-        error = float(np.sum((residue - gain * shape) ** 2))
+        shape = np.concatenate([rail_response(stored, t[1] - t[0], chain.tia_store, tau, 1.0)[w]
+                                for (t, _, _), stored, w in zip(runs, shares, windows)])
+        rise = float(np.dot(shape, measured) / np.dot(shape, shape))
+        error = float(np.sum((measured - rise * shape) ** 2))
         if best is None or error < best[0]:
-            best = (error, gain, tau)
-    chain.tia_tail_gain, chain.tia_tail_tau = best[1], best[2]
+            best = (error, rise, tau)
+    chain.rail_rise, chain.rail_tau = best[1], best[2]
+    return chain
+
+
+def fit_tia_tail(chain, runs, tails, settle=2e-9):
+    """Tail and rail share of TIA_OUT over the 30 ns after the release
+    edge has settled, on the same runs as fit_tia_hold and after
+    fit_rail. Both gains are linear for each time constant and held at
+    zero or above."""
+    _, _, after = _windows(runs, settle)
+    chain.tia_tail_gain, chain.tia_follow = 0.0, 0.0
+    residue, sunk, rails = [], [], []
+    for (t, current, v), w in zip(runs, after):
+        tia_out, rail = chain.tia_nodes(current, t[1] - t[0])
+        residue.append((v - tia_out)[w])
+        rails.append(rail[w])
+        sunk.append(chain.hold(current, t[1] - t[0])[1])
+    residue, rails = np.concatenate(residue), np.concatenate(rails)
+    best = None
+    for tau in tails:
+        tail = np.concatenate([released(impulses, t[1] - t[0], tau)[w]
+                               for (t, _, _), impulses, w in zip(runs, sunk, after)])
+        shape = np.column_stack([tail, rails])
+        scale = np.maximum(np.linalg.norm(shape, axis=0), 1e-300)
+        x, error = optimize.nnls(shape / scale, residue)
+        gain, follow = x / scale
+        if best is None or error < best[0]:
+            best = (error, gain, tau, follow)
+    _, chain.tia_tail_gain, chain.tia_tail_tau, chain.tia_follow = best
     return chain
 
 

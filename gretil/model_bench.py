@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from gretil import measure, raw
-from gretil.model import (ModelError, detected, fit_chain, fit_clip, fit_error_db,
-                          fit_tia_limit, noise, return_train, returns_current, settling_pct)
+from gretil.model import (ModelError, detected, fit_chain, fit_clip, fit_error_db, fit_rail,
+                          fit_tia_hold, fit_tia_tail, noise, return_train, returns_current, settling_pct)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
@@ -37,10 +37,22 @@ TRAIN_SEED     = 7
 OVERLOAD_SHARE = 0.01
 OVERLOAD_WAKE  = 1e-6
 
+# Dead time: a small return 5 to 20 ns after the end of each overload in
+# the train, and a sweep of that gap with seeded noise for the 99 % point
+DEAD_GAPS      = (5e-9, 20e-9)
+DEAD_SWEEP     = np.arange(0, 40.25e-9, 0.25e-9)
+DEAD_TRIALS    = 400
+DEAD_TARGET    = 0.99
+DEAD_SEED      = 11
+DECIMATE       = 10
+
 # Fit bands and steps
 BANDS          = {"tia": (1e5, 5e9), "filter": (1e3, 1e7), "gain": (1e6, 5e9)}
 CHECK_BAND     = (1e5, 3e9)
 TAILS          = np.geomspace(0.5e-9, 50e-9, 41)
+DRAINS         = np.geomspace(0.5e-9, 20e-9, 12)
+RELEASES       = np.concatenate([[0.0], np.geomspace(20e-12, 2e-9, 21)])
+RAILS          = np.geomspace(1e-9, 50e-9, 41)
 STEP           = 10e-12
 PARALLEL_DECKS = 3
 
@@ -63,6 +75,12 @@ RETURN_LENGTH  = 3.5e-9
 OVERLOAD_GAPS  = {"10ns": 10e-9, "15ns": 15e-9, "20ns": 20e-9}
 READ_WINDOW    = 15e-9
 PEAK_WINDOW    = (2e-9, 8e-9)
+
+
+# Probed nets
+TIA_OUT = "v(xdut.xch.tia_out)"
+REF     = "v(xdut.xch.ref)"
+VDD_TIA = "v(xdut.xch.xcore.vdd_tia)"
 
 
 class BenchError(Exception):
@@ -240,22 +258,29 @@ def train(chain, offsets, density, zt10):
     """Each part gets its own offset, measures its baseline over a quiet
     stretch before the first shot, and sets its threshold THRESHOLD above
     it, referred to the input by the 10 MHz transimpedance. A share of the
-    larger returns are raised to OVERLOAD, and the small returns that
-    follow one within OVERLOAD_WAKE are counted apart."""
+    larger returns are raised to OVERLOAD, each one where the next return
+    leaves room for a small return DEAD_GAPS after its end. Those small
+    returns are counted apart, and so are the other small returns that
+    follow an overload within OVERLOAD_WAKE."""
     rng = np.random.default_rng(TRAIN_SEED)
     f_noise, s_noise = density
-    counts = dict.fromkeys(["found", "small", "found_after", "small_after", "overloads",
-                            "false_alarms", "returns"], 0)
+    counts = dict.fromkeys(["found", "small", "found_after", "small_after", "found_dead",
+                            "small_dead", "overloads", "false_alarms", "returns"], 0)
+    clear = RETURN_LENGTH + DEAD_GAPS[1] + SPACING
     duration = 0.0
     spread = []
     for offset in offsets:
         starts, amplitudes = return_train(rng, SHOTS_PER_PART, SHOT_PERIOD, SMALL,
                                           (2 * SMALL, LARGE), SPACING,
                                           (SMALL_PER_SHOT, LARGE_PER_SHOT))
-        larger = np.flatnonzero(amplitudes != SMALL)
+        following = np.diff(starts, append=np.inf)
+        larger = np.flatnonzero((amplitudes != SMALL) & (following >= clear))
         chosen = rng.choice(larger, int(round(OVERLOAD_SHARE * len(amplitudes))), replace=False)
         amplitudes[chosen] = OVERLOAD
-        starts = starts + QUIET
+        dead = starts[chosen] + RETURN_LENGTH + rng.uniform(*DEAD_GAPS, len(chosen))
+        regular = len(starts)
+        starts = np.concatenate([starts, dead]) + QUIET
+        amplitudes = np.concatenate([amplitudes, np.full(len(dead), SMALL)])
         t = np.arange(0, QUIET + SHOTS_PER_PART * SHOT_PERIOD, TRAIN_STEP)
         out = chain.output(returns_current(t, starts, amplitudes), TRAIN_STEP)
         hiss = noise(rng, len(t), TRAIN_STEP, f_noise, s_noise)
@@ -264,7 +289,8 @@ def train(chain, offsets, density, zt10):
 
         base = measure.baseline(t, out, 0.1 * QUIET, 0.9 * QUIET)
         hit, false_alarms = detected(t, out, base + THRESHOLD * zt10, starts, MATCH_WINDOW)
-        small = amplitudes == SMALL
+        in_dead = np.arange(len(starts)) >= regular
+        small = (amplitudes == SMALL) & ~in_dead
         overloads = np.sort(starts[amplitudes == OVERLOAD])
         latest = np.searchsorted(overloads, starts, side="left") - 1
         since = starts - overloads[np.maximum(latest, 0)]
@@ -273,11 +299,43 @@ def train(chain, offsets, density, zt10):
         counts["small"] += int(small.sum())
         counts["found_after"] += int(hit[after].sum())
         counts["small_after"] += int(after.sum())
+        counts["found_dead"] += int(hit[in_dead].sum())
+        counts["small_dead"] += int(in_dead.sum())
         counts["overloads"] += len(overloads)
         counts["false_alarms"] += false_alarms
         counts["returns"] += len(starts)
         duration += t[-1]
     return counts, duration, float(np.mean(spread))
+
+
+def dead_time(chain, density, zt10):
+    """Detection of a small return against its gap after the end of an
+    overload, each gap of DEAD_SWEEP with DEAD_TRIALS seeded noise records
+    and the train's threshold and matching. The model runs at the fit
+    step, which follows the release edge, and is then read at the train's
+    step. The dead time is the shortest
+    gap from which every longer gap of the sweep is detected at
+    DEAD_TARGET or better. The part's offset moves the output and its
+    threshold alike, so it is left out."""
+    rng = np.random.default_rng(DEAD_SEED)
+    f_noise, s_noise = density
+    rates = []
+    for gap in DEAD_SWEEP:
+        start = OVERLOAD_START + RETURN_LENGTH + gap
+        t, out = replay(chain, [(OVERLOAD_START, OVERLOAD), (start, SMALL)],
+                        start + MATCH_WINDOW + TRAIN_STEP)
+        t, out = t[::DECIMATE], out[::DECIMATE]
+        hiss = noise(rng, DEAD_TRIALS * len(t), TRAIN_STEP, f_noise, s_noise)
+        records = out + hiss.reshape(DEAD_TRIALS, len(t))
+        above = records > THRESHOLD * zt10
+        rising = above[:, 1:] & ~above[:, :-1]
+        inside = (t[1:] > start) & (t[1:] <= start + MATCH_WINDOW)
+        rates.append(float(np.mean(rising[:, inside].any(axis=1))))
+    rates = np.array(rates)
+    short = np.flatnonzero(rates < DEAD_TARGET)
+    if len(short) and short[-1] == len(rates) - 1:
+        raise BenchError(f"dead time: {100 * rates[-1]:.1f} % detected at the longest gap of the sweep")
+    return (DEAD_SWEEP[short[-1] + 1] if len(short) else DEAD_SWEEP[0]), rates
 
 
 # ---------------------------------------------------------------------------
@@ -307,14 +365,17 @@ def run():
     figures["low_settling_pct"] = settling_pct(chain_low, 20e-9, 300e-9)
     figures["high_settling_pct"] = settling_pct(chain, 20e-9, 300e-9)
 
-    # TIA limit and tail from returns that overload the TIA, then the
+    # TIA hold, rail and tail from returns that overload the TIA, then the
     # gain stages' clip from returns that overload them alone
-    runs = []
+    tia_runs, rail_runs = [], []
     for name, amplitude in TIA_RETURNS.items():
-        t, current, (tia_out,) = single_return(folder / f"model_tia_{name}.raw",
-                                               ["v(xdut.xch.tia_out)"], amplitude)
-        runs.append((t, current, tia_out))
-    fit_tia_limit(chain, runs, TAILS)
+        t, current, (tia_out, rail) = single_return(folder / f"model_tia_{name}.raw",
+                                                    [TIA_OUT, VDD_TIA], amplitude)
+        tia_runs.append((t, current, tia_out))
+        rail_runs.append((t, current, rail))
+    fit_tia_hold(chain, tia_runs, DRAINS, RELEASES)
+    fit_rail(chain, rail_runs, RAILS)
+    fit_tia_tail(chain, tia_runs, TAILS)
     runs = []
     for name, amplitude in CLIP_RETURNS.items():
         t, current, (outp, outn) = single_return(folder / f"model_clip_{name}.raw",
@@ -325,6 +386,11 @@ def run():
     figures["tia_store_pc"] = chain.tia_store * 1e12
     figures["tia_tail_mv_per_pc_ns"] = chain.tia_tail_gain * 1e-18
     figures["tia_tail_ns"] = chain.tia_tail_tau * 1e9
+    figures["tia_drain_ns"] = chain.tia_drain * 1e9
+    figures["tia_release_ns"] = chain.tia_release * 1e9
+    figures["rail_ns"] = chain.rail_tau * 1e9
+    figures["rail_rise_mv"] = chain.rail_rise * 1e3
+    figures["tia_follow"] = chain.tia_follow
     figures["clip_mv"] = chain.clip * 1e3
 
     # Model and linear control against the transistors' judged runs
@@ -342,18 +408,25 @@ def run():
 
     # Long return train over the ten mismatch parts
     counts, duration, spread = train(chain, offsets, (f_noise, s_noise), zt10)
-    if counts["small_after"] == 0:
+    if counts["small_after"] == 0 or counts["small_dead"] == 0:
         raise BenchError("return train: no small return follows an overload")
     figures["train_noise_in_na"] = spread / zt10 * 1e9
     figures["detect_pct"] = 100 * counts["found"] / counts["small"]
     figures["detect_overload_pct"] = 100 * counts["found_after"] / counts["small_after"]
     figures["detect_overload_count"] = counts["small_after"]
+    figures["detect_dead_pct"] = 100 * counts["found_dead"] / counts["small_dead"]
+    figures["detect_dead_count"] = counts["small_dead"]
     figures["false_alarms_per_ns"] = counts["false_alarms"] / (duration * 1e9)
     figures["false_alarms"] = counts["false_alarms"]
     figures["small_returns"] = counts["small"]
     figures["overload_returns"] = counts["overloads"]
     figures["returns"] = counts["returns"]
     figures["train_ns"] = duration * 1e9
+
+    # Dead time after an overload, from the model with the train's noise
+    gap, _ = dead_time(chain, (f_noise, s_noise), zt10)
+    figures["dead_time_ns"] = gap * 1e9
+    figures["dead_time_trials"] = DEAD_TRIALS
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["cpu_s"] = sum(u.ru_utime + u.ru_stime for u in usage)

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from gretil.model import (Chain, ModelError, Rational, detected, detections, held_feedback,
-                          noise, return_train, returns_current, settling_pct, vector_fit)
+from gretil.model import (Chain, ModelError, Rational, detected, detections, fit_rail,
+                          fit_tia_tail, held_feedback, noise, rail_response, reference,
+                          return_train, returns_current, settling_pct, vector_fit)
 
 # A TIA-like response: 5 kOhm, a 200 MHz pair at Q = 0.7 and a 1 GHz pole
 R0 = 5e3
@@ -104,7 +105,7 @@ def test_held_feedback_drains_stored_charge():
     dt = 1e-12
     t = np.arange(0, 40e-9, dt)
     current = np.where((t >= 5e-9) & (t < 8e-9), 500e-6, 0.0)
-    feedback, sunk = held_feedback(current, dt, 100e-6, 100e-12)
+    feedback, sunk, _ = held_feedback(current, dt, 100e-6, 100e-12)
     assert np.sum(feedback) * dt == pytest.approx(np.sum(current) * dt, rel=1e-3)
     held = t[feedback == 100e-6]
     assert held[-1] - held[0] == pytest.approx(15e-9, abs=2 * dt)
@@ -121,7 +122,7 @@ def test_store_saturates_in_the_charge():
     dt = 1e-12
     t = np.arange(0, 40e-9, dt)
     current = np.where((t >= 5e-9) & (t < 8e-9), 500e-6, 0.0)
-    feedback, sunk = held_feedback(current, dt, 100e-6, 0.3e-12)
+    feedback, sunk, _ = held_feedback(current, dt, 100e-6, 0.3e-12)
     kept = 0.3e-12 * np.tanh(1.2e-12 / 0.3e-12)
     assert np.sum(feedback) * dt == pytest.approx(100e-6 * 3e-9 + kept, rel=1e-3)
     held = t[feedback == 100e-6]
@@ -129,9 +130,94 @@ def test_store_saturates_in_the_charge():
     assert np.count_nonzero(sunk) == 1
 
 
+def test_drain_decays_the_stored_charge():
+    # 200 uA of excess for 1 ns against a 4 ns drain stores 0.8 pC (1 -
+    # exp(-1/4)). The current then sits at the limit, so the charge decays
+    # with the drain alone.
+    dt = 1e-12
+    t = np.arange(0, 20e-9, dt)
+    current = np.where(t < 1e-9, 300e-6, 100e-6)
+    _, _, stored = held_feedback(current, dt, 100e-6, 1.0, drain=4e-9)
+    late = t >= 1e-9
+    charge = stored[np.flatnonzero(late)[0] - 1]
+    assert charge == pytest.approx(0.2e-12 * 4 * (1 - np.exp(-0.25)), rel=1e-3)
+    expected = charge * np.exp(-(t[late] - t[late][0] + dt) / 4e-9)
+    assert np.max(np.abs(stored[late] - expected)) < 1e-3 * charge
+
+
+def test_release_edge_falls_with_its_time_constant():
+    # After the hold the feedback falls from the limit to the current
+    # (zero here) as limit exp(-t / release)
+    dt = 1e-12
+    t = np.arange(0, 30e-9, dt)
+    current = np.where((t >= 5e-9) & (t < 8e-9), 500e-6, 0.0)
+    feedback, _, stored = held_feedback(current, dt, 100e-6, 100e-12, release=0.5e-9)
+    free = np.flatnonzero(stored)[-1] + 1
+    since = t[free:] - t[free]
+    assert np.max(np.abs(feedback[free:] - 100e-6 * np.exp(-since / 0.5e-9))) < 1e-3 * 100e-6
+
+
+def test_rail_step_response():
+    # A held store lifts the rail as rise (1 - exp(-t / tau)) and lets it
+    # fall as exp(-t / tau) once drained
+    dt = 10e-12
+    t = np.arange(0, 100e-9, dt)
+    stored = np.where(t < 40e-9, 0.5e-12, 0.0)
+    rail = rail_response(stored, dt, 0.5e-12, 8e-9, 3e-3)
+    rising = t < 40e-9
+    assert np.allclose(rail[rising], 3e-3 * (1 - np.exp(-(t[rising] + dt) / 8e-9)), atol=1e-9)
+    top = 3e-3 * (1 - np.exp(-40e-9 / 8e-9))
+    falling = ~rising
+    assert np.allclose(rail[falling], top * np.exp(-(t[falling] - 40e-9 + dt) / 8e-9),
+                       rtol=1e-3, atol=1e-9)
+    assert not rail_response(stored, dt, 0.0, 8e-9, 3e-3).any()
+
+
+def test_reference_follows_the_rail_through_the_capacitor():
+    # Filter at 5 us: a TIA_OUT step reaches REF as 1 - exp(-t / tau), a
+    # rail step as exp(-t / tau), and a step of both at once in full
+    tau, dt = 5e-6, 1e-9
+    t = np.arange(0, 20e-6, dt)
+    step, zero = np.ones_like(t), np.zeros_like(t)
+    filter = one_pole(tau)
+    assert np.max(np.abs(reference(filter, step, zero, dt) - (1 - np.exp(-t / tau)))) < 1e-3
+    assert np.max(np.abs(reference(filter, zero, step, dt) - np.exp(-t / tau))) < 1e-3
+    assert np.allclose(reference(filter, step, step, dt), 1.0)
+
+
+def _held_chain():
+    return Chain(one_pole(0.3e-9, -5e3), one_pole(5e-6), one_pole(0.2e-9), g0=-2.0,
+                 tia_limit=150e-6, tia_store=0.4e-12, tia_drain=2e-9, tia_release=0.1e-9)
+
+
+def test_rail_and_tail_fits_recover_known_values():
+    # Runs made by the model itself give back its rail and tail
+    known = _held_chain()
+    known.rail_tau, known.rail_rise = 9e-9, 4e-3
+    known.tia_tail_gain, known.tia_tail_tau, known.tia_follow = 2e19, 4e-9, 0.8
+    dt = 10e-12
+    t = np.arange(0, 60e-9, dt)
+    rail_runs, tia_runs = [], []
+    for amplitude in (300e-6, 1.4e-3):
+        current = returns_current(t, np.array([5e-9]), np.array([amplitude]))
+        tia_out, rail = known.tia_nodes(current, dt)
+        rail_runs.append((t, current, rail))
+        tia_runs.append((t, current, tia_out))
+    chain = _held_chain()
+    fit_rail(chain, rail_runs, np.geomspace(1e-9, 50e-9, 41))
+    assert chain.rail_tau == pytest.approx(9e-9, rel=0.05)
+    assert chain.rail_rise == pytest.approx(4e-3, rel=0.05)
+    chain.rail_tau, chain.rail_rise = known.rail_tau, known.rail_rise
+    fit_tia_tail(chain, tia_runs, np.array([2e-9, 4e-9, 8e-9]))
+    assert chain.tia_tail_tau == 4e-9
+    assert chain.tia_tail_gain == pytest.approx(2e19, rel=1e-3)
+    assert chain.tia_follow == pytest.approx(0.8, rel=1e-3)
+
+
 def test_linear_control_scales():
     chain = Chain(one_pole(1e-9, -5e3), one_pole(5e-6), one_pole(0.2e-9), g0=-2.0, clip=0.11,
-                  tia_limit=150e-6, tia_store=1e-12, tia_tail_gain=1e19, tia_tail_tau=5e-9)
+                  tia_limit=150e-6, tia_store=1e-12, tia_tail_gain=1e19, tia_tail_tau=5e-9,
+                  tia_follow=0.5, rail_tau=8e-9, rail_rise=3e-3)
     dt = 10e-12
     t = np.arange(0, 60e-9, dt)
     large = returns_current(t, np.array([5e-9]), np.array([700e-6]))
