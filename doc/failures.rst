@@ -631,7 +631,8 @@ missed it by 14 to 157 % over the corners and the model missed it at
 ss_cold and ss_hot. On the core with the local rail, in run A of the
 datasheet at commit 7d63566, the linear control misses it by 13 to 82 %
 and the model misses it at ss_cold alone (19.1 %), after the attempts
-below, so it stands on the open items list.
+below. On the core with the input limit the model with a rail state meets
+it at every corner (last table of this section).
 
 Each attempt was fitted by the bench's own fit to the 300 uApp and
 1.4 mApp runs, with a 2.8 mApp run where its row says so, and then judged
@@ -815,6 +816,110 @@ that shift decays with about 10 ns. One lag cannot follow both the fast
 rise while held and the slow decay after it, so each window of the shift
 fit mends one corner and breaks another. A rail model that separates the
 two is the next step.
+
+The input limit (a PMOS from IN to VSSQ, gate on TIA_OUT) changes the
+TIA's overload, so the fits above no longer hold. The rows below are on
+the core's schematic with the limit, because the drawn core does not hold
+it yet. Each comes from ``signoff sim`` of the model bench at the five
+corners through a scratch configuration that simulates the core's
+schematic, with the decks of commit 777cf52, whose TIA deck also writes
+VDD_TIA and REF. The first row is the bench of commit e3ce88c. The other
+rows refit the model by the bench's own fits to the raw files of those
+runs and judge it by the bench's own measures, and the last row is the
+bench of commit 777cf52. The fit returns are 300 uApp, 500 uApp, 1 mApp
+and 1.4 mApp in every row. Scratch single 700 uApp returns with IN,
+TIA_OUT, REF and VDD_TIA at every corner were run for this analysis and
+are in no fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Form of the TIA's hold, tail and rail
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Saturating store, tail on the charge integral, no rail (bench,
+       commit e3ce88c)
+     - 3.1
+     - 15.4
+     - 8.6
+     - 7.2
+     - 9.6
+   * - Attempt 1: the stored charge also drains as q over a fitted time
+       constant, the feedback falls back with a fitted release edge, the
+       rail is one pole that rises while the TIA is held, fitted from the
+       return's start, REF takes the rail's share, and the tail is held at
+       zero or more
+     - 3.1
+     - 5.7
+     - 2.4
+     - 2.8
+     - 2.0
+   * - Attempt 2: the same, the rail fitted from the model's release on
+     - 0.5
+     - 7.3
+     - 4.8
+     - 0.4
+     - 1.2
+   * - The same, TIA_OUT also carrying a free share of the rail
+     - 0.7
+     - 9.6
+     - 4.1
+     - 0.3
+     - 0.8
+   * - Attempt 3: the supply current drops with the stored share q /
+       store, TIA_OUT carries a share of the rail of zero or more (bench,
+       commit 777cf52)
+     - 0.73
+     - 4.32
+     - 2.40
+     - 0.42
+     - 0.83
+   * - The same, the rail share held at 1 or less
+     - 1.0
+     - 11.8
+     - 6.5
+     - 0.4
+     - 0.8
+
+All figures are in percent. With the limit the TIA is held for 1 to 3 ns
+after a return ends, nearly alike from 300 uApp to 1.4 mApp, and the
+saturating store alone releases 700 uApp 1.5 to 3 ns late at tt and
+ff_hot. The store's fit has to run until TIA_OUT is back through its
+baseline, because a window that ends at half its lowest level costs a late
+release nothing. With such a window the form of attempt 1 still released
+late and read 3.9 % at tt and 6.0 % at ff_hot. The drain's misfit has
+several minima, so its fit runs on a grid.
+
+VDD_TIA rises by 2 to 3 mV while the TIA is held and decays with 7 to
+11 ns at tt and the slow corners, and at ss_cold TIA_OUT keeps a positive
+tail of about 5 mV 3 to 4 ns after its return. Across the four fit returns that tail
+stands in a fixed ratio to VDD_TIA at each instant (2.6 at 20 ns, 1.8 at
+25 ns and 1.4 at 30 ns at ss_cold), so it scales with the rail's rise and
+not with the time held. A rail driven while held, fitted from the return's
+start, follows the fast rise and decays too fast (1.5 to 7 ns). Fitted
+from the release it decays right, but it rises too little for the larger
+returns and too much for the smaller. Driving it with the stored share, and letting TIA_OUT carry a
+share of the rail, gives the rail's decay and TIA_OUT's slow tail
+together. The fitted share is 2.3 to 2.6 at tt and the slow corners, above
+the 0.95 V/V at which TIA_OUT follows the supply, because the tail's
+bypass also returns to the rail, and zero at the fast corners, where the
+TIA leaves no slow tail. Held at 1 or less it misses at ss_cold again.
+
+With the limit the transistors' wake after 700 uApp is shallow, and the
+linear control misses the row by only 10.9 % at ss_cold and 12.1 % at
+ss_hot (17 to 29 % at the other corners), so at those corners the row
+tells the model from a linear one by a small margin.
+
+The dead time is the model's. Scratch runs of the transistors with the
+small return 3.5 and 5 ns after the end of a 700 uApp return, in no fit,
+put the model within 0.1 to 6.9 % of the isolated amplitude. At ss_cold
+and 5 ns the model reads 9.48 mV where the transistors read 8.60 mV, only
+0.23 mV above the 8.37 mV threshold, so the model's 5.5 ns dead time at
+ss_cold is likely shorter than the transistors'.
 
 9. Failures of the array work
 -----------------------------
