@@ -21,7 +21,7 @@ set size(xd1n)    {nfet_01v8       1       0.15   1}
 set size(xd1p)    {pfet_01v8       2       0.15   1}
 set size(xd2n)    {nfet_01v8       1       0.15   1}
 set size(xd2p)    {pfet_01v8       2       0.15   1}
-set size(xlim)    {pfet_01v8       10      0.15   2}
+set size(xlim)    {pfet_01v8_hvt   10      0.15   4}
 
 # gain1: pair fingers per segment (four segments a device in two rows,
 # ABBA over BAAB, two dummy fingers at each row end) and tail rows
@@ -670,17 +670,19 @@ proc tia_feedback {bx by} {
     rect via2 $xd [lindex $tia_rail 0] [expr {$xd + 0.6}] [lindex $tia_rail 1]
 
     # Input limit right of the switch column, in the range switch's well
-    # extended down. IN on the middle strip under the IN line, VSSQ on the
-    # outer strips, TIA_OUT from Cp's top plate to the upper gate row. The
+    # extended down. IN on the odd strips under the IN line, VSSQ on the
+    # even strips, TIA_OUT from Cp's top plate to the upper gate row. The
     # TIA_OUT line passes above Cp's bottom-plate tab, which is NP2.
     set xl [expr {$xa + 5.0}]
     set yl [expr {$by - 8.5}]
     mos xlim $xl $yl xlim l
     join_rows xlim [expr {[ring_x xlim] + 1.0}]
     rect nwell [expr {[ring_xl xlim] - 0.3}] [ring_y xlim n] [expr {[ring_x xlim] + 0.3}] [ring_y xswp s]
-    strap xlim [expr {$in_y - $yl}] {1}
-    set xs [strip xlim 1]
-    rect via2 [expr {$xs - 0.3}] [expr {$in_y - 0.35}] [expr {$xs + 0.3}] [expr {$in_y + 0.35}]
+    strap xlim [expr {$in_y - $yl}] {1 3}
+    foreach k {1 3} {
+        set xs [strip xlim $k]
+        rect via2 [expr {$xs - 0.3}] [expr {$in_y - 0.35}] [expr {$xs + 0.3}] [expr {$in_y + 0.35}]
+    }
     set yg [bar_y xlim n]
     set xg [expr {[ring_x xlim] + 1.0}]
     stack 1 4 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
@@ -689,9 +691,9 @@ proc tia_feedback {bx by} {
     rect m4 [expr {$t2 - 1.0}] [expr {$yt - 0.3}] [expr {$xg + 0.3}] [expr {$yt + 0.3}]
     rect m4 [expr {$xg - 0.3}] [expr {$yg - 0.3}] [expr {$xg + 0.3}] [expr {$yt + 0.3}]
     set y [expr {$yl - [geo xlim w] / 2.0 + 1.5}]
-    strap xlim [expr {$y - $yl}] {0 2}
-    set xq [expr {$xl + 3.5}]
-    rect m2 [strip xlim 2] [expr {$y - 0.5}] [expr {$xq + 0.35}] [expr {$y + 0.5}]
+    strap xlim [expr {$y - $yl}] {0 2 4}
+    set xq [expr {[strip xlim 4] + 2.0}]
+    rect m2 [strip xlim 4] [expr {$y - 0.5}] [expr {$xq + 0.35}] [expr {$y + 0.5}]
     up_to_m5 $xq $y
     lappend vssq_drops $xq $y
 
