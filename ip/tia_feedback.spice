@@ -12,17 +12,17 @@
 * Five units of 1.36 kOhm in one row with a dummy at each end. The kit's
 * 5.73 um width keeps the head mismatch near 0.1 % and lets the segment
 * below cancel the 1/gm term at a drawable length.
-xdum1 VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
-xrf1  OUT NF1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
-xrf2  NF1 NF2 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
-xrf3  NF2 NF3 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
-xrf4  NF3 NF4 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
-xrp   OUT NP1 VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
-xdum2 VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=22.75
+xdum1 VSSQ VSSQ VSSQ sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrf1  OUT NF1 VSSQ sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrf2  NF1 NF2 VSSQ sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrf3  NF2 NF3 VSSQ sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrf4  NF3 NF4 VSSQ sky130_fd_pr__res_high_po w=5.73 l=22.75
+xrp   OUT NP1 VSSQ sky130_fd_pr__res_high_po w=5.73 l=22.75
+xdum2 VSSQ VSSQ VSSQ sky130_fd_pr__res_high_po w=5.73 l=22.75
 
 * Segment of about 100 Ohm in series with Rp. Its length centres the range
 * ratio over the corners and crossings.
-xrs   NP1 NP2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.7
+xrs   NP1 NP2 VSSQ sky130_fd_pr__res_high_po w=5.73 l=0.7
 
 * ---------------------------------------------------------------------------
 * Switches
@@ -56,14 +56,14 @@ xcp   OUT NP2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * switched with Rp. The NMOS joins the loop through the tail bypass from
 * about 25 MHz and lifts the low-range transimpedance there. This branch
 * lowers the feedback impedance over the same band.
-xrc1  OUT NC1  VSS sky130_fd_pr__res_high_po w=2.85 l=20
-xrc2  NC1 NC2  VSS sky130_fd_pr__res_high_po w=2.85 l=20
-xrc3  NC2 NC3  VSS sky130_fd_pr__res_high_po w=2.85 l=20
-xrc4  NC3 NC4  VSS sky130_fd_pr__res_high_po w=2.85 l=20
-xrc5  NC4 NC5  VSS sky130_fd_pr__res_high_po w=2.85 l=20
-xrc6  NC5 NC6  VSS sky130_fd_pr__res_high_po w=2.85 l=20
-xrc7  NC6 NC7  VSS sky130_fd_pr__res_high_po w=2.85 l=20
-xrc8  NC7 NC   VSS sky130_fd_pr__res_high_po w=2.85 l=20
+xrc1  OUT NC1  VSSQ sky130_fd_pr__res_high_po w=2.85 l=20
+xrc2  NC1 NC2  VSSQ sky130_fd_pr__res_high_po w=2.85 l=20
+xrc3  NC2 NC3  VSSQ sky130_fd_pr__res_high_po w=2.85 l=20
+xrc4  NC3 NC4  VSSQ sky130_fd_pr__res_high_po w=2.85 l=20
+xrc5  NC4 NC5  VSSQ sky130_fd_pr__res_high_po w=2.85 l=20
+xrc6  NC5 NC6  VSSQ sky130_fd_pr__res_high_po w=2.85 l=20
+xrc7  NC6 NC7  VSSQ sky130_fd_pr__res_high_po w=2.85 l=20
+xrc8  NC7 NC   VSSQ sky130_fd_pr__res_high_po w=2.85 l=20
 xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---------------------------------------------------------------------------

@@ -29,14 +29,16 @@ set size(pair)    {nfet_01v8_lvt   24      0.25   4}
 set size(tail)    {nfet_01v8       28      8      10}
 set tail_rows     4
 
-# Resistor rows, one generator call each; widths are the kit's own
-#                   kind               w       l      units
-set size(bank)    {res_high_po_5p73   5.73    22.75  7}
-set size(xrs)     {res_high_po_5p73   5.73    0.7    1}
-set size(xrc)     {res_high_po_2p85   2.85    20     8}
-set size(filter)  {res_high_po_0p69   0.69    65     8}
-set size(loads)   {res_high_po_2p85   2.85    9.28   8}
-set size(feed)    {res_high_po_5p73   5.73    2      10}
+# Resistor rows, one generator call each; widths are the kit's own. The
+# feedback rows sit in an n-well with an n-tap ring on VSSQ (guard n), so
+# that their bodies do not couple VSS into the TIA.
+#                   kind               w       l      units  guard
+set size(bank)    {res_high_po_5p73   5.73    22.75  7      n}
+set size(xrs)     {res_high_po_5p73   5.73    0.7    1      n}
+set size(xrc)     {res_high_po_2p85   2.85    20     8      n}
+set size(filter)  {res_high_po_0p69   0.69    65     8      p}
+set size(loads)   {res_high_po_2p85   2.85    9.28   8      p}
+set size(feed)    {res_high_po_5p73   5.73    2      10     p}
 
 # MIM capacitors
 #                   w       l
@@ -257,25 +259,35 @@ proc sandwich {x0 y0 x1 y1} {
 # Resistor row from one generator call, placed with its centre at x y
 proc res {name x y} {
     global size dev top_cell
-    lassign $size($name) kind w l units
+    lassign $size($name) kind w l units guard
+    set n_guard [expr {$guard eq "n"}]
     if {[lsearch [cellname list allcells] dev_$name] < 0} {
         load dev_$name -silent
         sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
-            [dict create l $l nx $units viagl 100 viagr 100]]
+            [dict create l $l nx $units viagl 100 viagr 100 n_guard $n_guard]]
         load $top_cell -silent
     }
     box values 0 0 0 0
     getcell dev_$name child 0 0 parent [grid $x]um [grid $y]um
-    set dev($name) [dict create x $x y $y w $w l $l nf $units pitch [expr {$w + 0.48}]]
+
+    # The generator keeps an n-tap ring 0.525 um from the row, a p-tap ring
+    # 0.48 um
+    set dev($name) [dict create x $x y $y w $w l $l nf $units pitch [expr {$w + 0.48}] \
+        gap [expr {$n_guard ? 0.525 : 0.48}]]
 }
 
 proc unit {name i} {
     return [expr {[geo $name x] + ($i - ([geo $name nf] - 1) / 2.0) * [geo $name pitch]}]
 }
 
+# Ring centre lines of a resistor row
 proc res_ring_x {name side} {
-    set dx [expr {[geo $name nf] * [geo $name pitch] / 2.0 + 0.325}]
+    set dx [expr {[geo $name nf] * [geo $name pitch] / 2.0 + [geo $name gap] - 0.155}]
     return [expr {$side eq "e" ? [geo $name x] + $dx : [geo $name x] - $dx}]
+}
+proc res_ring_y {name side} {
+    set dy [expr {[geo $name l] / 2.0 + [geo $name gap] + 2.165}]
+    return [expr {$side eq "n" ? [geo $name y] + $dy : [geo $name y] - $dy}]
 }
 
 # Units of a row in series, joined at alternate ends from the left; the
@@ -477,6 +489,12 @@ proc tia_feedback {bx by} {
     set yx [expr {$by - [geo bank l] / 2.0 - 3.455 - [lindex $::size(xrs) 2] / 2.0 - 2.855}]
     res xrs $bx $yx
 
+    # One n-well under both rows, because their own wells would stand
+    # closer than the well spacing
+    set margin 0.265
+    rect nwell [expr {[res_ring_x xrs w] - $margin}] [res_ring_y xrs n] \
+        [expr {[res_ring_x xrs e] + $margin}] [res_ring_y bank s]
+
     # Dummies to the ring
     foreach i {0 6} side {w e} {
         foreach end {n s} {
@@ -501,7 +519,7 @@ proc tia_feedback {bx by} {
         lassign [head bank $i n upper] x0 y0 x1 y1
         rect via1 [expr {$x0 + 0.3}] $y0 [expr {$x1 - 0.3}] $y1
     }
-    set out_left [expr {$bx - 27.0}]
+    set out_left [expr {$bx - 29.0}]
     rect m2 $out_left $out0 [expr {$bx + 26.0}] $out1
 
     # NF2 over Rp in metal 3
@@ -721,13 +739,12 @@ proc tia_feedback {bx by} {
         rect m3 [expr {$x - 0.3}] [lindex $vss_rail 0] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
 
-    # Bank ring to VSS
-    set xr [res_ring_x bank w]
-    set yr [expr {$by - 12.0}]
-    rect via1 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.13}] [expr {$yr + 0.5}]
-    rect m2 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.6}] [expr {$yr + 0.5}]
-    rect via2 [expr {$xr - 0.13}] [expr {$yr - 0.5}] [expr {$xr + 0.6}] [expr {$yr + 0.5}]
-    rect m3 [expr {$xr - 0.13}] [lindex $vss_rail 1] [expr {$xr + 0.6}] [expr {$yr + 0.5}]
+    # Bank ring to the VSSQ bus, which runs on to the left in metal 5
+    set bank_x [res_ring_x bank e]
+    set bank_y [expr {$by - 13.5}]
+    stack 1 4 [expr {$bank_x - 0.16}] [expr {$bank_y - 0.3}] [expr {$bank_x + 0.16}] [expr {$bank_y + 0.3}]
+    via4 $bank_x $bank_y
+    rect m5 [expr {$bank_x - 0.8}] [expr {$yb - 1.0}] [expr {$xq - 0.8}] [expr {$yb + 1.0}]
 
     # Doublet branch under the VSS rail: xrc in series units, xcc with its
     # bottom plate reached through the generator's metal 4 tab
@@ -750,11 +767,13 @@ proc tia_feedback {bx by} {
     stack 1 4 $x0 $y0 $x1 $y1
     set pin_at(out_low) [list [expr {($x0 + $x1) / 2.0}] [expr {$y0 - 1.5}] $y1]
 
-    # xrc ring to VSS
+    # xrc ring up to the bank's tie in metal 5
     set xr [res_ring_x xrc e]
     set yr [expr {[geo xrc y] + [geo xrc l] / 2.0 + 2.0}]
-    stack 1 3 [expr {$xr - 0.16}] [expr {$yr - 0.3}] [expr {$xr + 0.16}] [expr {$yr + 0.3}]
-    rect m3 [expr {$xr - 0.3}] [expr {$yr - 0.3}] [expr {$xr + 0.3}] [lindex $vss_rail 1]
+    stack 1 4 [expr {$xr - 0.16}] [expr {$yr - 0.3}] [expr {$xr + 0.16}] [expr {$yr + 0.3}]
+    via4 $xr $yr
+    rect m5 [expr {$xr - 0.8}] [expr {$yr - 0.8}] [expr {$bank_x + 0.8}] [expr {$yr + 0.8}]
+    rect m5 [expr {$bank_x - 0.8}] [expr {$yr - 0.8}] [expr {$bank_x + 0.8}] $bank_y
 
     set pin_at(fb_out) [list $out_left $out0 $out1]
 }
@@ -1191,8 +1210,9 @@ proc decap_site {x y} {
 proc core {} {
     global pin_at tia_rail vss_rail tia_band
 
+    # The bank's n-well keeps 4.5 um from the inverter's deep n-well
     tia_inverter 0 0
-    tia_feedback 35.0 -2.0
+    tia_feedback 37.0 -2.0
     s2d_filter -20.0 -20.0 -56.5 0
     rails
 
@@ -1202,8 +1222,8 @@ proc core {} {
     rect m1 0.25 -8.45 12.45 -8.15
     stack 1 4 11.85 -8.6 12.45 -8.0
     rect m4 11.85 $t0 12.45 -8.0
-    stack 2 4 71.75 $t0 72.25 $t1
-    rect m4 11.85 $t0 72.3 $t1
+    stack 2 4 73.75 $t0 74.25 $t1
+    rect m4 11.85 $t0 74.3 $t1
     set pin_at(IN) [list m1 6.0 -8.3]
 
     # TIA_OUT: trunk from the inverter to the filter and down to xrc
