@@ -473,3 +473,103 @@ The reading also found two minor points. The rail dips by about 0.7 mV
 during a 70 uApp return, not less than 1 uV as first planned. RANGE stays
 static, and REF needs 20 to 30 us after a range change under ambient light,
 which the datasheet does not state yet.
+
+6. Review of the package, the input and the model's rail
+--------------------------------------------------------
+
+The channel with its local rail was read against a chip's periphery: the
+bond wires of its quiet pin, the resistance of the drawn return, returns far
+above full scale, the low range, and the model after an overload. The
+reading worked cases in scratch runs on the extracted core, quoted as such.
+Each finding is listed with the fix taken and the row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR31
+     - The benches tied VSSQ to the board's ground. With one bond wire of
+       1.5 nH and 0.15 Ohm the 350 pF of decoupling resonates near
+       220 MHz, and psrr_vdd_hf read 228 uA/V at ff_cold.
+     - serious
+     - Every single-channel bench returns VSSQ through two bond wires in
+       parallel (bench/loads.spice, bond_pair), and the pin table asks for
+       two. The ripple stays on the chip's VDD and VSS pins.
+     - psrr_vdd_hf and psrr_vss_hf at every corner and crossing, on the
+       rig with the package.
+   * - DR32
+     - The 72 plates reached VSSQ through one via3 cut and a 1.6 um metal 5
+       strip, about 5.7 Ohm, which capacitance-only extraction cannot see.
+       It took psrr_vdd_hf to 244 uA/V at ff_cold.
+     - serious
+     - The decoupling joins VDD_TIA and VSSQ through cut arrays along the
+       plate edges, with the VSSQ pin on the lower-plate sheet. The core's
+       own configuration extracts with resistance and judges the core's
+       supply rejection on both rails at the five corners. Its limit is
+       the core's share of the chain's 200 uA/V, 150 uA/V, because the
+       return through one cut read 118 to 188 uA/V and passed a 200 uA/V
+       row at every corner.
+     - core_psrr_vdd_hf, core_psrr_vss_hf and core_rail_drop in
+       signoff/core.toml, and the planted fault decap_single_via, which
+       fails core_psrr_vdd_hf.
+   * - DR33
+     - A 1.4 mApp return lifted IN to 2.37 V at ss_cold and 2.32 V at
+       ff_hot, beyond the PDK's 1.95 V rating for its 1.8 V devices.
+     - serious
+     - A high-threshold PMOS shunt of 40 um from IN to VSSQ with its gate
+       on TIA_OUT. The diode stack of the plan held IN at 2.15 V at ff_hot,
+       where TIA_OUT stops at the inverter's tail, and cost a quarter of
+       the bandwidth through its capacitance across Rf (Gretil design
+       failures, section 10).
+     - Project row in_peak (1.95 V or less) from the overload bench at
+       every corner and crossing, and the existing bandwidth, noise,
+       recovery and ambient rows with the limit in place.
+   * - DR34
+     - In the low range the range switch's gate was held to VSS, and
+       ground bounce reached IN through its channel (808 to 1040 uA/V).
+     - moderate
+     - The driver's NMOS sources return to VSSQ, and the feedback bank's
+       resistors sit over an n-well on VSSQ, because their bodies over the
+       substrate carried VSS into the low range (401 and 471 uA/V at
+       ff_cold and ss_cold_rclow with the driver alone moved).
+     - psrr_vdd_hf_low and psrr_vss_hf_low (400 uA/V or less) at every
+       corner and crossing, and the planted fault driver_on_vss, which
+       fails psrr_vss_hf_low.
+   * - DR35
+     - The filter capacitor on VDD and the switch wells on VDD passed the
+       200 uA/V rows with VSSQ ideal.
+     - minor
+     - None beyond DR31. The package takes that margin away.
+     - The rows of DR31 on the rig with the package.
+   * - DR39
+     - At ss_cold the model's REF missed the rise of VDD_TIA while the TIA
+       was held, and the TIA's release edge fell in the read window
+       (model_overload 19.1 %).
+     - serious
+     - The rail is a state of the model, with the feed, the decoupling and
+       the TIA's supply current set by its hold, and REF takes the rail's
+       share through the filter capacitor. The release edge and the drain
+       of the held charge have their own time constants. All are fitted to
+       the 300 uApp to 1.4 mApp returns.
+     - model_overload at the five corners.
+   * - DR40
+     - The return train never placed a small return within 16.5 ns of the
+       end of a 700 uApp return.
+     - moderate
+     - Each 700 uApp return is followed by a 1.4 uApp return 5 to 20 ns
+       after its end, counted apart as detect_dead_pct, and the model
+       bench prints the dead time, the gap beyond which a 1.4 uApp return
+       is detected with 99 % probability.
+     - detect_dead_pct and dead_time_ns, printed, and the datasheet's
+       dead time at each corner.
+
+With the input limit the small return after a 700 uApp return loses less
+of its amplitude, so the linear control of the overload row misses by only
+9.8 % at ss_cold (11.1 to 25.6 % at the other corners). At that corner the
+row no longer tells the model from a linear one, and the recorded dead
+time is the model's, not the transistors'.

@@ -1016,3 +1016,47 @@ wiring before the core was drawn again.
        alone gave 272 uA/V and gain1's supply 90 uA/V.
      - Minimum drivers on VSSQ, with the figure on the extracted core in
        the rows of the low range.
+   * - tia_feedback
+     - The standard-threshold shunt conducted under DC photocurrent, which
+       holds TIA_OUT below IN by the photocurrent times Rf. With 30 uA at
+       the crossing ff_hot_rchigh the range ratio fell to 13.53 dB (row
+       range_ratio_30ua, ``signoff run signoff/crossings.toml`` at commit
+       0bfa429), and with 50 uA to 11.45 dB.
+     - pfet_01v8_hvt of 40 um in four fingers. The ratio is 14.17 dB with
+       30 uA there and IN reads 1.59 to 1.83 V for 1.4 mApp over the five
+       corners.
+   * - tia_feedback
+     - With the driver on VSSQ, psrr_vss_hf_low read 401.3 uA/V at ff_cold
+       and 470.9 uA/V at ss_cold_rclow on the extracted core (commit
+       3a56f98). The feedback bank's resistor bodies over the substrate
+       carried VSS into the TIA, and the low range refers it through a
+       transimpedance five times lower.
+     - The bank, the segment and the doublet rows are drawn over an n-well
+       on VSSQ with n-tap rings (the generator's n_guard), so their bodies
+       sit on VSSQ. The row now reads 170 to 290 uA/V at the corners and
+       at most 345 uA/V at ss_cold_rclow.
+   * - Drawn core
+     - The first route of the limit's gate crossed Cp's bottom-plate tab
+       and shorted TIA_OUT to NP2, and the limit's guard-ring contacts met
+       the gate loop and shorted it to VDD_TIA.
+     - The gate route passes above the tab, and the ring's contacts moved
+       to its left side.
+   * - Drawn core
+     - A metal 3 band of the rail reached gain1's VDD pad and shorted
+       VDD_TIA to VDD, and the rail's buses came within 1.34 um of the
+       upper capacitors (cap2m.11).
+     - The band's top moved down to 20.3 um and the buses out.
+   * - Core bench
+     - With the core block bench's stand-in bias the inverter drew more
+       current than in the chain, and the rail drop read 32.1 mV at
+       ss_cold on the RC extraction.
+     - The core's supply rejection bench uses the chain's own bias cells.
+       The drop reads 25.4 mV at ss_cold.
+   * - Core configuration
+     - The decoupling's return through one via3 cut and a metal 5 strip
+       (about 5.5 Ohm) read 118 to 188 uA/V on core_psrr_vdd_hf at the
+       five corners and passed the 200 uA/V of the chain's row, because
+       the drawn core alone reads 67 to 108 uA/V.
+     - The core's rows hold the core's share of the chain's 200 uA/V,
+       150 uA/V, at the five corners. The fault fails it at ff_cold and
+       ff_hot.
