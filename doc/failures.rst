@@ -1021,7 +1021,7 @@ wiring before the core was drawn again.
        holds TIA_OUT below IN by the photocurrent times Rf. With 30 uA at
        the crossing ff_hot_rchigh the range ratio fell to 13.53 dB (row
        range_ratio_30ua, ``signoff run signoff/crossings.toml`` at commit
-       0bfa429), and with 50 uA to 11.45 dB.
+       2d1490f), and with 50 uA to 11.45 dB.
      - pfet_01v8_hvt of 40 um in four fingers. The ratio is 14.17 dB with
        30 uA there and IN reads 1.59 to 1.83 V for 1.4 mApp over the five
        corners.
