@@ -315,8 +315,9 @@ def dead_time(chain, density, zt10):
     step, which follows the release edge, and is then read at the train's
     step. The dead time is the shortest
     gap from which every longer gap of the sweep is detected at
-    DEAD_TARGET or better. The part's offset moves the output and its
-    threshold alike, so it is left out."""
+    DEAD_TARGET or better, or None where the longest gap still falls
+    short. The part's offset moves the output and its threshold alike, so
+    it is left out."""
     rng = np.random.default_rng(DEAD_SEED)
     f_noise, s_noise = density
     rates = []
@@ -334,7 +335,7 @@ def dead_time(chain, density, zt10):
     rates = np.array(rates)
     short = np.flatnonzero(rates < DEAD_TARGET)
     if len(short) and short[-1] == len(rates) - 1:
-        raise BenchError(f"dead time: {100 * rates[-1]:.1f} % detected at the longest gap of the sweep")
+        return None, rates
     return (DEAD_SWEEP[short[-1] + 1] if len(short) else DEAD_SWEEP[0]), rates
 
 
@@ -424,8 +425,14 @@ def run():
     figures["train_ns"] = duration * 1e9
 
     # Dead time after an overload, from the model with the train's noise
-    gap, _ = dead_time(chain, (f_noise, s_noise), zt10)
-    figures["dead_time_ns"] = gap * 1e9
+    # A chain that never recovers within the sweep has no dead time to print;
+    # the sweep's end and its detection there are printed instead.
+    gap, rates = dead_time(chain, (f_noise, s_noise), zt10)
+    if gap is None:
+        figures["dead_time_beyond_ns"] = DEAD_SWEEP[-1] * 1e9
+        figures["dead_sweep_end_pct"] = 100 * rates[-1]
+    else:
+        figures["dead_time_ns"] = gap * 1e9
     figures["dead_time_trials"] = DEAD_TRIALS
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
