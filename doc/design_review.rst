@@ -544,8 +544,13 @@ Each finding is listed with the fix taken and the row that covers it.
      - The filter capacitor on VDD and the switch wells on VDD passed the
        200 uA/V rows with VSSQ ideal.
      - minor
-     - None beyond DR31. The package takes that margin away.
-     - The rows of DR31 on the rig with the package.
+     - None beyond DR31 and DR34. On the core's schematic with the package
+       (``signoff sim signoff/gretil.toml supply_rejection --schematic`` at
+       commit 3d6d466 with each slip applied by hand), the filter
+       capacitor on VDD reads 222 uA/V on psrr_vdd_hf and 1135 uA/V on
+       psrr_vdd_hf_low at ff_cold, and the switch wells on VDD read
+       175 uA/V and 585 uA/V there, so each slip fails a row.
+     - psrr_vdd_hf and psrr_vdd_hf_low on the rig with the package.
    * - DR39
      - At ss_cold the model's REF missed the rise of VDD_TIA while the TIA
        was held, and the TIA's release edge fell in the read window
