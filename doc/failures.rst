@@ -1022,9 +1022,10 @@ wiring before the core was drawn again.
        the crossing ff_hot_rchigh the range ratio fell to 13.53 dB (row
        range_ratio_30ua, ``signoff run signoff/crossings.toml`` at commit
        2d1490f), and with 50 uA to 11.45 dB.
-     - pfet_01v8_hvt of 40 um in four fingers. The ratio is 14.17 dB with
-       30 uA there and IN reads 1.59 to 1.83 V for 1.4 mApp over the five
-       corners.
+     - pfet_01v8_hvt of 40 um in four fingers. In the CI run at commit
+       3d6d466 the ratio with 30 uA stays within 13.6 to 14.4 dB at every
+       corner and crossing, and IN reads 1.59 to 1.83 V for 1.4 mApp over
+       the five corners.
    * - tia_feedback
      - With the driver on VSSQ, psrr_vss_hf_low read 401.3 uA/V at ff_cold
        and 470.9 uA/V at ss_cold_rclow on the extracted core (commit
@@ -1033,8 +1034,8 @@ wiring before the core was drawn again.
        transimpedance five times lower.
      - The bank, the segment and the doublet rows are drawn over an n-well
        on VSSQ with n-tap rings (the generator's n_guard), so their bodies
-       sit on VSSQ. The row now reads 170 to 290 uA/V at the corners and
-       at most 345 uA/V at ss_cold_rclow.
+       sit on VSSQ. In the CI run at commit 3d6d466 the row reads 170 to
+       290 uA/V at the corners and at most 345 uA/V at ss_cold_rclow.
    * - Drawn core
      - The first route of the limit's gate crossed Cp's bottom-plate tab
        and shorted TIA_OUT to NP2, and the limit's guard-ring contacts met
@@ -1051,7 +1052,7 @@ wiring before the core was drawn again.
        current than in the chain, and the rail drop read 32.1 mV at
        ss_cold on the RC extraction.
      - The core's supply rejection bench uses the chain's own bias cells.
-       The drop reads 25.4 mV at ss_cold.
+       The drop reads 25.4 mV at ss_cold (CI run at commit 3d6d466).
    * - Core configuration
      - The decoupling's return through one via3 cut and a metal 5 strip
        (about 5.5 Ohm) read 118 to 188 uA/V on core_psrr_vdd_hf at the
