@@ -854,7 +854,10 @@ least headroom. At the other corners the same bench prints 27.5 mV (tt),
 chain's supply rejection bench prints 30.96 mV at ss_hot (run A) and up to
 36.4 mV at the crossings with high passives (run F), as section 5.2 gives.
 No row judges the drop at those corners, so these figures above 30 mV are
-printed only.
+printed only. One metal 3 element of the VDD_TIA strap from the feed to
+the inverter exceeds the 0.3 Ohm that any element of the rail's paths may
+hold in an RC extraction. No row reads it, and it stands on the list of
+open items.
 
 .. figure:: core_layout.png
 

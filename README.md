@@ -143,8 +143,11 @@ signoff/ (the array, the core, the crossings and the chain). On a clean
 clone at commit 3d6d466 it took 1071 s on 8 cores, while `make datasheet`
 ran beside it, so that time is longer than CI alone would take. Every
 configuration ended in SIGNOFF PASS. signoff/pending, which CI prints,
-holds one item, the stretch row bw_low at the crossing ff_hot_rchigh,
-which gates nothing (section 5).
+holds two items. One is the stretch row bw_low at the crossing
+ff_hot_rchigh, which gates nothing (section 5). The other is one metal 3
+element of the VDD_TIA strap from the feed to the inverter, which exceeds
+the 0.3 Ohm that any element of the rail's paths may hold in an RC
+extraction and which no row reads.
 
 ## 5. Results
 
