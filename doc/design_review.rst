@@ -574,7 +574,8 @@ Each finding is listed with the fix taken and the row that covers it.
        dead time at each corner.
 
 With the input limit the small return after a 700 uApp return loses less
-of its amplitude, so the linear control of the overload row misses by only
-9.8 % at ss_cold (11.1 to 25.6 % at the other corners). At that corner the
-row no longer tells the model from a linear one, and the recorded dead
-time is the model's, not the transistors'.
+of its amplitude, so in the CI run at commit 3d6d466 the linear control of
+the overload row misses by only 8.9 % at ss_hot (13.3 to 22.0 % at the
+other corners). At that corner the row no longer tells the model from a
+linear one, and the recorded dead time is the model's, not the
+transistors'.
