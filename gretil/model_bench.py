@@ -79,7 +79,6 @@ PEAK_WINDOW    = (2e-9, 8e-9)
 
 # Probed nets
 TIA_OUT = "v(xdut.xch.tia_out)"
-REF     = "v(xdut.xch.ref)"
 VDD_TIA = "v(xdut.xch.xcore.vdd_tia)"
 
 
@@ -313,10 +312,9 @@ def dead_time(chain, density, zt10):
     overload, each gap of DEAD_SWEEP with DEAD_TRIALS seeded noise records
     and the train's threshold and matching. The model runs at the fit
     step, which follows the release edge, and is then read at the train's
-    step. The dead time is the shortest
-    gap from which every longer gap of the sweep is detected at
-    DEAD_TARGET or better, or None where the longest gap still falls
-    short. The part's offset moves the output and its threshold alike, so
+    step. The dead time is the shortest gap from which every longer gap of
+    the sweep is detected at DEAD_TARGET or better, or None where the
+    longest gap still falls short. The part's offset moves the output and its threshold alike, so
     it is left out."""
     rng = np.random.default_rng(DEAD_SEED)
     f_noise, s_noise = density
@@ -424,9 +422,9 @@ def run():
     figures["returns"] = counts["returns"]
     figures["train_ns"] = duration * 1e9
 
-    # Dead time after an overload, from the model with the train's noise
-    # A chain that never recovers within the sweep has no dead time to print;
-    # the sweep's end and its detection there are printed instead.
+    # Dead time after an overload
+    # A chain that never recovers within the sweep has no dead time, so the
+    # sweep's end and the detection there are printed instead.
     gap, rates = dead_time(chain, (f_noise, s_noise), zt10)
     if gap is None:
         figures["dead_time_beyond_ns"] = DEAD_SWEEP[-1] * 1e9

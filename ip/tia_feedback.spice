@@ -73,8 +73,7 @@ xcc   NC  NP2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * Shunt from IN to the quiet return, gate on OUT. A return far above full
 * scale lifts IN and drops OUT, so the PMOS turns on with both and holds IN
 * within the kit's 1.95 V rating. High threshold keeps it off under DC
-* photocurrent, which holds OUT below IN. The well sits on the rail, not on
-* IN.
+* photocurrent, which holds OUT below IN. The well sits on the rail.
 xlim  VSSQ  OUT   IN  VDD sky130_fd_pr__pfet_01v8_hvt w=40  l=0.15 nf=4  ad=11.6 as=11.6 pd=42.32  ps=62.32
 
 * ---------------------------------------------------------------------------
