@@ -675,9 +675,10 @@ before it compresses and has the wider bandwidth.
 RANGE is static. A change of range under DC photocurrent steps TIA_OUT
 against REF, and the 5 us filter must absorb the step before small returns
 are read again. With 30 uA of DC photocurrent, a change from the high to
-the low range steps TIA_OUT against REF by 271 mV at tt, and the
-difference settles to 1 % of the step in 20.3 us at tt and 26.8 us at
-ss_hot, the slowest of the five corners (run C).
+the low range steps TIA_OUT against REF, with a spike of 271 mV peak
+during the RANGE edge at tt, and the difference settles to within 1 % of
+that peak (2.7 mV at tt) in 20.3 us at tt and 26.8 us at ss_hot, the
+slowest of the five corners (run C).
 
 7. Typical curves
 -----------------

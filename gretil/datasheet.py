@@ -58,7 +58,7 @@ ABS_MAX_SPACING = 40e-9
 ABS_MAX_MA      = [1, 1.4, 2, 3, 5, 7, 10]
 RATING_V        = 1.95
 
-# Range change of range_change.sp, settled within 1 % of the step
+# Range change of range_change.sp, settled within 1 % of the edge spike's peak
 RANGE_SWITCH = 5e-6
 RANGE_BAND   = 0.01
 

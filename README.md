@@ -389,9 +389,11 @@ shared_vb_gain, every channel's gain-stage tails on one VB_GAIN line, fails
 array_zt_spread (0.59 to 0.90 dB). doc/array_crosstalk.png shows the own
 and crosstalk transimpedance of the worst pair (channel 4 to channel 1 at
 ff_cold, 59.8 dB on the extracted core, run C). RANGE is shared and static.
-After a change of range under 30 uA of DC photocurrent, REF takes 15 to
-27 us to settle to 1 % (run C), which the application must allow before it
-reads small returns again.
+After a change from the high to the low range under 30 uA of DC
+photocurrent, REF takes 15 to 27 us to settle to within 1 % of the peak of
+the spike at the RANGE edge (run C), and the change back settles more
+slowly. The application must allow this before it reads small returns
+again.
 
 ## 8. Measurement code
 
